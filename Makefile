@@ -1,0 +1,56 @@
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
+endif
+
+KIT := $(PDK_ROOT)/ihp-sg13g2
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+export OMP_NUM_THREADS := 1
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
+	--tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1'
+
+CELLS := bg_npn8
+LIBRARY := $(wildcard sg13prims/*.py)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layouts signoff test venv schematics clean
+
+all: signoff
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+build/netlist/%.spice: blocks/bandgap/xschem/%.sch blocks/bandgap/xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd blocks/bandgap/xschem && $(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/gds/%.gds: blocks/bandgap/layout/%.py blocks/bandgap/layout/%_pattern.py $(LIBRARY)
+	@mkdir -p $(@D)
+	klayout -zz -r $< -rd output=$@
+
+# the schematic is typed out from the layout's unit pattern
+schematics:
+	python3 blocks/bandgap/xschem/bg_npn8_sch.py
+
+signoff: netlists layouts
+	signoff run signoff/bandgap.toml
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	@touch $@
+
+test: venv netlists layouts
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

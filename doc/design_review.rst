@@ -1,0 +1,108 @@
+Design review findings
+======================
+
+This table holds the findings of the design review of the plan (D1 to D13, in the order of that
+document) and of the second review of the plan (S1 to S4). Each row gives the case that fails,
+its severity, the fix or the reason there is none, and the test or run that covers it. A finding
+is high when its case breaks a specification row or sign-off, medium when it costs margin or
+budget, and low when it concerns the process. Where the cover is not built yet, the row names the
+step of the order of work in the architecture that adds it.
+
+The second review of the plan was made by reading the architecture, and nothing was simulated.
+For each of its cases the rule is in the bandgap's block description, and the case is held on the
+pending list as a project specification row in ``signoff/bandgap.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1 Output device cut off at zero load
+     - At zero load n99 or p99 supplies only the R2 current, I_PTAT − I_CTAT/m, which can reach zero at −40 °C with a 3 sigma opamp1 offset. The output device then cuts off and the loop loses control.
+     - high
+     - The hand analysis keeps I_PTAT − I_CTAT/m at 1 uA or more at −40 °C at every corner after a 3 sigma offset, or a sink from the core mirror on ``vref`` carries the bias.
+     - Not built yet: a hand analysis test just past the 1 uA limit, added in step 2 (hand analysis), and the ``dc`` bench at ss_cold and fs_cold, added in step 3 (``sf`` schematic).
+   * - D2 Startup fooled by the output stage
+     - In ``ldo`` at ss_cold and 1.8 V the output device holds Vref up while the core is dead, so a startup that senses Vref never injects.
+     - high
+     - The startup senses a mirrored copy of I_CTAT in a resistor, and the output device is held off while current is injected.
+     - Not built yet: fault ``startup_injection`` (injection device removed), which must fail ``spec:startup_fast``, added in step 4 (startup).
+   * - D3 Startup rows pass a stuck reference
+     - Settling measured against the final value passes a reference stuck at a wrong level. On the 10 ms ramp it gives a negative time when Vref settles during the ramp.
+     - high
+     - The target is the DC operating point of the working state at the same corner. A run that ends outside the 1 % band prints no figure, and settling during the ramp counts as 0 us.
+     - Not built yet: the startup benches at every corner and a bench test on a recorded stuck waveform that must print no figure, added in step 4 (startup).
+   * - D4 One compensation for two output stages
+     - p99 is a common-source stage and n99 a follower, so loop gain differs by 3 to 140 over the load range and one network cannot keep both stable. No DC or 100 Hz row sees a loop that rings.
+     - high
+     - Each variant carries its own compensation, and the locked rows ``loadstep_settle`` and ``loadstep_ripple`` measure the ringing.
+     - Not built yet: the load-step bench at every corner, with the phase margin of a loop-break run printed beside it, added in step 3 for ``sf`` and step 5 for ``ldo``.
+   * - D5 Supply current worst at fs_cold, not ff_hot
+     - I_CTAT = VBE3 / R' is 1.45 times higher cold with bcs resistors than at ff_hot. A current budget checked at ff_hot reaches about 50 uA at fs_cold against the 40 uA limit.
+     - high
+     - The hand analysis sums every branch at every corner, p01 and p02 run at I_CTAT/4, and the startup diode is fed from the supply.
+     - Not built yet: a hand analysis test that picks the worst corner from unequal values in both orders, added in step 2 (hand analysis), and the ``iq`` row at fs_cold, added in step 3.
+   * - D6 V_T coefficient K from a fixed-current probe
+     - Q3's current scales as VBE3/R and rppd has tc1 = +170 ppm/K, so K is about 16.4 to 16.6 rather than the 15.8 of a fixed 2 uA probe. A design at 15.8 leaves about 50 ppm/°C of tilt before the hbt corners (about ±20 ppm/°C) and the curvature (about 30 ppm/°C) are added.
+     - high
+     - K is taken from an ngspice run of the whole CTAT generator at its own bias, and curvature and tilt are printed at every corner.
+     - Not built yet: the hand analysis compared with ngspice dVref/dT at a second temperature, added in step 2 (hand analysis), and the ``tempco`` row at every corner, added in step 3.
+   * - D7 Which coefficient of V_T
+     - The paper's equation (4) can be read with the V_T coefficient factored out or as printed. The two readings differ by a factor of about 2.5 in the PTAT term.
+     - high
+     - The architecture writes the zero-tempco condition out in full.
+     - Not built yet: the second-temperature comparison of the hand analysis, which catches a factor of 2, added in step 2 (hand analysis).
+   * - D8 Spread budget exceeded by opamp1 alone
+     - Near Vref = 0.3 V an opamp1 offset moves Vref by about 0.72 %/mV, so a 10u/1u input pair alone gives 2.2 % sigma against the 1 % allowed.
+     - high
+     - Device areas are allocated term by term (opamp1 inputs at least 150 um² each, opamp2 pair 40 um², p107 and p02 at least 100 um²), and all six resistors sit in one array.
+     - Not built yet: the spread budget of the hand analysis, added in step 2, printed beside the 40-run Monte Carlo figure of ``spread``, added in step 3 (``sf`` schematic).
+   * - D9 CI budget
+     - On two cores, DRC, LVS, extraction and benches at five corners for two variants take about 57 of the 60 minutes before the ADC is added.
+     - medium
+     - A cell used by both variants is checked once, stretch rows run at tt only, the tempco faults run in one variant, and the slow ramp uses a coarse step until its end.
+     - ``.ci/run`` prints the minutes of each part against the budget table of the architecture on every run.
+   * - D10 Order of work too coarse
+     - The schematic step could not meet the startup rows without a startup, and each step was larger than one issue.
+     - low
+     - Eleven steps of about three hours each, every one ending in a signoff run.
+     - The eleven-step order of work in the architecture. The project is at step 1.
+   * - D11 Layout check fails clean cells
+     - A check that demands a ring and dummies everywhere fails a clean cell that has no matched group.
+     - high
+     - Each cell has an intent file that names the protections of each matched group, and the check holds the layout to that file.
+     - Not built yet: the check's tests on a clean cell, a cell without a ring and a cell without an end dummy, added in step 6 (layout check).
+   * - D12 Untapped cells fail latch-up rules
+     - The startup and Q3 cells had no substrate tie, so the PDK's DRC deck flags LU.a and LU.b on them.
+     - high
+     - Every cell that holds devices has its own ties or ring, and the project's rule script runs on every such cell.
+     - ``bg_npn8`` carries its own ptap guard ring on VSS and passes the full DRC deck of the PDK, LU.a and LU.b included, in ``signoff run signoff/bandgap.toml``. The ring is read back from the built GDS by ``tests/test_ring.py`` and ``tests/test_bg_npn8.py``. Not built yet: the project's rule script (LU.b and wide-metal spacing), added in step 7 with the Q3 and startup cells.
+   * - D13 ADC linearity from the ramp alone
+     - INL and DNL computed from the ramp voltage at each counter edge miss a comparator offset that drifts over the range and codes lost where the comparator edge meets the clock.
+     - high
+     - Code against input is measured on the whole converter over a short, slow input ramp. The ramp record is kept as a second method and compared at one point.
+     - Not built yet: the ADC linearity bench, added in step 10 (ADC).
+   * - S1 Load-step rows pass a collapsed reference
+     - In ``ldo`` at ss_cold and 2.5 V with a 0 to 1 mA step, the slow opamp1 lets ``vref`` be pulled below ground. Its inputs fall below the nMOS threshold and Vref stays there, yet settling to the end-of-step value reads about 1 us and the tail 0 mV.
+     - high
+     - The load-step bench prints no figure when a step ends outside 1 % of the DC operating point of the working state at that load.
+     - Not built yet: the load-step bench, added with the output stages in step 3 for ``sf`` and step 5 for ``ldo``. Pending rows ``bandgap:spec:loadstep_settle`` and ``bandgap:spec:loadstep_ripple`` carry the rule.
+   * - S2 Startup never run loaded
+     - At sf_hot with 300 Ω on VREF, the output device held off leaves ``vref`` at 0 V and V_b near 0.08 V. The opamp1 pair sits below its common-mode range after the startup has turned off, and Vref rises late or not at all.
+     - high
+     - Binding project rows ``startup_fast_loaded`` and ``startup_slow_loaded`` run both ramps with a resistive 1 mA load against a 100 us limit. The common-mode limit of opamp1 is extended down to ``vref`` = 0 V.
+     - Not built yet: the startup benches, added in step 4 (startup). Pending rows ``bandgap:spec:startup_fast_loaded`` and ``bandgap:spec:startup_slow_loaded`` hold the case.
+   * - S3 No VREF load capacitance defined
+     - ``ldo`` at zero load has about 73° of phase margin with 5 pF on VREF but only about 7° with a 1 nF decoupling capacitor.
+     - high
+     - The port table permits 0 to 1 nF on VREF. Project rows ``startup_fast_cload``, ``loadstep_settle_cload`` and ``loadstep_ripple_cload`` run at 1 nF beside the locked rows at the bare node.
+     - Not built yet: ``startup_fast_cload`` with the startup benches in step 4, and the two load-step rows at 1 nF in step 5 (``ldo``). All three are on the pending list.
+   * - S4 Startup current removal checked only at tt
+     - The residue was a stretch row at tt only. At ff_hot a residual 0.2 uA into Q3 shifts Vref by about 0.55 mV and still fits every limit.
+     - medium
+     - Binding project rows ``startup_residual`` (every corner) and ``startup_residual_hot`` (3.6 V, 125 °C, every process corner) hold the residue to 0.02 uA.
+     - Not built yet: both rows, added with the startup in step 4. Pending rows ``bandgap:spec:startup_residual`` and ``bandgap:spec:startup_residual_hot`` hold the case.

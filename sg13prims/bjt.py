@@ -1,0 +1,212 @@
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import pcell
+from .pattern import DUMMY
+from .route import pad_size, rect, via
+
+EMITTER_SLOTS = (0.0, -0.6, 0.6)
+BASE_SLOTS = (-1.6, 1.6, -2.2, 2.2)
+BUS_WIDTH = 0.5
+BUS_PITCH = 1.0
+
+
+@dataclass
+class NpnArray:
+    cell: object
+    pitch: tuple
+    origin: tuple
+    box: object
+    pins: dict = field(default_factory=dict)
+    ties: list = field(default_factory=list)
+
+
+def _pins_of(unit, kit):
+    """Collector bar, base bar, emitter Metal1 and emitter Metal2 of one npn13G2 variant."""
+    layout = unit.layout()
+    bars = sorted((shape.dbox for shape in unit.shapes(layout.layer(*kit.layer("metal1_pin"))).each()),
+                  key=lambda box: box.center().y)
+    if len(bars) != 2:
+        raise ValueError(f"npn13G2 has {len(bars)} Metal1 pins, where collector and base were expected")
+    base, collector = bars
+    emitter_metal1 = [shape.dbox for shape in unit.shapes(layout.layer(*kit.layer("metal1_drw"))).each()
+                      if shape.dbox.bottom > base.top and shape.dbox.top < collector.bottom]
+    strips = [shape.dbox for shape in unit.shapes(layout.layer(*kit.layer("metal2_drw"))).each()]
+    if len(emitter_metal1) != 1 or len(strips) != 1:
+        raise ValueError("npn13G2 emitter metal is not one Metal1 and one Metal2 shape")
+    return collector, base, emitter_metal1[0], strips[0]
+
+
+def npn_array(layout, kit, pattern, nets, dummy_net="VSS", name="npn_array", le="0.9u", we="0.07u"):
+    """Diode-connected npn13G2 units placed by `pattern`, each unit's base tied to its collector.
+
+    `nets` maps each device to (base-collector net, emitter net). Dummies go to `dummy_net` on every
+    terminal. Emitter nets are bussed on Metal4 below the array and base-collector nets above it."""
+    for device in pattern.devices:
+        if device not in nets:
+            raise ValueError(f"no nets given for device {device}")
+    unit = pcell.place(layout, kit, "npn13G2", Nx=1, le=le, we=we)
+    cell = layout.create_cell(name)
+    collector, base, emitter_metal1, strip = _pins_of(unit, kit)
+    frame = kdb.Region(unit.begin_shapes_rec(layout.layer(*kit.layer("psd_drw")))).bbox().to_dtype(layout.dbu)
+    pitch = (kit.snap(frame.width()), kit.snap(frame.height()))
+
+    unit_nets = {DUMMY: (dummy_net, dummy_net)}
+    unit_nets.update(nets)
+    emitter_nets = [unit_nets[device][1] for device in pattern.devices] + [dummy_net]
+    base_nets = [unit_nets[device][0] for device in pattern.devices]
+    track_of = {}
+    for net, slot in zip(dict.fromkeys(emitter_nets), EMITTER_SLOTS):
+        track_of[net] = slot
+    for net in dict.fromkeys(base_nets):
+        if net not in track_of:
+            track_of[net] = BASE_SLOTS[sum(1 for value in track_of.values() if value in BASE_SLOTS)]
+    if len(set(emitter_nets)) > len(EMITTER_SLOTS):
+        raise ValueError("too many emitter nets for one column of tracks")
+
+    space1 = kit.rule("M1_e")
+    strap_left = max(collector.left, base.left)
+    strap_inner = emitter_metal1.left - space1
+    pad1 = pad_size(kit, "metal1", "via1")
+    riser_y = kit.snap(collector.top + pad1)
+    columns = {}
+    for column, row, device in pattern.units():
+        x, y = column * pitch[0], row * pitch[1]
+        cell.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(x, y)))
+        base_net, emitter_net = unit_nets[device]
+        columns.setdefault(column, set()).update((base_net, emitter_net))
+
+        for sign in (-1, 1):
+            rect(cell, kit, "metal1_drw", x + sign * strap_left, y + base.bottom,
+                 x + sign * strap_inner, y + collector.top)
+
+        rect(cell, kit, "metal1_drw", x - pad1 / 2, y + collector.bottom, x + pad1 / 2, y + riser_y)
+        via(cell, kit, x, y + riser_y, "metal1", "metal2")
+        base_track = x + track_of[base_net]
+        half2 = pad_size(kit, "metal2", "via2") / 2
+        rect(cell, kit, "metal2_drw", min(x, base_track) - half2, y + riser_y - half2,
+             max(x, base_track) + half2, y + riser_y + half2)
+        via(cell, kit, base_track, y + riser_y, "metal2", "metal3")
+        via(cell, kit, x + track_of[emitter_net], y + strip.center().y, "metal2", "metal3")
+
+    array_box = kdb.DBox(frame.left, frame.bottom,
+                         frame.right + (pattern.columns - 1) * pitch[0],
+                         frame.top + (len(pattern.rows) - 1) * pitch[1])
+    below = list(dict.fromkeys(net for net in emitter_nets if net != dummy_net))
+    above = list(dict.fromkeys(net for net in base_nets if net not in below and net != dummy_net))
+    bus_y = {}
+    for index, net in enumerate(below):
+        bus_y[net] = array_box.bottom - BUS_PITCH * (index + 0.5)
+    for index, net in enumerate(above):
+        bus_y[net] = array_box.top + BUS_PITCH * (index + 0.5)
+    bottom = array_box.bottom - BUS_PITCH * len(below)
+    top = array_box.top + BUS_PITCH * len(above)
+
+    half3 = pad_size(kit, "metal3", "via2") / 2
+    pins = {}
+    for net, y in bus_y.items():
+        xs = [column * pitch[0] + track_of[net] for column, used in columns.items() if net in used]
+        bus = rect(cell, kit, "metal4_drw", min(xs) - BUS_WIDTH / 2, y - BUS_WIDTH / 2,
+                   max(xs) + BUS_WIDTH / 2, y + BUS_WIDTH / 2)
+        pins[net] = ("metal4", bus)
+        for x in xs:
+            via(cell, kit, x, y, "metal3", "metal4")
+    ties = []
+    for column in sorted(columns):
+        for net in sorted(columns[column]):
+            x = column * pitch[0] + track_of[net]
+            rect(cell, kit, "metal3_drw", x - half3, bottom, x + half3, top)
+            if net == dummy_net:
+                ties.append(x)
+    box = kdb.DBox(array_box.left, bottom, array_box.right, top)
+    return NpnArray(cell=cell, pitch=pitch, origin=(0.0, 0.0), box=box, pins=pins, ties=ties)
+
+
+@dataclass
+class Emitter:
+    x: float
+    y: float
+    net: str
+
+
+def _connect_metals(layout, cell, kit):
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    stack = []
+    for metal, via_name in (("metal1", "via1"), ("metal2", "via2"), ("metal3", "via3"),
+                            ("metal4", "via4"), ("metal5", None)):
+        drawn = extractor.make_layer(layout.layer(*kit.layer(metal + "_drw")), metal)
+        text = extractor.make_text_layer(layout.layer(*kit.layer(metal + "_text")), metal + "_text")
+        extractor.connect(drawn)
+        extractor.connect(drawn, text)
+        stack.append(drawn)
+        if via_name:
+            cut = extractor.make_layer(layout.layer(*kit.layer(via_name + "_drw")), via_name)
+            extractor.connect(cut)
+            extractor.connect(drawn, cut)
+            stack.append(cut)
+    for lower, cut, upper in zip(stack[0::2], stack[1::2], stack[2::2]):
+        extractor.connect(cut, upper)
+    extractor.extract_netlist()
+    return extractor, stack
+
+
+def read_emitters(layout, cell, kit):
+    """Every npn emitter window in `cell`, with the labelled net that its Metal2 strip reaches."""
+    windows = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("emwind_drw")))).merged()
+    if windows.is_empty():
+        raise ValueError(f"cell {cell.name} holds no emitter window")
+    extractor, stack = _connect_metals(layout, cell, kit)
+    metal2 = stack[2]
+    emitters = []
+    for window in windows.each():
+        centre = window.bbox().center().to_dtype(layout.dbu)
+        net = extractor.probe_net(metal2, centre)
+        name = net.expanded_name() if net is not None else None
+        emitters.append(Emitter(round(centre.x, 4), round(centre.y, 4), name if name and not name.startswith("$") else None))
+    return emitters
+
+
+def compare_to_pattern(emitters, pattern, nets, dummy_net="VSS", tolerance=0.01):
+    """Faults between measured emitters and the pattern: a unit on the wrong net, a unit missing,
+    or a device centroid further than `tolerance` unit pitches from the pattern's."""
+    faults = []
+    expected = len(pattern.rows) * pattern.columns
+    if len(emitters) != expected:
+        return [f"{len(emitters)} emitter windows where the pattern has {expected} units"]
+    xs = [emitter.x for emitter in emitters]
+    ys = [emitter.y for emitter in emitters]
+    left, bottom = min(xs), min(ys)
+    pitch_x = (max(xs) - left) / max(pattern.columns - 1, 1)
+    pitch_y = (max(ys) - bottom) / max(len(pattern.rows) - 1, 1)
+    if pitch_x <= 0 or pitch_y <= 0:
+        return ["emitter windows do not span a grid"]
+    slots = {}
+    for emitter in emitters:
+        slot = (round((emitter.x - left) / pitch_x), round((emitter.y - bottom) / pitch_y))
+        if slot in slots:
+            faults.append(f"two emitter windows in the unit slot at column {slot[0]}, row {slot[1]}")
+        slots[slot] = emitter
+    unit_nets = {device: pair[1] for device, pair in nets.items()}
+    for column, row, device in pattern.units():
+        emitter = slots.get((column, row))
+        want = dummy_net if device == DUMMY else unit_nets[device]
+        if emitter is None:
+            faults.append(f"no emitter window in the unit slot at column {column}, row {row}")
+        elif emitter.net != want:
+            faults.append(f"unit at column {column}, row {row} is on {emitter.net}, where {device} needs {want}")
+    if faults:
+        return faults
+    worst_device, worst = None, -1.0
+    for device in pattern.devices:
+        chosen = [emitter for emitter in emitters if emitter.net == unit_nets[device]]
+        measured = (sum(e.x for e in chosen) / len(chosen), sum(e.y for e in chosen) / len(chosen))
+        column, row = pattern.centroid(device)
+        error = max(abs(measured[0] - (left + column * pitch_x)) / pitch_x,
+                    abs(measured[1] - (bottom + row * pitch_y)) / pitch_y)
+        if error > worst:
+            worst_device, worst = device, error
+    if worst > tolerance:
+        faults.append(f"centroid of {worst_device} lies {worst:.4f} pitches from the pattern's, "
+                      f"more than {tolerance}")
+    return faults

@@ -1,0 +1,58 @@
+import math
+
+import klayout.db as kdb
+
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
+VIAS = ("via1", "via2", "via3", "via4")
+
+
+def metal_rules(metal):
+    prefix = "M1" if metal == "metal1" else "Mn"
+    return prefix
+
+
+def via_rules(via):
+    return "V1" if via == "via1" else "Vn"
+
+
+def layer(cell, kit, name):
+    return cell.layout().layer(*kit.layer(name))
+
+
+def rect(cell, kit, name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (kit.snap(value) for value in (x1, y1, x2, y2))
+    box = kdb.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    cell.shapes(layer(cell, kit, name)).insert(box)
+    return box
+
+
+def min_width(kit, metal):
+    return kit.rule(metal_rules(metal) + "_a")
+
+
+def pad_size(kit, metal, via):
+    """Side of a square landing pad on a metal, holding one via with its end enclosure and the metal's minimum area."""
+    size = kit.rule(via_rules(via) + "_a") + 2 * kit.rule(via_rules(via) + "_c1")
+    size = max(size, math.sqrt(kit.rule(metal_rules(metal) + "_d")))
+    return math.ceil(size / kit.grid - 1e-9) * kit.grid
+
+
+def via(cell, kit, x, y, lower, upper):
+    """Stack of single vias at (x, y) from metal `lower` to metal `upper`, with landing pads."""
+    x, y = kit.snap(x), kit.snap(y)
+    first, last = METALS.index(lower), METALS.index(upper)
+    if first >= last:
+        raise ValueError(f"a via stack runs upward, not from {lower} to {upper}")
+    for level in range(first, last):
+        name = VIAS[level]
+        half = kit.rule(via_rules(name) + "_a") / 2
+        rect(cell, kit, name + "_drw", x - half, y - half, x + half, y + half)
+        for metal in (METALS[level], METALS[level + 1]):
+            side = pad_size(kit, metal, name) / 2
+            rect(cell, kit, metal + "_drw", x - side, y - side, x + side, y + side)
+
+
+def label(cell, kit, metal, text, box):
+    """Pin shape and text of a port on metal, in this cell."""
+    cell.shapes(layer(cell, kit, metal + "_pin")).insert(box)
+    cell.shapes(layer(cell, kit, metal + "_text")).insert(kdb.DText(text, box.center().x, box.center().y))
