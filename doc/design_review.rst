@@ -103,6 +103,6 @@ pending list as a project specification row in ``signoff/bandgap.toml``.
      - Not built yet: ``startup_fast_cload`` with the startup benches in step 4, and the two load-step rows at 1 nF in step 5 (``ldo``). All three are on the pending list.
    * - S4 Startup current removal checked only at tt
      - The residue was a stretch row at tt only. At ff_hot a residual 0.2 uA into Q3 shifts Vref by about 0.55 mV and still fits every limit.
-     - medium
+     - high
      - Binding project rows ``startup_residual`` (every corner) and ``startup_residual_hot`` (3.6 V, 125 °C, every process corner) hold the residue to 0.02 uA.
      - Not built yet: both rows, added with the startup in step 4. Pending rows ``bandgap:spec:startup_residual`` and ``bandgap:spec:startup_residual_hot`` hold the case.

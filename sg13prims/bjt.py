@@ -6,8 +6,9 @@ from . import pcell
 from .pattern import DUMMY
 from .route import pad_size, rect, via
 
-EMITTER_SLOTS = (0.0, -0.6, 0.6)
-BASE_SLOTS = (-1.6, 1.6, -2.2, 2.2)
+TRACK_PITCH = 0.6
+STRIP_SLOTS = 2
+OUTER_SLOTS = (1.6, 2.2, 2.8)
 BUS_WIDTH = 0.5
 BUS_PITCH = 1.0
 
@@ -54,22 +55,15 @@ def npn_array(layout, kit, pattern, nets, dummy_net="VSS", name="npn_array", le=
 
     unit_nets = {DUMMY: (dummy_net, dummy_net)}
     unit_nets.update(nets)
-    emitter_nets = [unit_nets[device][1] for device in pattern.devices] + [dummy_net]
-    base_nets = [unit_nets[device][0] for device in pattern.devices]
-    track_of = {}
-    for net, slot in zip(dict.fromkeys(emitter_nets), EMITTER_SLOTS):
-        track_of[net] = slot
-    for net in dict.fromkeys(base_nets):
-        if net not in track_of:
-            track_of[net] = BASE_SLOTS[sum(1 for value in track_of.values() if value in BASE_SLOTS)]
-    if len(set(emitter_nets)) > len(EMITTER_SLOTS):
-        raise ValueError("too many emitter nets for one column of tracks")
+    tracks = _track_plan(pattern, unit_nets, dummy_net)
 
     space1 = kit.rule("M1_e")
     strap_left = max(collector.left, base.left)
     strap_inner = emitter_metal1.left - space1
     pad1 = pad_size(kit, "metal1", "via1")
+    half2 = pad_size(kit, "metal2", "via2") / 2
     riser_y = kit.snap(collector.top + pad1)
+    strip_y = kit.snap(strip.center().y)
     columns = {}
     for column, row, device in pattern.units():
         x, y = column * pitch[0], row * pitch[1]
@@ -77,22 +71,33 @@ def npn_array(layout, kit, pattern, nets, dummy_net="VSS", name="npn_array", le=
         base_net, emitter_net = unit_nets[device]
         columns.setdefault(column, set()).update((base_net, emitter_net))
 
+        # diode connection, both sides
         for sign in (-1, 1):
             rect(cell, kit, "metal1_drw", x + sign * strap_left, y + base.bottom,
                  x + sign * strap_inner, y + collector.top)
 
+        # base-collector up to its track pair
         rect(cell, kit, "metal1_drw", x - pad1 / 2, y + collector.bottom, x + pad1 / 2, y + riser_y)
         via(cell, kit, x, y + riser_y, "metal1", "metal2")
-        base_track = x + track_of[base_net]
-        half2 = pad_size(kit, "metal2", "via2") / 2
-        rect(cell, kit, "metal2_drw", min(x, base_track) - half2, y + riser_y - half2,
-             max(x, base_track) + half2, y + riser_y + half2)
-        via(cell, kit, base_track, y + riser_y, "metal2", "metal3")
-        via(cell, kit, x + track_of[emitter_net], y + strip.center().y, "metal2", "metal3")
+        reach = max(abs(offset) for offset in tracks[base_net])
+        rect(cell, kit, "metal2_drw", x - reach - half2, y + riser_y - half2,
+             x + reach + half2, y + riser_y + half2)
+        for offset in tracks[base_net]:
+            via(cell, kit, x + offset, y + riser_y, "metal2", "metal3")
+
+        # emitter strip to its tracks, with a stub where they lie beyond the strip
+        reach = max(abs(offset) for offset in tracks[emitter_net])
+        if reach + half2 > strip.right:
+            rect(cell, kit, "metal2_drw", x - reach - half2, y + strip_y - half2,
+                 x + reach + half2, y + strip_y + half2)
+        for offset in tracks[emitter_net]:
+            via(cell, kit, x + offset, y + strip_y, "metal2", "metal3")
 
     array_box = kdb.DBox(frame.left, frame.bottom,
                          frame.right + (pattern.columns - 1) * pitch[0],
                          frame.top + (len(pattern.rows) - 1) * pitch[1])
+    emitter_nets = [unit_nets[device][1] for device in pattern.devices]
+    base_nets = [unit_nets[device][0] for device in pattern.devices]
     below = list(dict.fromkeys(net for net in emitter_nets if net != dummy_net))
     above = list(dict.fromkeys(net for net in base_nets if net not in below and net != dummy_net))
     bus_y = {}
@@ -106,7 +111,8 @@ def npn_array(layout, kit, pattern, nets, dummy_net="VSS", name="npn_array", le=
     half3 = pad_size(kit, "metal3", "via2") / 2
     pins = {}
     for net, y in bus_y.items():
-        xs = [column * pitch[0] + track_of[net] for column, used in columns.items() if net in used]
+        xs = [column * pitch[0] + offset for column, used in columns.items() if net in used
+              for offset in tracks[net]]
         bus = rect(cell, kit, "metal4_drw", min(xs) - BUS_WIDTH / 2, y - BUS_WIDTH / 2,
                    max(xs) + BUS_WIDTH / 2, y + BUS_WIDTH / 2)
         pins[net] = ("metal4", bus)
@@ -115,12 +121,36 @@ def npn_array(layout, kit, pattern, nets, dummy_net="VSS", name="npn_array", le=
     ties = []
     for column in sorted(columns):
         for net in sorted(columns[column]):
-            x = column * pitch[0] + track_of[net]
-            rect(cell, kit, "metal3_drw", x - half3, bottom, x + half3, top)
-            if net == dummy_net:
-                ties.append(x)
+            for offset in tracks[net]:
+                x = column * pitch[0] + offset
+                rect(cell, kit, "metal3_drw", x - half3, bottom, x + half3, top)
+                if net == dummy_net:
+                    ties.append(x)
     box = kdb.DBox(array_box.left, bottom, array_box.right, top)
     return NpnArray(cell=cell, pitch=pitch, origin=(0.0, 0.0), box=box, pins=pins, ties=ties)
+
+
+def _track_plan(pattern, unit_nets, dummy_net):
+    """Metal3 track offsets from each unit's centre, mirrored about it, for every net.
+
+    The emitter net with the fewest units takes the centre track and the next one the pair beside
+    it, both over the emitter strip. Every other net takes an outer pair."""
+    emitters = sorted(dict.fromkeys(unit_nets[device][1] for device in pattern.devices),
+                      key=lambda net: sum(pattern.count(device) for device in pattern.devices
+                                          if unit_nets[device][1] == net))
+    tracks = {}
+    strip = [(0.0,), (-TRACK_PITCH, TRACK_PITCH)]
+    outer = [(-offset, offset) for offset in OUTER_SLOTS]
+    for net in emitters[:STRIP_SLOTS]:
+        tracks[net] = strip.pop(0)
+    rest = emitters[STRIP_SLOTS:] + [unit_nets[device][0] for device in pattern.devices] + [dummy_net]
+    for net in dict.fromkeys(rest):
+        if net in tracks:
+            continue
+        if not outer:
+            raise ValueError("too many nets for the Metal3 tracks over one column")
+        tracks[net] = outer.pop(0)
+    return tracks
 
 
 @dataclass

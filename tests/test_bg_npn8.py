@@ -102,3 +102,15 @@ def test_corner_variant_follows_its_pattern_and_not_its_mirror(kit, tmp_path):
     mirrored = Pattern.parse(MIRRORED.replace("/", "\n"), ["Q1", "Q2"]).with_dummy_border()
     assert compare_to_pattern(measured, corner, NETS) == []
     assert compare_to_pattern(measured, mirrored, NETS) != []
+
+
+def test_straps_are_mirrored_about_the_centre(kit, built_npn8, emitters):
+    layout = kdb.Layout()
+    layout.read(str(built_npn8))
+    cell = layout.top_cell()
+    centre = sum(emitter.x for emitter in emitters) / len(emitters)
+    for name in ("metal1_drw", "via1_drw", "metal2_drw", "via2_drw", "metal3_drw", "via3_drw", "metal4_drw"):
+        drawn = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
+        assert not drawn.is_empty()
+        flipped = drawn.transformed(kdb.ICplxTrans(1, 180, True, round(2 * centre / layout.dbu), 0))
+        assert (drawn ^ flipped).is_empty(), f"{name} is not mirrored about x = {centre}"

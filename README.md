@@ -1,0 +1,77 @@
+# Megrune SG13G2 analog blocks
+
+This repository holds `sg13prims`, a Python library of layout primitives for the IHP SG13G2
+process, and the analog blocks that prove it. The library draws through `klayout.db` and places
+the kit's own SG13_dev PCells in `klayout -zz`, so every device is the one that the kit's LVS
+expects. Rule values and layer numbers are read from the kit's technology files and never typed
+in.
+
+The first block is a low-output-impedance bandgap reference on 3.3 V devices, with a
+source-follower (`sf`) or an LDO-style (`ldo`) output stage, after the low-output-impedance
+bandgap paper. A single-slope ADC fed by the reference follows. The bandgap is built in steps. At
+present its 1:8 npn13G2 array `bg_npn8` is drawn, netlisted and signed off in DRC, LVS and
+extraction. Everything still open is listed in `signoff/pending`, which CI prints on every run.
+
+## Commands
+
+Both commands install what they need into `build/venv` on a fresh machine. `PDK_ROOT` must
+point at the folder that holds `ihp-sg13g2`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every netlist (xschem) and layout (`klayout -zz`) from source, then runs `signoff run signoff/bandgap.toml` |
+| `make test` | builds the netlists and layouts that the tests read, then runs the unit tests with pytest |
+
+`bash .ci/run` does the same as CI: it installs the apt packages it uses, runs `make test` and
+`make`, prints `signoff/pending` and the minutes of each part against the budget, and fails when
+the tests fail or `signoff run` ends in FAIL or ERROR. It passes with an empty HOME.
+
+## Sign-off
+
+The project needs the machine's `signoff` command (version 1.6c was used). It runs the kit's
+DRC and LVS, extracts parasitics, runs the benches at the locked corners and holds each figure
+against the specification. The project configures it in `signoff/bandgap.toml`, which includes
+the locked `signoff/bandgap.limits.toml`. Only its last line `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of the
+project until every row is met.
+
+## Cells
+
+| Cell | Contents | Ports | State |
+|---|---|---|---|
+| `bg_npn8` | Q1 (8 units) and Q2 (1 unit) of npn13G2, Nx = 1, le = 0.9 um, we = 0.07 um, in a 3 × 3 common centroid with Q2 in the centre, a border of 16 dummy units and a ptap ring | `BC1`, `E1`, `BC2`, `E2`, `VSS` | DRC, LVS and extraction pass |
+| `bg_res`, `bg_q3`, `bg_pmirror`, `bg_ota1`, `bg_ota2`, `bg_start`, `bandgap_sf`, `bandgap_ldo` | the rest of the core and the two output stages | | not drawn yet |
+
+In `bg_npn8` each unit is diode-connected (base tied to collector). `BC1` and `BC2` are the
+base-collector nodes and `E1` and `E2` the emitters of Q1 and Q2. Every dummy has all its
+terminals on `VSS`, in the layout and in the schematic, because LVS keeps them. The ports are
+labelled on Metal4 (`BC1`, `BC2`, `E1`, `E2`) and on the Metal1 ring (`VSS`).
+
+## Library
+
+| Module | Contents |
+|---|---|
+| `kit` | finds the kit under `$PDK_ROOT`, reads layers and rule values from the kit's DRC rule decks |
+| `pcell` | places SG13_dev PCells with string parameters |
+| `pattern` | unit placement as a grid of device names with dummies, centroids and the centroid error |
+| `bjt` | diode-connected npn13G2 arrays from a pattern, with strapping mirrored about the centre; reads emitter windows and their nets back from a GDS |
+| `ring` | closed, contacted ptap and ntap guard rings, and a reader that reports whether a ring is closed and contacted |
+| `route` | rectangles, via stacks and port labels |
+
+## Packages
+
+Every package named in the request is served on this machine: KLayout 0.30 (the application
+and the `klayout` Python module from PyPI), the SG13_dev PCells of the kit, xschem 3.4,
+ngspice 45 with the kit's `cornerMOShv`, `cornerHBT` and `cornerRES` libraries, Magic and netgen
+(run by `signoff`), and Verilator 5 for the ADC's digital part.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `sg13prims/` | the library |
+| `blocks/bandgap/` | schematics (`xschem`), layout scripts (`layout`) and the block description |
+| `signoff/` | sign-off configuration, the locked limits copy and the pending list |
+| `tests/` | unit tests, `cases/` for inputs the project writes, `fixtures/` for files from elsewhere |
+| `doc/` | the table of design review findings |
+| `build/` | everything generated, ignored by git |
