@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -6,18 +7,15 @@ from . import pcell
 from .pattern import DUMMY
 from .route import pad_size, rect, via
 
-TRACK_PITCH = 0.6
 STRIP_SLOTS = 2
-OUTER_SLOTS = (1.6, 2.2, 2.8)
+OUTER_SLOTS = 3
 BUS_WIDTH = 0.5
-BUS_PITCH = 1.0
 
 
 @dataclass
 class NpnArray:
     cell: object
     pitch: tuple
-    origin: tuple
     box: object
     pins: dict = field(default_factory=dict)
     ties: list = field(default_factory=list)
@@ -55,7 +53,10 @@ def npn_array(layout, kit, pattern, nets, dummy_net="VSS", name="npn_array", le=
 
     unit_nets = {DUMMY: (dummy_net, dummy_net)}
     unit_nets.update(nets)
-    tracks = _track_plan(pattern, unit_nets, dummy_net)
+    half3 = pad_size(kit, "metal3", "via2") / 2
+    track_pitch = _round_up(2 * half3 + kit.rule("Mn_b"), 0.05)
+    bus_pitch = _round_up(BUS_WIDTH + kit.rule("Mn_e"), 0.1)
+    tracks = _track_plan(pattern, unit_nets, dummy_net, track_pitch)
 
     space1 = kit.rule("M1_e")
     strap_left = max(collector.left, base.left)
@@ -102,13 +103,12 @@ def npn_array(layout, kit, pattern, nets, dummy_net="VSS", name="npn_array", le=
     above = list(dict.fromkeys(net for net in base_nets if net not in below and net != dummy_net))
     bus_y = {}
     for index, net in enumerate(below):
-        bus_y[net] = array_box.bottom - BUS_PITCH * (index + 0.5)
+        bus_y[net] = array_box.bottom - bus_pitch * (index + 0.5)
     for index, net in enumerate(above):
-        bus_y[net] = array_box.top + BUS_PITCH * (index + 0.5)
-    bottom = array_box.bottom - BUS_PITCH * len(below)
-    top = array_box.top + BUS_PITCH * len(above)
+        bus_y[net] = array_box.top + bus_pitch * (index + 0.5)
+    bottom = array_box.bottom - bus_pitch * len(below)
+    top = array_box.top + bus_pitch * len(above)
 
-    half3 = pad_size(kit, "metal3", "via2") / 2
     pins = {}
     for net, y in bus_y.items():
         xs = [column * pitch[0] + offset for column, used in columns.items() if net in used
@@ -127,10 +127,14 @@ def npn_array(layout, kit, pattern, nets, dummy_net="VSS", name="npn_array", le=
                 if net == dummy_net:
                     ties.append(x)
     box = kdb.DBox(array_box.left, bottom, array_box.right, top)
-    return NpnArray(cell=cell, pitch=pitch, origin=(0.0, 0.0), box=box, pins=pins, ties=ties)
+    return NpnArray(cell=cell, pitch=pitch, box=box, pins=pins, ties=ties)
 
 
-def _track_plan(pattern, unit_nets, dummy_net):
+def _round_up(value, step):
+    return round(math.ceil(value / step - 1e-9) * step, 6)
+
+
+def _track_plan(pattern, unit_nets, dummy_net, pitch):
     """Metal3 track offsets from each unit's centre, mirrored about it, for every net.
 
     The emitter net with the fewest units takes the centre track and the next one the pair beside
@@ -139,8 +143,8 @@ def _track_plan(pattern, unit_nets, dummy_net):
                       key=lambda net: sum(pattern.count(device) for device in pattern.devices
                                           if unit_nets[device][1] == net))
     tracks = {}
-    strip = [(0.0,), (-TRACK_PITCH, TRACK_PITCH)]
-    outer = [(-offset, offset) for offset in OUTER_SLOTS]
+    strip = [(0.0,), (-pitch, pitch)]
+    outer = [(-slot * pitch, slot * pitch) for slot in range(STRIP_SLOTS, STRIP_SLOTS + OUTER_SLOTS)]
     for net in emitters[:STRIP_SLOTS]:
         tracks[net] = strip.pop(0)
     rest = emitters[STRIP_SLOTS:] + [unit_nets[device][0] for device in pattern.devices] + [dummy_net]

@@ -1,0 +1,67 @@
+import klayout.db as kdb
+import pytest
+
+from sg13prims import pcell
+from sg13prims.route import label, pad_size, via
+
+
+def shapes(cell, kit, name):
+    return kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.layer(name))))
+
+
+def test_pads_meet_enclosure_and_area_rules(kit):
+    for metal, rule, cut in (("metal1", "M1_d", "V1"), ("metal2", "Mn_d", "Vn")):
+        side = pad_size(kit, metal, "via1" if metal == "metal1" else "via2")
+        assert side * side >= kit.rule(rule) - 1e-9
+        assert side >= kit.rule(cut + "_a") + 2 * kit.rule(cut + "_c1") - 1e-9
+        assert abs(side / kit.grid - round(side / kit.grid)) < 1e-6
+
+
+def test_via_stack_places_one_cut_a_level_on_the_grid(kit):
+    layout = kdb.Layout()
+    cell = layout.create_cell("stack")
+    via(cell, kit, 1.0023, 2.0, "metal1", "metal4")
+    for name in ("via1_drw", "via2_drw", "via3_drw"):
+        cuts = shapes(cell, kit, name)
+        assert cuts.count() == 1
+        box = cuts.bbox().to_dtype(layout.dbu)
+        assert box.width() == pytest.approx(kit.rule("V1_a" if name == "via1_drw" else "Vn_a"))
+        assert box.center().x == pytest.approx(kit.snap(1.0023))
+    assert shapes(cell, kit, "via4_drw").is_empty()
+    for name in ("metal1_drw", "metal2_drw", "metal3_drw", "metal4_drw"):
+        assert not shapes(cell, kit, name).is_empty()
+
+
+def test_via_stack_downward_is_an_error(kit):
+    layout = kdb.Layout()
+    cell = layout.create_cell("stack")
+    with pytest.raises(ValueError, match="runs upward"):
+        via(cell, kit, 0, 0, "metal3", "metal1")
+
+
+def test_label_puts_pin_and_text_on_the_metal(kit):
+    layout = kdb.Layout()
+    cell = layout.create_cell("port")
+    label(cell, kit, "metal4", "VREF", kdb.DBox(0, 0, 2, 1))
+    assert not shapes(cell, kit, "metal4_pin").is_empty()
+    texts = list(cell.shapes(layout.layer(*kit.layer("metal4_text"))).each())
+    assert [text.text_string for text in texts] == ["VREF"]
+
+
+def test_pcell_outside_klayout_application_is_an_error(kit):
+    layout = pcell.new_layout(kit)
+    assert layout.technology_name == kit.technology
+    if kdb.Library.library_by_name(kit.library, kit.technology) is not None:
+        pytest.fail("SG13_dev is loaded in this interpreter, so the error case cannot be shown here")
+    with pytest.raises(pcell.PcellError, match="not loaded"):
+        pcell.place(layout, kit, "npn13G2", Nx=1)
+
+
+def test_pcell_inside_klayout_places_known_and_refuses_unknown(kit):
+    from pathlib import Path
+
+    from conftest import run_klayout
+
+    result = run_klayout(Path(__file__).with_name("place_unknown_pcell.py"))
+    assert "placed ptap1" in result.stdout
+    assert "refused: SG13_dev has no PCell nopcell" in result.stdout
