@@ -14,8 +14,9 @@ extraction. Everything still open is listed in `signoff/pending`, which CI print
 
 ## Commands
 
-Both commands install what they need into `build/venv` on a fresh machine. `PDK_ROOT` must
-point at the folder that holds `ihp-sg13g2`.
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. `make test` installs pytest and
+the `klayout` Python module into `build/venv` on a fresh machine. `make` needs nothing beyond the
+machine's tools.
 
 | Command | What it does |
 |---|---|

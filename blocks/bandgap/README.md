@@ -21,6 +21,10 @@ in variant `sf` and a pMOS pass device in variant `ldo`.
 | `bg_npn8` | drawn (`layout/bg_npn8.py`), schematic typed out by `xschem/bg_npn8_sch.py` from the same unit pattern, DRC, LVS and extraction pass |
 | `bg_res`, `bg_q3`, `bg_pmirror`, `bg_ota1`, `bg_ota2`, `bg_start`, `bandgap_sf`, `bandgap_ldo` | not drawn yet |
 
+`bg_npn8` measures 1481.9 um² (figure `bg_npn8.area_um2` of `signoff run signoff/bandgap.toml`).
+Every unit is strapped exactly as its mirror image about the centre column, and a test holds
+each metal and via layer of the built GDS to that symmetry.
+
 The unit pattern of `bg_npn8` is in `layout/bg_npn8_pattern.py`. After a change to it,
 `make schematics` types the schematic out again, and a test fails while the committed schematic
 differs from the generator's output.
