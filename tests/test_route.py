@@ -62,6 +62,7 @@ def test_pcell_inside_klayout_places_known_and_refuses_unknown(kit):
 
     from conftest import run_klayout
 
-    result = run_klayout(Path(__file__).with_name("place_unknown_pcell.py"))
-    assert "placed ptap1" in result.stdout
+    result = run_klayout(Path(__file__).with_name("place_pcells.py"))
+    for name in ("ptap1", "ntap1", "npn13G2"):
+        assert f"placed {name} as" in result.stdout
     assert "refused: SG13_dev has no PCell nopcell" in result.stdout
