@@ -6,12 +6,11 @@ METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
 VIAS = ("via1", "via2", "via3", "via4")
 
 
-def metal_rules(metal):
-    prefix = "M1" if metal == "metal1" else "Mn"
-    return prefix
+def metal_prefix(metal):
+    return "M1" if metal == "metal1" else "Mn"
 
 
-def via_rules(via):
+def via_prefix(via):
     return "V1" if via == "via1" else "Vn"
 
 
@@ -26,14 +25,10 @@ def rect(cell, kit, name, x1, y1, x2, y2):
     return box
 
 
-def min_width(kit, metal):
-    return kit.rule(metal_rules(metal) + "_a")
-
-
 def pad_size(kit, metal, via):
     """Side of a square landing pad on a metal, holding one via with its end enclosure and the metal's minimum area."""
-    size = kit.rule(via_rules(via) + "_a") + 2 * kit.rule(via_rules(via) + "_c1")
-    size = max(size, math.sqrt(kit.rule(metal_rules(metal) + "_d")))
+    size = kit.rule(via_prefix(via) + "_a") + 2 * kit.rule(via_prefix(via) + "_c1")
+    size = max(size, math.sqrt(kit.rule(metal_prefix(metal) + "_d")))
     return math.ceil(size / kit.grid - 1e-9) * kit.grid
 
 
@@ -45,7 +40,7 @@ def via(cell, kit, x, y, lower, upper):
         raise ValueError(f"a via stack runs upward, not from {lower} to {upper}")
     for level in range(first, last):
         name = VIAS[level]
-        half = kit.rule(via_rules(name) + "_a") / 2
+        half = kit.rule(via_prefix(name) + "_a") / 2
         rect(cell, kit, name + "_drw", x - half, y - half, x + half, y + half)
         for metal in (METALS[level], METALS[level + 1]):
             side = pad_size(kit, metal, name) / 2

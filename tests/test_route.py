@@ -1,5 +1,8 @@
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
+from conftest import run_klayout
 
 from sg13prims import pcell
 from sg13prims.route import label, pad_size, via
@@ -58,10 +61,6 @@ def test_pcell_outside_klayout_application_is_an_error(kit):
 
 
 def test_pcell_inside_klayout_places_known_and_refuses_unknown(kit):
-    from pathlib import Path
-
-    from conftest import run_klayout
-
     result = run_klayout(Path(__file__).with_name("place_pcells.py"))
     for name in ("ptap1", "ntap1", "npn13G2"):
         assert f"placed {name} as" in result.stdout
