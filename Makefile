@@ -17,9 +17,25 @@ LIBRARY := $(wildcard sg13prims/*.py)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts signoff test venv schematics clean
+ANALYSIS := $(wildcard blocks/bandgap/analysis/*.py)
 
-all: signoff
+.PHONY: all analysis values netlists layouts signoff test venv schematics clean
+
+all: analysis signoff
+
+# the committed values file must be what the analysis writes, so a stale copy fails the build
+analysis: build/analysis/report.txt
+
+build/analysis/report.txt: $(ANALYSIS) blocks/bandgap/analysis/values.toml signoff/bandgap.limits.toml
+	@mkdir -p $(@D)
+	python3 blocks/bandgap/analysis/run.py --out $(@D) || { rm -f $@; exit 1; }
+	@cmp -s $(@D)/values.toml blocks/bandgap/analysis/values.toml || { rm -f $@; \
+		diff $(@D)/values.toml blocks/bandgap/analysis/values.toml; \
+		echo "analysis: blocks/bandgap/analysis/values.toml is stale; make values rewrites it"; exit 1; }
+
+values:
+	@mkdir -p build/analysis
+	python3 blocks/bandgap/analysis/run.py --out build/analysis --values blocks/bandgap/analysis/values.toml
 
 netlists: $(NETLISTS)
 

@@ -25,7 +25,7 @@ pending list as a project specification row in ``signoff/bandgap.toml``.
      - At zero load n99 or p99 supplies only the R2 current, I_PTAT − I_CTAT/m, which can reach zero at −40 °C with a 3 sigma opamp1 offset. The output device then cuts off and the loop loses control.
      - high
      - The hand analysis keeps I_PTAT − I_CTAT/m at 1 uA or more at −40 °C at every corner after a 3 sigma offset, or a sink from the core mirror on ``vref`` carries the bias.
-     - Not built yet: a hand analysis test just past the 1 uA limit, added in step 2 (hand analysis), and the ``dc`` bench at ss_cold and fs_cold, added in step 3 (``sf`` schematic).
+     - The hand analysis shows that the string alone gives 0.43 uA at −40 °C after a 3 sigma loop offset, so one nMOS copy of the bank reference sinks current from ``vref`` and the lowest bias is 1.102 uA (``make analysis``). Tests ``test_bias_just_past_1_ua_fails``, ``test_lowest_bias_in_both_orders`` and ``test_sink_is_the_fewest_copies_that_hold_1_ua``. Not built yet: the ``dc`` bench at ss_cold and fs_cold, added in step 3 (``sf`` schematic).
    * - D2 Startup fooled by the output stage
      - In ``ldo`` at ss_cold and 1.8 V the output device holds Vref up while the core is dead, so a startup that senses Vref never injects.
      - high
@@ -45,22 +45,22 @@ pending list as a project specification row in ``signoff/bandgap.toml``.
      - I_CTAT = VBE3 / R' is 1.45 times higher cold with bcs resistors than at ff_hot. A current budget checked at ff_hot reaches about 50 uA at fs_cold against the 40 uA limit.
      - high
      - The hand analysis sums every branch at every corner, p01 and p02 run at I_CTAT/4, and the startup diode is fed from the supply.
-     - Not built yet: a hand analysis test that picks the worst corner from unequal values in both orders, added in step 2 (hand analysis), and the ``iq`` row at fs_cold, added in step 3.
+     - The hand analysis sums every branch at every corner, the startup's budget included, and finds fs_cold worst at 21.08 uA (``make analysis``). Tests ``test_iq_just_past_40_ua_fails`` and ``test_worst_supply_current_in_both_orders``. Not built yet: the ``iq`` row at fs_cold, added in step 3.
    * - D6 V_T coefficient K from a fixed-current probe
      - Q3's current scales as VBE3/R and rppd has tc1 = +170 ppm/K, so K is about 16.4 to 16.6 rather than the 15.8 of a fixed 2 uA probe. A design at 15.8 leaves about 50 ppm/°C of tilt before the hbt corners (about ±20 ppm/°C) and the curvature (about 30 ppm/°C) are added.
      - high
      - K is taken from an ngspice run of the whole CTAT generator at its own bias, and curvature and tilt are printed at every corner.
-     - Not built yet: the hand analysis compared with ngspice dVref/dT at a second temperature, added in step 2 (hand analysis), and the ``tempco`` row at every corner, added in step 3.
+     - K comes from the CTAT generator at every corner: 18.3 to 19.2 with V_T ln 8 against 15.4 to 16.0 for the fixed probe, and 17.34 as designed (finding H2). The study deck of the whole core agrees with the analysis on dVref/dT at −40 °C and 125 °C to 0.2 uV/K against a tolerance of 15 uV/K, checked by ``make analysis``. Tests ``test_study_with_the_ptat_term_doubled_fails_on_the_slopes`` and ``test_worst_tempco_in_both_orders``. Not built yet: the ``tempco`` row at every corner, added in step 3.
    * - D7 Which coefficient of V_T
      - The paper's equation (4) can be read with the V_T coefficient factored out or as printed. The two readings differ by a factor of about 2.5 in the PTAT term.
      - high
      - The architecture writes the zero-tempco condition out in full.
-     - Not built yet: the second-temperature comparison of the hand analysis, which catches a factor of 2, added in step 2 (hand analysis).
+     - The study comparison of ``make analysis`` at −40 °C and 125 °C, and tests ``test_study_with_the_ptat_term_doubled_fails_on_the_slopes``, ``test_study_with_the_slope_swapped_fails`` and ``test_vref_is_the_string_walked_node_by_node``.
    * - D8 Spread budget exceeded by opamp1 alone
      - Near Vref = 0.3 V an opamp1 offset moves Vref by about 0.72 %/mV, so a 10u/1u input pair alone gives 2.2 % sigma against the 1 % allowed.
      - high
      - Device areas are allocated term by term (opamp1 inputs at least 150 um² each, opamp2 pair 40 um², p107 and p02 at least 100 um²), and all six resistors sit in one array.
-     - Not built yet: the spread budget of the hand analysis, added in step 2, printed beside the 40-run Monte Carlo figure of ``spread``, added in step 3 (``sf`` schematic).
+     - The spread budget of the hand analysis gives 0.829 % one sigma with opamp1 inputs of 800 um² each and Q1 and Q2 of 72 and 9 units (finding H1). Tests ``test_opamp1_offset_gain_is_the_papers`` and ``test_opamp2_offset_gain_is_the_papers``. Not built yet: the 40-run Monte Carlo figure of ``spread`` beside it, added in step 3 (``sf`` schematic).
    * - D9 CI budget
      - On two cores, DRC, LVS, extraction and benches at five corners for two variants take about 57 of the 60 minutes before the ADC is added.
      - medium
@@ -70,7 +70,7 @@ pending list as a project specification row in ``signoff/bandgap.toml``.
      - The schematic step could not meet the startup rows without a startup, and each step was larger than one issue.
      - low
      - Eleven steps of about three hours each, every one ending in a signoff run.
-     - The eleven-step order of work in the architecture. The project is at step 1.
+     - The eleven-step order of work in the architecture. The project is at step 2.
    * - D11 Layout check fails clean cells
      - A check that demands a ring and dummies everywhere fails a clean cell that has no matched group.
      - high

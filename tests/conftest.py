@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "blocks/bandgap/layout")]
+sys.path[:0] = [str(ROOT), str(ROOT / "blocks/bandgap/layout"), str(ROOT / "blocks/bandgap/analysis")]
 
 from sg13prims.kit import Kit  # noqa: E402
 

@@ -25,13 +25,9 @@ def emitters(kit, built_npn8):
 
 
 def shifted(emitters, net, distance):
-    moved, done = [], False
-    for emitter in emitters:
-        if emitter.net == net and not done:
-            emitter = dataclasses.replace(emitter, x=emitter.x + distance)
-            done = True
-        moved.append(emitter)
-    return moved
+    """Every unit of a net moved by the same distance, so its centroid moves by that distance."""
+    return [dataclasses.replace(emitter, x=emitter.x + distance) if emitter.net == net else emitter
+            for emitter in emitters]
 
 
 def pitch(emitters):
@@ -42,7 +38,7 @@ def pitch(emitters):
 def test_every_unit_is_on_its_pattern_net(emitters):
     assert compare_to_pattern(emitters, PATTERN, NETS) == []
     counts = {net: sum(1 for emitter in emitters if emitter.net == net) for net in ("E1", "E2", "VSS")}
-    assert counts == {"E1": 8, "E2": 1, "VSS": 16}
+    assert counts == {"E1": 72, "E2": 9, "VSS": 40}
 
 
 def test_measured_centroids_meet_at_the_array_centre(emitters):
@@ -68,23 +64,22 @@ def test_unit_swapped_with_a_dummy_is_caught(emitters):
 
 def test_centroid_tolerance_just_inside_and_just_past(emitters):
     unit = pitch(emitters)
-    # one of eight Q1 units moved by d moves the Q1 centroid by d / 8
-    assert compare_to_pattern(shifted(emitters, "E1", 8 * 0.009 * unit), PATTERN, NETS) == []
-    faults = compare_to_pattern(shifted(emitters, "E1", 8 * 0.011 * unit), PATTERN, NETS)
+    assert compare_to_pattern(shifted(emitters, "E1", 0.009 * unit), PATTERN, NETS) == []
+    faults = compare_to_pattern(shifted(emitters, "E1", 0.011 * unit), PATTERN, NETS)
     assert len(faults) == 1 and "centroid of Q1" in faults[0]
 
 
 @pytest.mark.parametrize("q1, q2, worst", [(0.02, 0.03, "Q2"), (0.03, 0.02, "Q1")])
 def test_worst_centroid_is_named_in_either_order(emitters, q1, q2, worst):
     unit = pitch(emitters)
-    moved = shifted(shifted(emitters, "E1", 8 * q1 * unit), "E2", q2 * unit)
+    moved = shifted(shifted(emitters, "E1", q1 * unit), "E2", q2 * unit)
     faults = compare_to_pattern(moved, PATTERN, NETS)
     assert len(faults) == 1 and f"centroid of {worst}" in faults[0]
 
 
 def test_missing_unit_is_caught(emitters):
     faults = compare_to_pattern(emitters[1:], PATTERN, NETS)
-    assert faults == ["24 emitter windows where the pattern has 25 units"]
+    assert faults == ["120 emitter windows where the pattern has 121 units"]
 
 
 def test_cell_without_emitters_is_an_error(kit):

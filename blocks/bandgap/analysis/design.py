@@ -1,0 +1,157 @@
+import math
+from dataclasses import dataclass, field, replace
+
+import core
+from decks import TEMPS
+
+PAPER_K = 22.0
+VREF_TARGET = 0.60
+ICTAT_TARGET = 5.0e-6
+SPREAD_TARGET = 0.9
+# opamp1's pair sits about this far above ground, so its VGS carries that body effect
+OTA1_SOURCE = 0.4
+STARTUP_DIVIDER_UA = 1.0
+MIN_UNITS = {"Rb": 20, "Ra": 20}
+# a / b off K by 0.1 % tilts Vref by about 1.5 ppm/C
+K_TOLERANCE = 1e-3
+
+
+@dataclass(frozen=True)
+class Design:
+    ratio: int = 8
+    q2_units: int = 9
+    q3_units: int = 4
+    unit_w: float = 0.5
+    unit_l: float = 6.5
+    units: dict = field(default_factory=lambda: {"R1": 10, "R2": 2, "Rb": 24, "Ra": 76, "Rc": 152, "Rd": 152})
+    # pMOS bank in units of I_CTAT / p107
+    bank: dict = field(default_factory=lambda: {
+        "p107": 8, "p02": 2, "p01": 4, "p100": 1, "p101": 1,
+        "ota2_tail": 2, "nref": 1, "start_sense": 1, "start_bias": 1})
+    # nMOS copies of the nref diode
+    sinks: dict = field(default_factory=lambda: {"ota1_tail": 2, "vref_sink": 0})
+    # (kind, width um, length um)
+    sizes: dict = field(default_factory=lambda: {
+        "bank_unit": ("p", 8.0, 20.0),
+        "nref_unit": ("n", 16.0, 10.0),
+        "ota1_in": ("n", 80.0, 10.0),
+        "ota1_load": ("p", 8.0, 20.0),
+        "ota2_in": ("p", 10.0, 8.0),
+        "ota2_load": ("n", 8.0, 20.0),
+        "n99": ("n", 40.0, 0.5)})
+
+    @property
+    def q1_units(self):
+        return self.ratio * self.q2_units
+
+    @property
+    def m(self):
+        return self.bank["p107"] / self.bank["p100"]
+
+    @property
+    def alpha(self):
+        return 1.0 / self.m
+
+    @property
+    def mirror_ratio(self):
+        return self.bank["p107"] / self.bank["p02"]
+
+    @property
+    def tap_ratio(self):
+        return self.units["Rd"] / (self.units["Rc"] + self.units["Rd"])
+
+    def rprime_units(self):
+        return core.r_prime(self.units["Ra"], self.units["Rc"], self.units["Rd"])
+
+
+def state(design, ctat, index, offset=0.0):
+    """Every current and node of the core at one temperature of a corner, from equations (1) to (4)."""
+    temp = TEMPS[index]
+    unit = ctat["runit"][index]
+    units = design.units
+    vbe3 = ctat["vbe3"][index]
+    ictat = core.i_ctat(vbe3, design.rprime_units() * unit, design.mirror_ratio)
+    # equation (2) with the simulated difference of VBE2 and VBE1, which at these densities is above V_T ln 8
+    iptat = (ctat["vbe2"][index] - ctat["vbe1"][index] + offset) / (units["R1"] * unit)
+    r1, r2, rb = (units[name] * unit for name in ("R1", "R2", "Rb"))
+    vb = core.v_b(iptat, ictat, design.alpha, rb)
+    vref = core.v_ref(iptat, ictat, design.alpha, r1, r2, rb)
+    return {"temp": temp, "vbe3": vbe3, "vbe2": ctat["vbe2"][index], "vbe1": ctat["vbe1"][index],
+            "ictat": ictat, "iptat": iptat, "vb": vb, "vref": vref, "vx": vb + iptat * r1,
+            "ve": vb + ctat["vbe2"][index], "va": vbe3 * design.tap_ratio,
+            "bias": core.zero_load_bias(iptat, ictat, design.alpha), "unit_ohm": unit,
+            "iunit": ictat / design.bank["p107"], "ip02_deck": ctat["ip02"][index]}
+
+
+def supply_current(design, point, vdd):
+    """Zero-load supply current by branch, in A."""
+    unit = point["iunit"]
+    bank = design.bank
+    branches = {
+        "string (p100, p101, p107 and the output device)": point["iptat"] + point["ictat"] * (1 + design.alpha),
+        "p01 and p02": (bank["p01"] + bank["p02"]) * unit,
+        "opamp1 tail and its reference": (bank["nref"] + design.sinks["ota1_tail"]) * unit,
+        "opamp2 tail": bank["ota2_tail"] * unit,
+        "vref sink": design.sinks["vref_sink"] * unit,
+        "startup sense and comparator": (bank["start_sense"] + bank["start_bias"]) * unit,
+        "startup divider (budget)": STARTUP_DIVIDER_UA * 1e-6 * max(vdd - 0.8, 0.0) / 2.8,
+    }
+    return branches
+
+
+def delta_vbe(data):
+    return [two - one for one, two in zip(data["vbe1"], data["vbe2"])]
+
+
+def optimal_k(corner_data, design_ratio=8):
+    """The K that minimises the worst box tempco over every corner."""
+    def worst_box(k):
+        return max(core.box_tempco(TEMPS, [k * difference / math.log(design_ratio) + v for difference, v in
+                                           zip(delta_vbe(data), data["vbe3"])])
+                   for data in corner_data.values())
+    best = min((worst_box(k / 100), k / 100) for k in range(1000, 3000))
+    low, high = best[1] - 0.01, best[1] + 0.01
+    for _ in range(60):
+        one, two = low + (high - low) / 3, high - (high - low) / 3
+        if worst_box(one) < worst_box(two):
+            high = two
+        else:
+            low = one
+    return (low + high) / 2
+
+
+def size_ctat(design, typical, k, vref_target=VREF_TARGET, ictat_target=ICTAT_TARGET, rb_units=40):
+    """The unit length and Ra, Rc and Rd, so that Rb comes out near rb_units for the target Vref and I_CTAT."""
+    index = TEMPS.index(27)
+    vbe3 = typical["vbe3"][index]
+    b = vref_target / (k * core.thermal_voltage(27) + vbe3)
+    rprime = design.mirror_ratio * vbe3 / ictat_target
+    rb = b * rprime / (design.mirror_ratio * (1 + design.alpha))
+    # rppd: a fixed head resistance plus the sheet over the body, both read off the typical run
+    sheet = 260.0 / ((design.unit_w + 0.006) * 1e-6)
+    head = typical["runit"][index] - sheet * design.unit_l * 1e-6
+    length = round((rb / rb_units - head) / sheet * 1e6 / 0.05) * 0.05
+    unit = head + sheet * length * 1e-6
+    ra = round(rprime / 2 / unit)
+    return replace(design, unit_l=round(length, 2), units={**design.units, "Ra": ra, "Rc": ra, "Rd": ra})
+
+
+def choose_string(design, k, typical, vref_target=VREF_TARGET, r1_range=(2, 60), r2_range=(1, 40), rb_range=(20, 90)):
+    """R1, R2 and Rb in whole units with a / b nearest K, then Vref nearest its target."""
+    index = TEMPS.index(27)
+    rprime = design.rprime_units()
+    candidates = []
+    for r1 in range(*r1_range):
+        for r2 in range(*r2_range):
+            for rb in range(max(rb_range[0], MIN_UNITS["Rb"]), rb_range[1]):
+                a, b = core.coefficients(r1, r2, rb, rprime, design.alpha, design.mirror_ratio, design.ratio)
+                error = abs(a / b / k - 1)
+                if error > K_TOLERANCE:
+                    continue
+                trial = replace(design, units={**design.units, "R1": r1, "R2": r2, "Rb": rb})
+                point = state(trial, typical, index)
+                candidates.append((abs(point["vref"] / vref_target - 1) > 0.02, -point["bias"], error, trial))
+    if not candidates:
+        raise core.AnalysisError(f"no whole-unit string meets a / b = {k:.3f} within {K_TOLERANCE:.1%}")
+    candidates.sort(key=lambda item: item[:3])
+    return candidates[0][3]

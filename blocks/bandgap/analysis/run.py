@@ -1,0 +1,350 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import core
+import decks
+import design as designs
+import mos
+import spice
+import spread
+import study
+from decks import COARSE, TEMPS, Corner
+
+ROOT = Path(__file__).resolve().parents[3]
+LIMITS = ROOT / "signoff/bandgap.limits.toml"
+VALUES = Path(__file__).with_name("values.toml")
+WORKERS = 2
+LOW_SUPPLY = 1.8
+LOAD_SUPPLY = 2.5
+LOAD_CURRENT = 1e-3
+
+
+def corners(path=LIMITS):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+        return [Corner(row["name"], row["process"], row["res"], row["hbt"], row["temp"], row["vdd"])
+                for row in table["corner"]]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise core.AnalysisError(f"cannot read the corners from {path}: {error}") from error
+
+
+def parallel(function, items):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(function, items))
+
+
+def run_ctat(design, points, folder, q3_feed=None):
+    def one(corner):
+        text, probes = decks.ctat_deck(design, corner, q3_feed)
+        return corner.name, decks.run_sweep(text, probes, folder / f"ctat_{corner.name}")
+    return dict(parallel(one, points))
+
+
+def solve(points, folder):
+    design = designs.Design()
+    data = run_ctat(design, points, folder)
+    k = designs.optimal_k(data, design.ratio)
+    for _ in range(4):
+        sized = designs.size_ctat(design, data["tt"], k)
+        if sized == design:
+            break
+        design = sized
+        data = run_ctat(design, points, folder)
+        k = designs.optimal_k(data, design.ratio)
+    return designs.choose_string(design, k, data["tt"]), data, k
+
+
+def profile(design, data):
+    return {name: [designs.state(design, corner_data, index) for index in range(len(TEMPS))]
+            for name, corner_data in data.items()}
+
+
+def tempco_rows(states):
+    rows = {}
+    for name, points in states.items():
+        values = [point["vref"] for point in points]
+        tilt, curvature = core.tilt_and_curvature(TEMPS, values)
+        rows[name] = {"box": core.box_tempco(TEMPS, values), "tilt": tilt, "curvature": curvature}
+    return rows
+
+
+def k_rows(points, data, folder, ratio):
+    def probe(corner):
+        text, probes = decks.probe_deck(corner)
+        return corner.name, decks.run_sweep(text, probes, folder / f"probe_{corner.name}")
+    fixed = dict(parallel(probe, points))
+    rows = {}
+    for corner in points:
+        corner_data = data[corner.name]
+        thermal = [core.thermal_voltage(temp) for temp in TEMPS]
+        effective = [difference / math.log(ratio) for difference in designs.delta_vbe(corner_data)]
+        rows[corner.name] = {
+            "hbt": corner.hbt, "res": corner.res,
+            "k_ideal": core.k_coefficient(TEMPS, corner_data["vbe3"]),
+            "k_effective": -(corner_data["vbe3"][-1] - corner_data["vbe3"][0]) / (effective[-1] - effective[0]),
+            "k_fixed": core.k_coefficient(TEMPS, fixed[corner.name]["vbe"]),
+            "ideality": (effective[-1] - effective[0]) / (thermal[-1] - thermal[0])}
+    return rows
+
+
+def coarse(points):
+    return [points[TEMPS.index(temp)] for temp in COARSE]
+
+
+def characterise(design, states, points, folder):
+    def one(corner):
+        picked = coarse(states[corner.name])
+        unit = max(point["iunit"] for point in picked)
+        vref = max(point["vref"] for point in picked)
+        zero_load = max(point["bias"] + design.sinks["vref_sink"] * point["iunit"] for point in picked)
+        devices = {
+            "bank_unit": ("p", design.sizes["bank_unit"][1:], unit, 0.0, 0.0),
+            "nref_unit": ("n", design.sizes["nref_unit"][1:], unit, 0.0, 0.0),
+            "ota1_in": ("n", design.sizes["ota1_in"][1:], unit, designs.OTA1_SOURCE, 0.0),
+            "ota1_load": ("p", design.sizes["ota1_load"][1:], unit, 0.0, 0.0),
+            "ota2_in": ("p", design.sizes["ota2_in"][1:], unit, 0.0, 0.0),
+            "ota2_load": ("n", design.sizes["ota2_load"][1:], unit, 0.0, 0.0),
+            "n99": ("n", design.sizes["n99"][1:], max(zero_load, 1e-7), vref, 0.0),
+            "n99_load": ("n", design.sizes["n99"][1:], LOAD_CURRENT + zero_load, vref, 0.0)}
+        return corner.name, mos.characterise(corner.name, corner.mos, devices, folder / f"mos_{corner.name}")
+    return dict(parallel(one, points))
+
+
+def lowest(rows, name, margin, corner, temp):
+    """Keep the smallest margin seen for a limit, with where it was seen."""
+    if name not in rows or margin < rows[name][0]:
+        rows[name] = (margin, corner, temp)
+
+
+def limits_rows(design, states, devices, spread_sigma):
+    """Common-mode ranges and headroom at 1.8 V over -40 to 125 C at every corner: name to (margin, corner, temp)."""
+    rows = {}
+
+    def keep(name, margin, corner, temp):
+        lowest(rows, name, margin, corner, temp)
+
+    for corner, points in states.items():
+        mosdata = devices[corner]
+        for index, point in enumerate(coarse(points)):
+            temp = COARSE[index]
+            vgs = {name: values["vgs"][index] for name, values in mosdata.items()}
+            vsat = {name: values["vsat"][index] for name, values in mosdata.items()}
+            supply = LOW_SUPPLY
+            keep("opamp1 common mode above its lowest", point["ve"] - vgs["ota1_in"] - vsat["nref_unit"], corner, temp)
+            keep("opamp1 common mode below its highest",
+                 supply - vgs["ota1_load"] + vgs["ota1_in"] - vsat["ota1_in"] - point["ve"], corner, temp)
+            keep("opamp2 common mode below its highest",
+                 supply - vsat["bank_unit"] - vgs["ota2_in"] - point["va"], corner, temp)
+            keep("opamp2 common mode above its lowest",
+                 point["va"] + vgs["ota2_in"] - vgs["ota2_load"] - vsat["ota2_in"], corner, temp)
+            keep("p100 and p101 above e1 and e2", supply - point["ve"] - vsat["bank_unit"], corner, temp)
+            keep("p107 above vb", supply - point["vb"] - vsat["bank_unit"], corner, temp)
+            keep("p01 above Q3", supply - point["vbe3"] - vsat["bank_unit"], corner, temp)
+            keep("p02 above Ra", supply - point["va"] - vsat["bank_unit"], corner, temp)
+            keep("opamp2 output reaches the bank gate", supply - vgs["bank_unit"] - vsat["ota2_load"], corner, temp)
+            keep("sf stage at zero load, Vref 3 sigma high",
+                 supply - vsat["ota1_load"] - point["vref"] * (1 + 3 * spread_sigma) - vgs["n99"], corner, temp)
+            keep("sf stage at 1 mA and 2.5 V", LOAD_SUPPLY - vsat["ota1_load"] - point["vref"] - vgs["n99_load"],
+                 corner, temp)
+    return rows
+
+
+def supply_rows(design, states, points):
+    rows = {}
+    for corner in points:
+        point = states[corner.name][TEMPS.index(corner.temp)]
+        branches = designs.supply_current(design, point, corner.vdd)
+        rows[corner.name] = {"branches": branches, "total_ua": sum(branches.values()) * 1e6}
+    return rows
+
+
+def bias_rows(design, data, states, offset):
+    rows = {}
+    for name, corner_data in data.items():
+        index = TEMPS.index(TEMPS[0])
+        nominal = states[name][index]
+        shifted = designs.state(design, corner_data, index, offset=-3 * offset)
+        sink = design.sinks["vref_sink"] * nominal["iunit"]
+        rows[name] = {"nominal_ua": nominal["bias"] * 1e6, "three_sigma_ua": shifted["bias"] * 1e6,
+                      "with_sink_ua": (shifted["bias"] + sink) * 1e6}
+    return rows
+
+
+def size_sink(design, data, offset):
+    """The fewest nMOS copies on vref that keep the output device at 1 uA or more, cold, after 3 sigma."""
+    for count in range(0, 9):
+        trial = replace(design, sinks={**design.sinks, "vref_sink": count})
+        lowest = min(row["with_sink_ua"] for row in bias_rows(trial, data, profile(trial, data), offset).values())
+        if lowest >= core.BIAS_LIMIT_UA:
+            return trial
+    raise core.AnalysisError("eight sink copies do not keep the output device at 1 uA")
+
+
+def format_table(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    line = lambda items: "  ".join(str(item).ljust(width) for item, width in zip(items, widths)).rstrip()
+    return "\n".join([line(header), line(["-" * width for width in widths])] + [line(row) for row in rows])
+
+
+def values_text(design, k, states):
+    typical = states["tt"][TEMPS.index(27)]
+    lines = ["# Generated by blocks/bandgap/analysis/run.py (make analysis); do not edit.",
+             "# The schematics take their sizes from this file, and tests/test_values.py holds them to it.", "",
+             "[core]", f"ratio = {design.ratio}", f"m = {design.m:g}", f"mirror_ratio = {design.mirror_ratio:g}",
+             f"k = {k:.3f}", f"vref_v = {typical['vref']:.4f}", f"vb_v = {typical['vb']:.4f}",
+             f"iptat_ua = {typical['iptat'] * 1e6:.3f}", f"ictat_ua = {typical['ictat'] * 1e6:.3f}", "",
+             "[resistor]", 'device = "rppd"', f"w_um = {design.unit_w:g}", f"l_um = {design.unit_l:g}",
+             f"unit_ohm = {typical['unit_ohm']:.1f}"]
+    lines += [f"{name} = {count}" for name, count in design.units.items()]
+    lines += ["", "[bank]", f"w_um = {design.sizes['bank_unit'][1]:g}", f"l_um = {design.sizes['bank_unit'][2]:g}"]
+    lines += [f"{name} = {count}" for name, count in design.bank.items()]
+    lines += ["", "[nmos_copies]", f"w_um = {design.sizes['nref_unit'][1]:g}", f"l_um = {design.sizes['nref_unit'][2]:g}"]
+    lines += [f"{name} = {count}" for name, count in design.sinks.items()]
+    for name, (kind, width, length) in design.sizes.items():
+        if name in ("bank_unit", "nref_unit"):
+            continue
+        lines += ["", f"[device.{name}]", f'model = "sg13_hv_{"nmos" if kind == "n" else "pmos"}"',
+                  f"w_um = {width:g}", f"l_um = {length:g}"]
+    lines += ["", "[cells.bg_npn8]", f"q1_units = {design.q1_units}", f"q2_units = {design.q2_units}", "nx = 1",
+              "", "[cells.bg_q3]", f"q3_units = {design.q3_units}", "nx = 1"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="hand analysis of the bandgap core")
+    parser.add_argument("--out", default="build/analysis", help="run folder")
+    parser.add_argument("--values", default=None, help="where to write the values file (default: in the run folder)")
+    args = parser.parse_args(argv)
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    points = corners()
+    report = []
+
+    design, data, k = solve(points, folder)
+    states = profile(design, data)
+    typical = states["tt"][TEMPS.index(27)]
+
+    # mismatch draws and the spread budget
+    currents = {"npn": typical["ictat"] / design.m / design.q2_units}
+    currents.update({name: typical["iunit"] for name in design.sizes})
+    currents["n99"] = max(typical["bias"], 1e-7)
+    text, _ = spread.mismatch_deck(design, currents)
+    sigma = spread.sigmas(design, spice.run(text, folder / "mismatch"))
+    devices = characterise(design, states, points, folder)
+    index20 = COARSE.index(20)
+    gm_over_i = {name: values["gm_over_i"][index20] for name, values in devices["tt"].items()}
+    offset = spread.loop_offset(design, sigma, gm_over_i, typical)
+    design = size_sink(design, data, offset)
+    states = profile(design, data)
+    devices = characterise(design, states, points, folder)
+    budget = spread.budget(design, typical, sigma, gm_over_i)
+    total = core.root_sum_square([row[4] for row in budget])
+    as_built = replace(design, q2_units=1)
+    total_as_built = core.root_sum_square([row[4] for row in spread.budget(as_built, typical, sigma, gm_over_i)])
+
+    # every figure at every corner
+    tempco = tempco_rows(states)
+    supply = supply_rows(design, states, points)
+    bias = bias_rows(design, data, states, offset)
+    limits = limits_rows(design, states, devices, total / 100)
+    kinds = k_rows(points, data, folder, design.ratio)
+    comparison = study.compare({name: [point[name] for point in states["tt"]] for name in ("vref", "iptat", "ictat")},
+                               study.run(design, points[0], typical, folder / "study_tt"))
+
+    # curvature correction: Q3 and its divider fed by a current of the same size at 27 C that goes as T^x
+    q3_current = design.bank["p01"] * typical["iunit"]
+    feeds = {}
+    for exponent, label in ((0, "a constant current"), (1, "a PTAT current")):
+        fed = run_ctat(design, points, folder / f"q3_feed_{exponent}", q3_feed=(q3_current, exponent))
+        fed_k = designs.optimal_k(fed, design.ratio)
+        boxes = {name: core.box_tempco(TEMPS, [fed_k * difference / math.log(design.ratio) + vbe3 for difference, vbe3
+                                               in zip(designs.delta_vbe(values), values["vbe3"])])
+                 for name, values in fed.items()}
+        feeds[label] = (fed_k, boxes)
+
+    verdict_iq = core.check_iq({name: row["total_ua"] for name, row in supply.items()})
+    verdict_bias = core.check_bias({name: row["with_sink_ua"] for name, row in bias.items()})
+    verdict_tempco = core.check_tempco({name: row["box"] for name, row in tempco.items()})
+
+    report.append(f"bandgap core hand analysis, {len(points)} corners, run folder {folder}\n")
+    report.append(format_table(
+        ["corner", "hbt", "res", "K ideal V_T", "K with dVBE", "K fixed 2 uA", "dVBE / (V_T ln 8) slope"],
+        [[name, row["hbt"], row["res"], f"{row['k_ideal']:.2f}", f"{row['k_effective']:.2f}", f"{row['k_fixed']:.2f}",
+          f"{row['ideality']:.4f}"] for name, row in kinds.items()]))
+    report.append(f"\nK chosen for the least worst-corner tempco: {k:.3f} (the paper quotes about {designs.PAPER_K:g})")
+    equation_one = max(abs(point["ictat"] / (design.mirror_ratio * point["ip02_deck"]) - 1)
+                       for points in states.values() for point in points)
+    report.append(f"equation (1) against the current of Ra in the ctat runs: largest error {equation_one:.2e}\n")
+    report.append(format_table(["resistor", "units", "kohm at tt 27 C"],
+                               [[name, count, f"{count * typical['unit_ohm'] / 1e3:.1f}"]
+                                for name, count in design.units.items()]))
+    report.append(f"\nunit rppd w {design.unit_w} um l {design.unit_l} um, {typical['unit_ohm']:.0f} ohm; "
+                  f"m = {design.m:g}, p107 : p02 = {design.mirror_ratio:g}, Q1 : Q2 = {design.q1_units} : "
+                  f"{design.q2_units}, Q3 {design.q3_units} units\n")
+    report.append(format_table(
+        ["corner", "Vref V", "I_PTAT uA", "I_CTAT uA", "V_b V", "opamp1 cm V", "box ppm/C", "tilt", "curvature"],
+        [[corner.name, f"{states[corner.name][TEMPS.index(27)]['vref']:.4f}",
+          f"{states[corner.name][TEMPS.index(27)]['iptat'] * 1e6:.3f}",
+          f"{states[corner.name][TEMPS.index(27)]['ictat'] * 1e6:.3f}",
+          f"{states[corner.name][TEMPS.index(27)]['vb']:.3f}", f"{states[corner.name][TEMPS.index(27)]['ve']:.3f}",
+          f"{tempco[corner.name]['box']:.1f}", f"{tempco[corner.name]['tilt']:+.1f}",
+          f"{tempco[corner.name]['curvature']:.1f}"] for corner in points]))
+    report.append(f"\ntempco: worst {verdict_tempco['corner']} {verdict_tempco['tc_ppm']:.1f} ppm/C, margin "
+                  f"{verdict_tempco['margin_ppm']:.1f} to 60\n")
+    report.append(format_table(["Q3 fed by", "K"] + [corner.name for corner in points],
+                               [["p01 (as designed)", f"{k:.2f}"] + [f"{tempco[corner.name]['box']:.1f}" for corner in points]]
+                               + [[label, f"{fed_k:.2f}"] + [f"{boxes[corner.name]:.1f}" for corner in points]
+                                  for label, (fed_k, boxes) in feeds.items()]))
+    report.append("")
+    names = list(next(iter(supply.values()))["branches"])
+    report.append(format_table(["branch"] + [corner.name for corner in points],
+                               [[branch] + [f"{supply[corner.name]['branches'][branch] * 1e6:.2f}" for corner in points]
+                                for branch in names]
+                               + [["total uA"] + [f"{supply[corner.name]['total_ua']:.2f}" for corner in points]]))
+    report.append(f"\nsupply current: worst {verdict_iq['corner']} {verdict_iq['iq_ua']:.2f} uA, margin "
+                  f"{verdict_iq['margin_ua']:.2f} uA to 40\n")
+    report.append(format_table(["corner at -40 C", "I_PTAT - I_CTAT/m uA", "after 3 sigma", "with the sink"],
+                               [[name, f"{row['nominal_ua']:.3f}", f"{row['three_sigma_ua']:.3f}",
+                                 f"{row['with_sink_ua']:.3f}"] for name, row in bias.items()]))
+    report.append(f"\nopamp1 loop offset {offset * 1e3:.3f} mV one sigma; vref sink {design.sinks['vref_sink']} "
+                  f"nMOS copies; lowest output-device bias {verdict_bias['bias_ua']:.3f} uA at "
+                  f"{verdict_bias['corner']}\n")
+    report.append(format_table(["limit at 1.8 V, -40 to 125 C", "margin V", "corner", "temp C"],
+                               [[name, f"{margin:+.3f}", corner, temp] for name, (margin, corner, temp) in limits.items()]))
+    report.append("")
+    report.append(format_table(["mismatch term", "sigma", "dVref/d", "Vref sigma %"],
+                               [[name, f"{value:.3g}", f"{slope:.3g}", f"{percent:.3f}"]
+                                for name, _, value, slope, percent in budget]))
+    report.append(f"\nspread: {total:.3f} % one sigma against a target of {designs.SPREAD_TARGET} % "
+                  f"({total_as_built:.3f} % with Q1 : Q2 = 8 : 1 single units)")
+    paper_gain = (design.units["R1"] + design.units["R2"] + design.units["Rb"]) / design.units["R1"]
+    report.append(f"offset gain of opamp1 per the paper's Section II-D: {paper_gain:.3f}, numerically "
+                  f"{spread.gain(design, typical, 'os1', 1e-4):.3f}\n")
+    report.append(format_table(["study against analysis", "analysis", "study", "error", "tolerance", "agrees"],
+                               [[name, f"{expected:.6g}", f"{found:.6g}", f"{error:+.3g}", f"{tolerance:g}",
+                                 "yes" if agrees else "NO"] for name, expected, found, error, tolerance, agrees
+                                in comparison]))
+    text = "\n".join(report) + "\n"
+    print(text)
+    (folder / "report.txt").write_text(text)
+    target = Path(args.values) if args.values else folder / "values.toml"
+    target.write_text(values_text(design, k, states))
+    failed = [row[0] for row in comparison if not row[5]]
+    if failed:
+        print(f"analysis: the study deck disagrees on {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (core.AnalysisError, spice.SpiceError) as error:
+        print(f"analysis: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -9,8 +9,9 @@ in.
 The first block is a low-output-impedance bandgap reference on 3.3 V devices, with a
 source-follower (`sf`) or an LDO-style (`ldo`) output stage, after the low-output-impedance
 bandgap paper. A single-slope ADC fed by the reference follows. The bandgap is built in steps. At
-present its 1:8 npn13G2 array `bg_npn8` is drawn, netlisted and signed off in DRC, LVS and
-extraction. Everything still open is listed in `signoff/pending`, which CI prints on every run.
+present its hand analysis is code (`blocks/bandgap/analysis`) and its 1:8 npn13G2 array `bg_npn8`
+is drawn, netlisted and signed off in DRC, LVS and extraction. Everything still open is listed in
+`signoff/pending`, which CI prints on every run.
 
 ## Commands
 
@@ -20,11 +21,13 @@ machine's tools.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every netlist (xschem) and layout (`klayout -zz`) from source, then runs `signoff run signoff/bandgap.toml` |
+| `make` | runs the hand analysis, builds every netlist (xschem) and layout (`klayout -zz`) from source, then runs `signoff run signoff/bandgap.toml` |
+| `make analysis` | runs the hand analysis of the bandgap core with ngspice and fails when the committed `values.toml` differs from what it writes |
+| `make values` | runs the hand analysis and rewrites `blocks/bandgap/analysis/values.toml` |
 | `make test` | builds the netlists and layouts that the tests read, then runs the unit tests with pytest |
 
-`bash .ci/run` does the same as CI: it installs the apt packages it uses, runs `make test` and
-`make`, prints `signoff/pending` and the minutes of each part against the budget, and fails when
+`bash .ci/run` does the same as CI: it installs the apt packages it uses, runs `make test`,
+`make analysis` and `make`, prints `signoff/pending` and the minutes of each part against the budget, and fails when
 the tests fail or `signoff run` ends in FAIL or ERROR. It passes with an empty HOME.
 
 ## Sign-off
@@ -40,7 +43,7 @@ project until every row is met.
 
 | Cell | Contents | Ports | State |
 |---|---|---|---|
-| `bg_npn8` | Q1 (8 units) and Q2 (1 unit) of npn13G2, Nx = 1, le = 0.9 um, we = 0.07 um, in a 3 × 3 common centroid with Q2 in the centre, a border of 16 dummy units and a ptap ring | `BC1`, `E1`, `BC2`, `E2`, `VSS` | DRC, LVS and extraction pass |
+| `bg_npn8` | Q1 (72 units) and Q2 (9 units) of npn13G2, Nx = 1, le = 0.9 um, we = 0.07 um, in a 9 × 9 common centroid with Q2 on every other site about the centre, a border of 40 dummy units and a ptap ring | `BC1`, `E1`, `BC2`, `E2`, `VSS` | DRC, LVS and extraction pass |
 | `bg_res`, `bg_q3`, `bg_pmirror`, `bg_ota1`, `bg_ota2`, `bg_start`, `bandgap_sf`, `bandgap_ldo` | the rest of the core and the two output stages | | not drawn yet |
 
 In `bg_npn8` each unit is diode-connected (base tied to collector). `BC1` and `BC2` are the

@@ -2,9 +2,10 @@
 
 The reference sums a PTAT and a CTAT current in one resistor string, after Section II-A of the
 low-output-impedance bandgap paper, with diode-connected npn13G2 transistors in place of the
-paper's substrate PNPs. Q1 (eight units) and Q2 (one unit) set the PTAT current through R1 as
-V_T ln 8. Q3 and opamp2 set the CTAT current. Opamp1 drives the output device, an nMOS follower
-in variant `sf` and a pMOS pass device in variant `ldo`.
+paper's substrate PNPs. Q1 (72 units) and Q2 (9 units) set the PTAT current through R1 from the
+difference of their VBE, about V_T ln 8. Q3 and opamp2 set the CTAT current. Opamp1 drives the
+output device, an nMOS follower in variant `sf` and a pMOS pass device in variant `ldo`. The
+hand analysis in `analysis/` solves the core and writes the values that the schematics use.
 
 ## Ports
 
@@ -18,10 +19,13 @@ in variant `sf` and a pMOS pass device in variant `ldo`.
 
 | Cell | State |
 |---|---|
-| `bg_npn8` | drawn (`layout/bg_npn8.py`), schematic typed out by `xschem/bg_npn8_sch.py` from the same unit pattern, DRC, LVS and extraction pass |
+| `bg_npn8` | drawn (`layout/bg_npn8.py`), schematic typed out by `xschem/bg_npn8_sch.py` from the same unit pattern, DRC, LVS (121 devices) and extraction pass |
 | `bg_res`, `bg_q3`, `bg_pmirror`, `bg_ota1`, `bg_ota2`, `bg_start`, `bandgap_sf`, `bandgap_ldo` | not drawn yet |
 
-`bg_npn8` measures 1481.9 um² (figure `bg_npn8.area_um2` of `signoff run signoff/bandgap.toml`).
+`bg_npn8` measures 6387.5 um² with 877.8 fF of wiring (figures `bg_npn8.area_um2` and
+`bg_npn8.wiring_fF` of `signoff run signoff/bandgap.toml`). It holds 72 and 9 units rather than
+8 and 1 because the kit draws a 10 % saturation current for every npn13G2 instance, which with
+single units alone spreads Vref by 2.2 % one sigma (see the spread budget of the analysis).
 Every unit is strapped exactly as its mirror image about the centre column, and a test holds
 each metal and via layer of the built GDS to that symmetry.
 
