@@ -12,6 +12,10 @@ The second review of the plan was made by reading the architecture, and nothing 
 For each of its cases the rule is in the bandgap's block description, and the case is held on the
 pending list as a project specification row in ``signoff/bandgap.toml``.
 
+The hand analysis of step 2 changed the plan (H1 to H3). Those changes and the design values were
+reviewed once more by a reviewer who had only the brief, the plan, the first review and the
+analysis, and who simulated its cases with the kit's models (R1 to R5).
+
 .. list-table::
    :header-rows: 1
    :widths: 14 30 8 26 22
@@ -25,7 +29,7 @@ pending list as a project specification row in ``signoff/bandgap.toml``.
      - At zero load n99 or p99 supplies only the R2 current, I_PTAT − I_CTAT/m, which can reach zero at −40 °C with a 3 sigma opamp1 offset. The output device then cuts off and the loop loses control.
      - high
      - The hand analysis keeps I_PTAT − I_CTAT/m at 1 uA or more at −40 °C at every corner after a 3 sigma offset, or a sink from the core mirror on ``vref`` carries the bias.
-     - The hand analysis shows that the string alone gives 0.43 uA at −40 °C after a 3 sigma loop offset, so one nMOS copy of the bank reference sinks current from ``vref`` and the lowest bias is 1.102 uA (``make analysis``). Tests ``test_bias_just_past_1_ua_fails``, ``test_lowest_bias_in_both_orders`` and ``test_sink_is_the_fewest_copies_that_hold_1_ua``. Not built yet: the ``dc`` bench at ss_cold and fs_cold, added in step 3 (``sf`` schematic).
+     - The hand analysis shows that the string alone gives 0.687 uA at −40 °C after a 3 sigma loop offset, so one nMOS copy of the bank reference sinks current from ``vref`` and the lowest bias is 1.360 uA (``make analysis``). Tests ``test_bias_just_past_1_ua_fails``, ``test_lowest_bias_in_both_orders`` and ``test_sink_is_the_fewest_copies_that_hold_1_ua``. Not built yet: the ``dc`` bench at ss_cold and fs_cold, added in step 3 (``sf`` schematic).
    * - D2 Startup fooled by the output stage
      - In ``ldo`` at ss_cold and 1.8 V the output device holds Vref up while the core is dead, so a startup that senses Vref never injects.
      - high
@@ -45,12 +49,12 @@ pending list as a project specification row in ``signoff/bandgap.toml``.
      - I_CTAT = VBE3 / R' is 1.45 times higher cold with bcs resistors than at ff_hot. A current budget checked at ff_hot reaches about 50 uA at fs_cold against the 40 uA limit.
      - high
      - The hand analysis sums every branch at every corner, p01 and p02 run at I_CTAT/4, and the startup diode is fed from the supply.
-     - The hand analysis sums every branch at every corner, the startup's budget included, and finds fs_cold worst at 21.08 uA (``make analysis``). Tests ``test_iq_just_past_40_ua_fails`` and ``test_worst_supply_current_in_both_orders``. Not built yet: the ``iq`` row at fs_cold, added in step 3.
+     - The hand analysis sums every branch at every corner, the startup's budget included, and finds fs_cold worst at 21.42 uA (``make analysis``). Tests ``test_iq_just_past_40_ua_fails`` and ``test_worst_supply_current_in_both_orders``. Not built yet: the ``iq`` row at fs_cold, added in step 3.
    * - D6 V_T coefficient K from a fixed-current probe
      - Q3's current scales as VBE3/R and rppd has tc1 = +170 ppm/K, so K is about 16.4 to 16.6 rather than the 15.8 of a fixed 2 uA probe. A design at 15.8 leaves about 50 ppm/°C of tilt before the hbt corners (about ±20 ppm/°C) and the curvature (about 30 ppm/°C) are added.
      - high
      - K is taken from an ngspice run of the whole CTAT generator at its own bias, and curvature and tilt are printed at every corner.
-     - K comes from the CTAT generator at every corner: 18.3 to 19.2 with V_T ln 8 against 15.4 to 16.0 for the fixed probe, and 17.34 as designed (finding H2). The study deck of the whole core agrees with the analysis on dVref/dT at −40 °C and 125 °C to 0.2 uV/K against a tolerance of 15 uV/K, checked by ``make analysis``. Tests ``test_study_with_the_ptat_term_doubled_fails_on_the_slopes`` and ``test_worst_tempco_in_both_orders``. Not built yet: the ``tempco`` row at every corner, added in step 3.
+     - K comes from the CTAT generator at every corner: 18.3 to 19.2 with V_T ln 8 against 15.4 to 16.0 for the fixed probe, and 17.18 without leakage, 17.16 as built (findings H2 and R3). The study deck of the whole core agrees with the analysis on dVref/dT at −40 °C and 125 °C to 0.05 uV/K against a tolerance of 15 uV/K, checked by ``make analysis``. Tests ``test_study_with_the_ptat_term_doubled_fails_on_the_slopes`` and ``test_worst_tempco_in_both_orders``. Not built yet: the ``tempco`` row at every corner, added in step 3.
    * - D7 Which coefficient of V_T
      - The paper's equation (4) can be read with the V_T coefficient factored out or as printed. The two readings differ by a factor of about 2.5 in the PTAT term.
      - high
@@ -60,7 +64,7 @@ pending list as a project specification row in ``signoff/bandgap.toml``.
      - Near Vref = 0.3 V an opamp1 offset moves Vref by about 0.72 %/mV, so a 10u/1u input pair alone gives 2.2 % sigma against the 1 % allowed.
      - high
      - Device areas are allocated term by term (opamp1 inputs at least 150 um² each, opamp2 pair 40 um², p107 and p02 at least 100 um²), and all six resistors sit in one array.
-     - The spread budget of the hand analysis gives 0.829 % one sigma with opamp1 inputs of 800 um² each and Q1 and Q2 of 72 and 9 units (finding H1). Tests ``test_opamp1_offset_gain_is_the_papers`` and ``test_opamp2_offset_gain_is_the_papers``. Not built yet: the 40-run Monte Carlo figure of ``spread`` beside it, added in step 3 (``sf`` schematic).
+     - The spread budget of the hand analysis gives 0.849 % one sigma with opamp1 inputs of 800 um² each and Q1 and Q2 of 72 and 9 units (finding H1). Tests ``test_opamp1_offset_gain_is_the_papers`` and ``test_opamp2_offset_gain_is_the_papers``. Not built yet: the 40-run Monte Carlo figure of ``spread`` beside it, added in step 3 (``sf`` schematic).
    * - D9 CI budget
      - On two cores, DRC, LVS, extraction and benches at five corners for two variants take about 57 of the 60 minutes before the ADC is added.
      - medium
@@ -106,3 +110,43 @@ pending list as a project specification row in ``signoff/bandgap.toml``.
      - high
      - Binding project rows ``startup_residual`` (every corner) and ``startup_residual_hot`` (3.6 V, 125 °C, every process corner) hold the residue to 0.02 uA.
      - Not built yet: both rows, added with the startup in step 4. Pending rows ``bandgap:spec:startup_residual`` and ``bandgap:spec:startup_residual_hot`` hold the case.
+   * - H1 One Q2 unit spreads Vref by 2.2 %
+     - The kit's mismatch model draws the saturation current of every npn13G2 instance with a 10 % sigma. With Q1 and Q2 as 8 and 1 single units the spread budget gives 2.171 % one sigma against the 1 % allowed.
+     - high
+     - ``bg_npn8`` holds 72 and 9 units in a 9 × 9 common centroid, which brings the budget to 0.849 %.
+     - The spread budget of ``make analysis``, ``tests/test_values.py`` (the schematic against the generated values) and LVS of ``bg_npn8`` with 121 devices in ``signoff run``. Not built yet: the 40-run Monte Carlo, added in step 3.
+   * - H2 VBE2 − VBE1 is not V_T ln 8
+     - The npn13G2 model has a forward emission coefficient of 1.018 that rises by 1.5e-4 per K, so VBE2 − VBE1 rises about 8 % faster than V_T ln 8, and the leakage of R3 adds about 1.5 %. A design with V_T ln 8 puts K about 1.6 too high, which tilts Vref by about 130 ppm/°C.
+     - high
+     - Equation (2) takes the simulated difference of VBE2 and VBE1.
+     - The study deck comparison of ``make analysis`` at 27 °C and on dVref/dT at −40 °C and 125 °C.
+   * - H3 The PTAT feed of Q3 makes the tempco worse
+     - The plan feeds Q3 from a current closer to PTAT where the worst corner leaves less than 15 ppm/°C. In the ideal deck a PTAT feed raises the worst corner from 40.5 to 48.5 ppm/°C, because the steeper VBE2 − VBE1 already bends Vref the other way.
+     - medium
+     - The margin is 19.5 ppm/°C with the p01 feed, so no correction is used. A feed constant over temperature gives 27.8 ppm/°C and is the correction to use if the margin is lost.
+     - The Q3 feed table of ``make analysis``.
+   * - R1 Tempco at ss_cold with a five-transistor opamp1
+     - With a five-transistor opamp1 at 1.8 V the input device on the diode side of the load keeps about 0.25 V of drain voltage while the other sits near 0.9 V. The offset is −0.77 mV at −40 °C and moves with temperature. The reviewer's run gave 55.1 ppm/°C at ss_cold with the earlier string.
+     - high
+     - The analysis now takes this offset and the bank's output conductance at each corner's supply, and gives 43.7 ppm/°C at ss_cold with the present string. Opamp1 must hold both sides of its pair at equal drain voltages, which the schematic step chooses.
+     - The table of opamp1 and the bank at each supply in ``make analysis``. Not built yet: the ``tempco`` row at every corner, added in step 3.
+   * - R2 PSRR at 100 Hz with a five-transistor opamp1
+     - The same offset follows the supply. The reviewer's ac run gave 41.3 dB at ss_cold against the 50 dB limit, and the analysis gives 2.4 to 3.9 mV/V of line, 49 dB at ss_cold.
+     - high
+     - The same opamp1 topology requirement as R1.
+     - Pending row ``miss:opamp1_supply_coupling``. Not built yet: the ``psrr`` and ``line`` rows, added in step 3.
+   * - R3 Diode leakage missing from the analysis decks
+     - The decks simulated one unit of each diode and copied only its emitter current, so the collector-substrate leakage of the other units (85 pA a unit at 125 °C, 1 % of a Q1 unit) was lost. With it the worst corner moved by up to 7 ppm/°C for the earlier string.
+     - medium
+     - The decks copy the substrate current too and bias Q1 and Q2 at the string's ``x`` and ``vb``. Equation (4) takes the leakage off the diodes' emitter current, and the string is chosen by its worst corner with leakage.
+     - The study deck of ``make analysis``, which simulates the core with real diodes, agrees to 0.05 uV/K at 125 °C. Test ``test_leakage_leaves_the_string_in_both_models``.
+   * - R4 Load step with 1 nF slew-limited
+     - With 1 nF on VREF the step from 1 mA to 10 uA settles in 50.3 to 56.2 us at tt and 52.3 us at ss_cold against 50 us. Only the 10 uA load, the string and the 0.63 uA sink pull Vref back, and opamp1 turns n99 off with at most its 1.25 uA tail.
+     - medium
+     - The reviewer's run reached 36 to 39 us with an opamp1 tail of 7 units and a sink of 8 units, which costs about 9.7 uA at fs_cold (about 31 uA in all). The sizes are chosen with the load-step bench.
+     - Pending row ``miss:loadstep_cload_slew``. Not built yet: the load-step benches with 1 nF, added with the dynamic rows of the ``sf`` stage.
+   * - R5 Area goal
+     - The device outlines of the generated values and the drawn ``bg_npn8`` add up to 16.5k of the 20k um² goal before dummies, rings, routing, n99, the startup and the compensation.
+     - low
+     - The bank unit is halved to 8/10 um, which raises the spread budget only to 0.849 %. Compensation uses MOS capacitors where it can.
+     - Not built yet: the area of the whole layout, measured in step 8. The goal is not a binding row.

@@ -21,7 +21,8 @@ def fake_ctat(vbe3_at_27=0.62, slope=-1.75e-3, unit=1500.0):
     vbe3 = [vbe3_at_27 + slope * (temp - 27) for temp in TEMPS]
     vbe1 = [0.54 + slope * (temp - 27) for temp in TEMPS]
     vbe2 = [one + core.thermal_voltage(temp) * math.log(8) for one, temp in zip(vbe1, TEMPS)]
-    return {"vbe3": vbe3, "vbe1": vbe1, "vbe2": vbe2, "ip02": [0.0] * len(TEMPS), "runit": [unit] * len(TEMPS)}
+    return {"vbe3": vbe3, "vbe1": vbe1, "vbe2": vbe2, "ip02": [0.0] * len(TEMPS), "runit": [unit] * len(TEMPS),
+            "leak1": [0.0] * len(TEMPS), "leak2": [0.0] * len(TEMPS)}
 
 
 # equations (1) to (4)
@@ -219,6 +220,19 @@ def test_perturbed_model_at_rest_is_equation_four():
     assert spread.vref_perturbed(design, point) == pytest.approx(point["vref"], rel=1e-9)
 
 
+def test_leakage_leaves_the_string_in_both_models():
+    design = designs.Design()
+    data = fake_ctat()
+    data["leak1"] = [5e-9] * len(TEMPS)
+    data["leak2"] = [1e-9] * len(TEMPS)
+    point = designs.state(design, data, TEMPS.index(27))
+    dry = designs.state(design, fake_ctat(), TEMPS.index(27))
+    unit = 1500.0
+    expected = 5e-9 * design.units["R2"] * unit - 1e-9 * design.units["Rb"] * unit
+    assert point["vref"] - dry["vref"] == pytest.approx(expected, rel=1e-6)
+    assert spread.vref_perturbed(design, point) == pytest.approx(point["vref"], rel=1e-9)
+
+
 def test_opamp1_offset_gain_is_the_papers():
     design = designs.Design()
     point = designs.state(design, fake_ctat(), TEMPS.index(27))
@@ -304,17 +318,30 @@ def test_optimal_k_balances_two_corners_in_either_order():
     assert low < one < high
 
 
-def test_string_meets_k_or_fails():
+def test_string_is_near_k_and_its_vref_target_or_fails():
     design = designs.Design()
-    data = fake_ctat()
-    chosen = designs.choose_string(design, 17.0, data)
+    data = {"tt": fake_ctat()}
+    k = designs.optimal_k(data)
+    chosen = designs.choose_string(design, k, data)
     units = chosen.units
     a, b = core.coefficients(units["R1"], units["R2"], units["Rb"], chosen.rprime_units(), chosen.alpha,
                              chosen.mirror_ratio, chosen.ratio)
-    assert abs(a / b / 17.0 - 1) <= designs.K_TOLERANCE
+    assert abs(a / b / k - 1) <= designs.K_SPAN
     assert units["Rb"] >= designs.MIN_UNITS["Rb"]
+    point = designs.state(chosen, data["tt"], TEMPS.index(27))
+    assert point["vref"] == pytest.approx(designs.VREF_TARGET, rel=0.02)
     with pytest.raises(core.AnalysisError):
         designs.choose_string(design, 1000.0, data)
+
+
+@pytest.mark.parametrize("order", [("flat", "tilted"), ("tilted", "flat")])
+def test_string_is_chosen_by_its_worst_corner_in_either_order(order):
+    design = designs.Design()
+    corners = {"flat": fake_ctat(), "tilted": fake_ctat(slope=-1.85e-3)}
+    data = {name: corners[name] for name in order}
+    chosen = designs.choose_string(design, designs.optimal_k(data), data)
+    other = designs.choose_string(design, designs.optimal_k(data), {name: data[name] for name in reversed(order)})
+    assert chosen.units == other.units
 
 
 def test_sink_is_the_fewest_copies_that_hold_1_ua():

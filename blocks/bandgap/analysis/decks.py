@@ -29,11 +29,13 @@ def chain(name, top, bottom, count):
 
 
 def diodes(name, anode, cathode, count):
-    """count equal diode-connected units as one device and a copy of its current, which is the
-    same operating point without mismatch and many times faster to solve."""
-    lines = [f"X{name} {anode} {anode} {name}_e 0 npn13G2 Nx=1", f"V{name}s {name}_e {cathode} 0"]
+    """count equal diode-connected units as one device and copies of its emitter and substrate
+    currents, which is the same operating point without mismatch and many times faster to solve.
+    The substrate copy matters: at 125 C each unit leaks about 85 pA, 1 % of a Q1 unit."""
+    lines = [f"X{name} {name}_a {name}_a {name}_e {name}_s npn13G2 Nx=1", f"V{name}a {anode} {name}_a 0",
+             f"V{name}e {name}_e {cathode} 0", f"V{name}s {name}_s 0 0"]
     if count > 1:
-        lines.append(f"F{name} {anode} {cathode} V{name}s {count - 1}")
+        lines += [f"F{name}e {anode} {cathode} V{name}e {count - 1}", f"F{name}s {anode} 0 V{name}s {count - 1}"]
     return lines
 
 
@@ -60,17 +62,20 @@ def ctat_generator(design, q3_feed=None):
     return lines
 
 
-def ctat_deck(design, corner, q3_feed=None):
+def ctat_deck(design, corner, q3_feed=None, string=(0.5, 0.5)):
     bank = design.bank
     lines = [f"bandgap ctat generator at {corner.name}", *spice.model_lines(corner.mos, corner.res, corner.hbt), OPTIONS]
     lines += ctat_generator(design, q3_feed)
-    # the diodes at their share of the core current, emitters grounded
+    # the diodes at their share of the core current, with emitters at the string's x and vb,
+    # because their collector-substrate leakage depends on the collector voltage
     lines += [f"Fp100 0 e1 Vp02 {bank['p100'] / bank['p02']:.12g}", f"Fp101 0 e2 Vp02 {bank['p101'] / bank['p02']:.12g}"]
-    lines += diodes("Q1", "e1", "0", design.q1_units)
-    lines += diodes("Q2", "e2", "0", design.q2_units)
+    lines += [f"Vx x 0 {string[0]:.3f}", f"Vb vb 0 {string[1]:.3f}"]
+    lines += diodes("Q1", "e1", "x", design.q1_units)
+    lines += diodes("Q2", "e2", "vb", design.q2_units)
     lines += ["Vunit runit 0 1", "Xunit runit 0 bg_unit"]
     lines += [f".nodeset v(q3)=0.7 v(tap)={0.7 * design.tap_ratio:.3f} v(a)={0.7 * design.tap_ratio:.3f}"]
-    probes = {"vbe3": "v(q3)", "vbe1": "v(e1)", "vbe2": "v(e2)", "ip02": "i(Vp02)", "runit": "-1/i(Vunit)"}
+    probes = {"vbe3": "v(q3)", "vbe1": "v(e1)-v(x)", "vbe2": "v(e2)-v(vb)", "ip02": "i(Vp02)",
+              "runit": "-1/i(Vunit)", "leak1": f"i(VQ1s)*{design.q1_units}", "leak2": f"i(VQ2s)*{design.q2_units}"}
     lines += sweep(probes)
     return "\n".join(lines + [".end", ""]), probes
 

@@ -12,8 +12,8 @@ SPREAD_TARGET = 0.9
 OTA1_SOURCE = 0.4
 STARTUP_DIVIDER_UA = 1.0
 MIN_UNITS = {"Rb": 20, "Ra": 20}
-# a / b off K by 0.1 % tilts Vref by about 1.5 ppm/C
-K_TOLERANCE = 1e-3
+# strings are searched within this much of the ideal K, and chosen by their worst corner
+K_SPAN = 0.05
 
 
 @dataclass(frozen=True)
@@ -32,7 +32,7 @@ class Design:
     sinks: dict = field(default_factory=lambda: {"ota1_tail": 2, "vref_sink": 0})
     # (kind, width um, length um)
     sizes: dict = field(default_factory=lambda: {
-        "bank_unit": ("p", 8.0, 20.0),
+        "bank_unit": ("p", 8.0, 10.0),
         "nref_unit": ("n", 16.0, 10.0),
         "ota1_in": ("n", 80.0, 10.0),
         "ota1_load": ("p", 8.0, 20.0),
@@ -74,12 +74,14 @@ def state(design, ctat, index, offset=0.0):
     # equation (2) with the simulated difference of VBE2 and VBE1, which at these densities is above V_T ln 8
     iptat = (ctat["vbe2"][index] - ctat["vbe1"][index] + offset) / (units["R1"] * unit)
     r1, r2, rb = (units[name] * unit for name in ("R1", "R2", "Rb"))
-    vb = core.v_b(iptat, ictat, design.alpha, rb)
-    vref = core.v_ref(iptat, ictat, design.alpha, r1, r2, rb)
-    return {"temp": temp, "vbe3": vbe3, "vbe2": ctat["vbe2"][index], "vbe1": ctat["vbe1"][index],
+    # collector-substrate leakage leaves the string, which at 125 C is about 1 % of Q1's current
+    leak1, leak2 = ctat["leak1"][index], ctat["leak2"][index]
+    vb = core.v_b(iptat, ictat, design.alpha, rb) - leak2 * rb
+    vref = core.v_ref(iptat, ictat, design.alpha, r1, r2, rb) - leak2 * rb + leak1 * r2
+    return {"leak1": leak1, "leak2": leak2, "temp": temp, "vbe3": vbe3, "vbe2": ctat["vbe2"][index], "vbe1": ctat["vbe1"][index],
             "ictat": ictat, "iptat": iptat, "vb": vb, "vref": vref, "vx": vb + iptat * r1,
             "ve": vb + ctat["vbe2"][index], "va": vbe3 * design.tap_ratio,
-            "bias": core.zero_load_bias(iptat, ictat, design.alpha), "unit_ohm": unit,
+            "bias": core.zero_load_bias(iptat, ictat, design.alpha) + leak1, "unit_ohm": unit,
             "iunit": ictat / design.bank["p107"], "ip02_deck": ctat["ip02"][index]}
 
 
@@ -136,22 +138,36 @@ def size_ctat(design, typical, k, vref_target=VREF_TARGET, ictat_target=ICTAT_TA
     return replace(design, unit_l=round(length, 2), units={**design.units, "Ra": ra, "Rc": ra, "Rd": ra})
 
 
-def choose_string(design, k, typical, vref_target=VREF_TARGET, r1_range=(2, 60), r2_range=(1, 40), rb_range=(20, 90)):
-    """R1, R2 and Rb in whole units with a / b nearest K, then Vref nearest its target."""
+def choose_string(design, k, corner_data, vref_target=VREF_TARGET, r1_range=(2, 60), r2_range=(1, 60),
+                  rb_range=(20, 90)):
+    """R1, R2 and Rb in whole units: among strings with a / b within K_SPAN of K and Vref within 2 % of
+    its target, the one with the lowest worst-corner box tempco, leakage included."""
     index = TEMPS.index(27)
     rprime = design.rprime_units()
-    candidates = []
+    # Vref(T) = c1 dVBE + c2 VBE3 + Rb (-leak2 R_unit) + R2 (leak1 R_unit), one set of terms a corner
+    terms = {name: (delta_vbe(data), data["vbe3"], [-leak * unit for leak, unit in zip(data["leak2"], data["runit"])],
+                    [leak * unit for leak, unit in zip(data["leak1"], data["runit"])])
+             for name, data in corner_data.items()}
+    typical = terms.get("tt") or next(iter(terms.values()))
+    best = None
     for r1 in range(*r1_range):
         for r2 in range(*r2_range):
             for rb in range(max(rb_range[0], MIN_UNITS["Rb"]), rb_range[1]):
                 a, b = core.coefficients(r1, r2, rb, rprime, design.alpha, design.mirror_ratio, design.ratio)
-                error = abs(a / b / k - 1)
-                if error > K_TOLERANCE:
+                if abs(a / b / k - 1) > K_SPAN:
                     continue
-                trial = replace(design, units={**design.units, "R1": r1, "R2": r2, "Rb": rb})
-                point = state(trial, typical, index)
-                candidates.append((abs(point["vref"] / vref_target - 1) > 0.02, -point["bias"], error, trial))
-    if not candidates:
-        raise core.AnalysisError(f"no whole-unit string meets a / b = {k:.3f} within {K_TOLERANCE:.1%}")
-    candidates.sort(key=lambda item: item[:3])
-    return candidates[0][3]
+                c1 = (r1 + r2 + rb) / r1
+                vref = c1 * typical[0][index] + b * typical[1][index] + rb * typical[2][index] + r2 * typical[3][index]
+                if abs(vref / vref_target - 1) > 0.02:
+                    continue
+                worst = 0.0
+                for delta, vbe3, under, over in terms.values():
+                    curve = [c1 * d + b * v + rb * u + r2 * o for d, v, u, o in zip(delta, vbe3, under, over)]
+                    worst = max(worst, core.box_tempco(TEMPS, curve))
+                if best is None or worst < best[0]:
+                    best = (worst, r1, r2, rb)
+    if best is None:
+        raise core.AnalysisError(f"no whole-unit string has a / b within {K_SPAN:.0%} of {k:.3f} "
+                                 f"and Vref within 2 % of {vref_target} V")
+    _, r1, r2, rb = best
+    return replace(design, units={**design.units, "R1": r1, "R2": r2, "Rb": rb})

@@ -3,8 +3,8 @@ import math
 import spice
 from decks import COARSE, OPTIONS, read_sweep, sweep
 
-# drain-source steps of the copy that finds each device's saturation voltage
-STEPS = tuple(round(0.05 * index, 3) for index in range(1, 21))
+# drain-source steps of the copies that find each device's saturation voltage and output conductance
+STEPS = tuple(round(0.05 * index, 3) for index in range(1, 21)) + tuple(round(0.1 * index, 3) for index in range(11, 35))
 SATURATED = 0.95
 
 
@@ -61,7 +61,19 @@ def characterise(corner_name, process, devices, folder):
     result = {}
     for name in devices:
         vgs = data[f"{name}_vgs"]
-        vsat = [saturation([data[f"{name}_c{index}"][point] for index in range(len(STEPS))])
-                for point in range(len(COARSE))]
-        result[name] = {"vgs": vgs, "vsat": vsat, "gm_over_i": data[f"{name}_gmi"]}
+        ratios = [[data[f"{name}_c{index}"][point] for index in range(len(STEPS))] for point in range(len(COARSE))]
+        result[name] = {"vgs": vgs, "vsat": [saturation(row) for row in ratios], "ratios": ratios,
+                        "gm_over_i": data[f"{name}_gmi"]}
     return result
+
+
+def copy_ratio(ratios, vds):
+    """Current of a copy at a drain-source voltage over its diode's, between the drain steps."""
+    if vds <= STEPS[0]:
+        raise spice.SpiceError(f"a copy at {vds:.3f} V is below the first drain step, so it is out of saturation")
+    if vds >= STEPS[-1]:
+        raise spice.SpiceError(f"a copy at {vds:.3f} V is beyond the last drain step of {STEPS[-1]} V")
+    for (low, high), (below, above) in zip(zip(STEPS, STEPS[1:]), zip(ratios, ratios[1:])):
+        if low <= vds <= high:
+            return below + (above - below) * (vds - low) / (high - low)
+    raise spice.SpiceError(f"no drain step brackets {vds} V")

@@ -39,25 +39,33 @@ def parallel(function, items):
         return list(pool.map(function, items))
 
 
-def run_ctat(design, points, folder, q3_feed=None):
+def run_ctat(design, points, folder, q3_feed=None, string=(0.5, 0.5)):
     def one(corner):
-        text, probes = decks.ctat_deck(design, corner, q3_feed)
+        text, probes = decks.ctat_deck(design, corner, q3_feed, string)
         return corner.name, decks.run_sweep(text, probes, folder / f"ctat_{corner.name}")
     return dict(parallel(one, points))
 
 
 def solve(points, folder):
+    """Size the CTAT side, choose the string, and repeat until the string's x and vb, at which
+    the diodes are simulated, stay within 10 mV."""
     design = designs.Design()
-    data = run_ctat(design, points, folder)
-    k = designs.optimal_k(data, design.ratio)
-    for _ in range(4):
-        sized = designs.size_ctat(design, data["tt"], k)
-        if sized == design:
-            break
-        design = sized
-        data = run_ctat(design, points, folder)
+    string = (0.5, 0.5)
+    chosen = None
+    # Ra can toggle by one unit between rounds, so the CTAT side is sized twice and then held
+    for _ in range(2):
+        data = run_ctat(design, points, folder, string=string)
+        design = designs.size_ctat(design, data["tt"], designs.optimal_k(data, design.ratio))
+    for _ in range(8):
+        data = run_ctat(design, points, folder, string=string)
         k = designs.optimal_k(data, design.ratio)
-    return designs.choose_string(design, k, data["tt"]), data, k
+        picked = designs.choose_string(design, k, data)
+        point = designs.state(picked, data["tt"], TEMPS.index(27))
+        moved = (round(point["vx"], 2), round(point["vb"], 2))
+        if picked == chosen and moved == string:
+            return picked, data, k, string
+        chosen, string = picked, moved
+    raise core.AnalysisError("the design did not settle in eight rounds of the CTAT run")
 
 
 def profile(design, data):
@@ -155,6 +163,52 @@ def limits_rows(design, states, devices, spread_sigma):
     return rows
 
 
+def interpolate(temps, values, temp):
+    for (low, high), (below, above) in zip(zip(temps, temps[1:]), zip(values, values[1:])):
+        if low <= temp <= high:
+            return below + (above - below) * (temp - low) / (high - low)
+    raise core.AnalysisError(f"{temp} C lies outside {temps[0]} to {temps[-1]} C")
+
+
+def supply_shift(design, point, mosdata, index, vdd):
+    """Vref moved by a five-transistor opamp1 whose loads see unequal drain voltages, and by the
+    bank's output conductance, at one supply; returns (shift in V, opamp1 offset in V)."""
+    load = mosdata["ota1_load"]
+    pair = mosdata["ota1_in"]
+    gate = point["vref"] + mosdata["n99"]["vgs"][index]
+    mirror = vdd - load["vgs"][index]
+    tail = point["ve"] - pair["vgs"][index]
+    # each side of the pair and of its load sees its own drain voltage
+    load_error = (mos.copy_ratio(load["ratios"][index], vdd - gate)
+                  - mos.copy_ratio(load["ratios"][index], load["vgs"][index]))
+    pair_error = (mos.copy_ratio(pair["ratios"][index], gate - tail)
+                  - mos.copy_ratio(pair["ratios"][index], mirror - tail))
+    offset = (load_error - pair_error) / pair["gm_over_i"][index]
+    bank = mosdata["bank_unit"]["ratios"][index]
+    reference = mos.copy_ratio(bank, vdd - point["va"])
+    drains = {"p107": point["vb"], "p100": point["ve"], "p101": point["ve"], "p01": point["vbe3"]}
+    change = {name: mos.copy_ratio(bank, vdd - node) / reference - 1 for name, node in drains.items()}
+    return spread.vref_perturbed(design, point, os1=offset, **change) - spread.vref_perturbed(design, point), offset
+
+
+def real_stage_rows(design, states, devices, points):
+    """Tempco at each corner's supply and line from 1.8 to 3.6 V with the systematic errors above."""
+    rows = {}
+    for corner in points:
+        picked = coarse(states[corner.name])
+        mosdata = devices[corner.name]
+        shifts = [supply_shift(design, point, mosdata, index, corner.vdd) for index, point in enumerate(picked)]
+        moved = [point["vref"] + interpolate(COARSE, [shift for shift, _ in shifts], temp)
+                 for temp, point in zip(TEMPS, states[corner.name])]
+        line = []
+        for vdd in (LOW_SUPPLY, 2.7, 3.6):
+            at = [supply_shift(design, point, mosdata, index, vdd)[0] for index, point in enumerate(picked)]
+            line.append(interpolate(COARSE, at, corner.temp))
+        rows[corner.name] = {"offset_cold_mv": shifts[0][1] * 1e3, "offset_hot_mv": shifts[-1][1] * 1e3,
+                             "box": core.box_tempco(TEMPS, moved), "line_mv_per_v": (max(line) - min(line)) / 1.8 * 1e3}
+    return rows
+
+
 def supply_rows(design, states, points):
     rows = {}
     for corner in points:
@@ -226,7 +280,7 @@ def main(argv=None):
     points = corners()
     report = []
 
-    design, data, k = solve(points, folder)
+    design, data, k, string = solve(points, folder)
     states = profile(design, data)
     typical = states["tt"][TEMPS.index(27)]
 
@@ -254,6 +308,7 @@ def main(argv=None):
     bias = bias_rows(design, data, states, offset)
     limits = limits_rows(design, states, devices, total / 100)
     kinds = k_rows(points, data, folder, design.ratio)
+    real = real_stage_rows(design, states, devices, points)
     comparison = study.compare({name: [point[name] for point in states["tt"]] for name in ("vref", "iptat", "ictat")},
                                study.run(design, points[0], typical, folder / "study_tt"))
 
@@ -261,7 +316,7 @@ def main(argv=None):
     q3_current = design.bank["p01"] * typical["iunit"]
     feeds = {}
     for exponent, label in ((0, "a constant current"), (1, "a PTAT current")):
-        fed = run_ctat(design, points, folder / f"q3_feed_{exponent}", q3_feed=(q3_current, exponent))
+        fed = run_ctat(design, points, folder / f"q3_feed_{exponent}", q3_feed=(q3_current, exponent), string=string)
         fed_k = designs.optimal_k(fed, design.ratio)
         boxes = {name: core.box_tempco(TEMPS, [fed_k * difference / math.log(design.ratio) + vbe3 for difference, vbe3
                                                in zip(designs.delta_vbe(values), values["vbe3"])])
@@ -277,14 +332,19 @@ def main(argv=None):
         ["corner", "hbt", "res", "K ideal V_T", "K with dVBE", "K fixed 2 uA", "dVBE / (V_T ln 8) slope"],
         [[name, row["hbt"], row["res"], f"{row['k_ideal']:.2f}", f"{row['k_effective']:.2f}", f"{row['k_fixed']:.2f}",
           f"{row['ideality']:.4f}"] for name, row in kinds.items()]))
-    report.append(f"\nK chosen for the least worst-corner tempco: {k:.3f} (the paper quotes about {designs.PAPER_K:g})")
+    units = design.units
+    a, b = core.coefficients(units["R1"], units["R2"], units["Rb"], design.rprime_units(), design.alpha,
+                             design.mirror_ratio, design.ratio)
+    report.append(f"\nK for the least worst-corner tempco without leakage: {k:.3f}; a / b of the chosen string, "
+                  f"chosen with leakage: {a / b:.3f} (the paper quotes about {designs.PAPER_K:g})")
     equation_one = max(abs(point["ictat"] / (design.mirror_ratio * point["ip02_deck"]) - 1)
                        for points in states.values() for point in points)
     report.append(f"equation (1) against the current of Ra in the ctat runs: largest error {equation_one:.2e}\n")
     report.append(format_table(["resistor", "units", "kohm at tt 27 C"],
                                [[name, count, f"{count * typical['unit_ohm'] / 1e3:.1f}"]
                                 for name, count in design.units.items()]))
-    report.append(f"\nunit rppd w {design.unit_w} um l {design.unit_l} um, {typical['unit_ohm']:.0f} ohm; "
+    report.append(f"\ndiodes simulated with x at {string[0]} V and vb at {string[1]} V")
+    report.append(f"unit rppd w {design.unit_w} um l {design.unit_l} um, {typical['unit_ohm']:.0f} ohm; "
                   f"m = {design.m:g}, p107 : p02 = {design.mirror_ratio:g}, Q1 : Q2 = {design.q1_units} : "
                   f"{design.q2_units}, Q3 {design.q3_units} units\n")
     report.append(format_table(
@@ -302,6 +362,11 @@ def main(argv=None):
                                + [[label, f"{fed_k:.2f}"] + [f"{boxes[corner.name]:.1f}" for corner in points]
                                   for label, (fed_k, boxes) in feeds.items()]))
     report.append("")
+    report.append(format_table(
+        ["corner", "opamp1 offset -40 C mV", "at 125 C mV", "box ppm/C", "line mV/V"],
+        [[name, f"{row['offset_cold_mv']:+.3f}", f"{row['offset_hot_mv']:+.3f}", f"{row['box']:.1f}",
+          f"{row['line_mv_per_v']:.2f}"] for name, row in real.items()]))
+    report.append("(five-transistor opamp1 and the bank's output conductance, at each corner's supply)\n")
     names = list(next(iter(supply.values()))["branches"])
     report.append(format_table(["branch"] + [corner.name for corner in points],
                                [[branch] + [f"{supply[corner.name]['branches'][branch] * 1e6:.2f}" for corner in points]

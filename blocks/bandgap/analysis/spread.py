@@ -69,8 +69,8 @@ def vref_perturbed(design, point, **change):
         vbe3 = point["vbe3"] + change.get("vbe3", 0.0) + thermal * math.log(q3 / nominal_q3)
     delta = thermal * math.log(design.ratio * current["p101"] / current["p100"]) + change.get("os1", 0.0)
     iptat = delta / resistor["R1"]
-    vb = resistor["Rb"] * (iptat + current["p101"] + current["p107"])
-    return vb + iptat * resistor["R1"] + (iptat - current["p100"]) * resistor["R2"]
+    vb = resistor["Rb"] * (iptat + current["p101"] - point["leak2"] + current["p107"])
+    return vb + iptat * resistor["R1"] + (iptat - current["p100"] + point["leak1"]) * resistor["R2"]
 
 
 def gain(design, point, parameter, step):

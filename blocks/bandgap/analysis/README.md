@@ -9,7 +9,7 @@ analysis` fails when the committed `values.toml` is not what the analysis writes
 rewrites it.
 
 Every figure below was printed by one `make analysis` run on the committed sources (report in
-`build/analysis/report.txt`). The run takes about 1.5 minutes on two ngspice threads.
+`build/analysis/report.txt`). The run takes about 2.5 minutes on two ngspice threads.
 
 ## Equations
 
@@ -21,12 +21,14 @@ ground. The mirror bank copies the current of p02, which opamp2 forces through R
 | (1) | I_CTAT = (p107 / p02) VBE3 / R', R' = Ra (Rc + Rd) / Rd | p107 : p02 = 4, so p02 runs at I_CTAT / 4 |
 | (2) | I_PTAT = (VBE2 − VBE1) / R1 | VBE2 − VBE1 from the CTAT run, in place of V_T ln 8 |
 | (3) | V_b = Rb (I_PTAT + I_CTAT (1 + α)) | α = 1 / m |
-| (4) | Vref = I_PTAT (R1 + R2 + Rb) + I_CTAT (Rb + α (Rb − R2)) | |
+| (4) | Vref = I_PTAT (R1 + R2 + Rb) + I_CTAT (Rb + α (Rb − R2)) − I_L2 Rb + I_L1 R2 | I_L1, I_L2: collector-substrate leakage of Q1 and Q2 |
 
 Each diode passes its whole emitter current into the string, so the paper's α = 1 / (m (β + 1))
-becomes α = 1 / m, with m = p107 / p100 = 8. Written as Vref = a (VBE2 − VBE1) / ln 8 + b VBE3,
+becomes α = 1 / m, with m = p107 / p100 = 8. The diodes do lose their collector-substrate
+leakage to ground, about 85 pA a unit at 125 °C, which is 1 % of a Q1 unit's current and moves
+dVref/dT at 125 °C by 23 uV/K, so the leakage terms are kept. Written as Vref = a (VBE2 − VBE1) / ln 8 + b VBE3,
 with a = ln 8 (R1 + R2 + Rb) / R1 and b = (p107 / p02)(Rb + α (Rb − R2)) / R', the first-order
-tempco vanishes where a / b = K. Because all six resistors are made of one rppd unit, a and b
+tempco vanishes where a / b = K, leakage aside. Because all six resistors are made of one rppd unit, a and b
 are ratios of unit counts and do not move between resistor corners. Equation (1) agrees with
 the current of Ra in the CTAT runs to 1.1e-4 at every corner and temperature.
 
@@ -34,25 +36,29 @@ the current of Ra in the CTAT runs to 1.1e-4 at every corner and temperature.
 
 The CTAT generator is simulated with real npn13G2 and rppd units and an ideal opamp2 and mirror
 bank (`decks.py`), from −40 to 125 °C in steps of 1 °C at each corner. K is taken over the ends
-of the range, so that Vref at −40 °C and at 125 °C is equal.
+of the range, so that Vref at −40 °C and at 125 °C is equal. Q1 and Q2 are simulated with their
+emitters at the string's `x` (0.55 V) and `vb` (0.49 V), because their leakage depends on the
+collector voltage.
 
 | Corner | hbt | res | K with V_T ln 8 | K with VBE2 − VBE1 | K of Nx = 1 at a fixed 2 uA |
 |---|---|---|---|---|---|
-| tt | typ | typ | 18.77 | 17.37 | 15.77 |
-| ss_cold | wcs | wcs | 18.51 | 17.13 | 15.44 |
-| ff_hot | bcs | bcs | 18.93 | 17.53 | 16.01 |
-| sf_hot | bcs | wcs | 19.17 | 17.74 | 16.01 |
-| fs_cold | wcs | bcs | 18.28 | 16.92 | 15.44 |
+| tt | typ | typ | 18.77 | 17.15 | 15.77 |
+| ss_cold | wcs | wcs | 18.51 | 16.89 | 15.44 |
+| ff_hot | bcs | bcs | 18.93 | 17.32 | 16.01 |
+| sf_hot | bcs | wcs | 19.17 | 17.49 | 16.01 |
+| fs_cold | wcs | bcs | 18.28 | 16.72 | 15.44 |
 
-The design takes K = 17.344, the value that gives the lowest worst-corner box tempco.
+Without leakage, K = 17.181 gives the lowest worst-corner box tempco. The string is then chosen
+among all whole-unit strings with a / b within 5 % of that K and Vref within 2 % of its target,
+by its worst-corner box tempco with leakage, and comes out at a / b = 17.162.
 
 The three figures differ for two reasons. Q3 runs at p01 less the divider current, which
 scales as VBE3 / R and so falls with temperature, while the rppd units rise by about 120 ppm/K
 (the sheet's +170 ppm/K less the heads). VBE3 therefore falls faster than at a fixed current,
 and K with V_T ln 8 is 2.7 to 3.2 above the fixed-current figure. The npn13G2 model also has a
-forward emission coefficient of 1.018 that rises by 1.5e-4 per K, so VBE2 − VBE1 of Q2 and Q1
-rises 8.0 % faster than V_T ln 8. The design uses the simulated difference, which lowers K by
-1.4. The paper's figure of about 22 belongs to its substrate pnp devices at their own bias, and
+forward emission coefficient of 1.018 that rises by 1.5e-4 per K, and the leakage takes more
+of Q1's current than of Q2's when hot, so VBE2 − VBE1 rises 9.3 to 9.6 % faster than V_T ln 8.
+The design uses the simulated difference, which lowers K by about 1.6. The paper's figure of about 22 belongs to its substrate pnp devices at their own bias, and
 no figure here depends on it.
 
 ## Design values
@@ -62,47 +68,70 @@ no figure here depends on it.
 | Q1 : Q2 | 72 : 9 npn13G2 units, Nx = 1 |
 | Q3 | 4 npn13G2 units, Nx = 1 |
 | rppd unit | w 0.5 um, l 2.8 um, 1562 Ω at tt, 27 °C |
-| R1, R2, Rb | 21, 32 and 43 units (32.8, 50.0 and 67.2 kΩ) |
+| R1, R2, Rb | 17, 18 and 41 units (26.6, 28.1 and 64.0 kΩ) |
 | Ra, Rc, Rd | 162 units each (253.1 kΩ), so R' / Ra = 2 |
 | mirror bank units | p107 8, p02 2, p01 4, p100 1, p101 1, opamp2 tail 2, nMOS reference 1, startup 2 |
 | nMOS copies of the reference | opamp1 tail 2, sink on `vref` 1 |
-| Vref, V_b | 0.5993 V, 0.4917 V at tt, 27 °C |
-| I_PTAT, I_CTAT | 1.678 uA, 5.016 uA at tt, 27 °C |
+| Vref, V_b | 0.5898 V, 0.4941 V at tt, 27 °C |
+| I_PTAT, I_CTAT | 2.073 uA, 5.016 uA at tt, 27 °C |
 
 The Vref target is 0.60 V. At 1.8 V the `sf` stage needs Vref + VGS(n99) + VDSAT of opamp1's
-load below the supply. With Vref 3 sigma high (2.5 %) the margin is 0.144 V at ss_cold, and
-with 1 mA at 2.5 V it is 0.278 V. A higher Vref would eat that margin, and a lower one would
+load below the supply. With Vref 3 sigma high (2.5 %) the margin is 0.148 V at ss_cold, and
+with 1 mA at 2.5 V it is 0.288 V. A higher Vref would eat that margin, and a lower one would
 need a smaller unit and more units in Ra, Rc and Rd, because Rb must hold at least 20 units.
 
 ## Currents and tempco at every corner
 
 | Corner | Vref (V) | I_PTAT (uA) | I_CTAT (uA) | V_b (V) | opamp1 input (V) | Box tempco (ppm/°C) | Tilt | Curvature |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.5993 | 1.678 | 5.016 | 0.492 | 1.087 | 29.4 | −1.8 | 28.5 |
-| ss_cold | 0.6025 | 1.538 | 4.640 | 0.495 | 1.096 | 38.3 | +18.7 | 27.8 |
-| ff_hot | 0.5972 | 1.846 | 5.486 | 0.489 | 1.081 | 36.6 | −14.9 | 28.9 |
-| sf_hot | 0.5945 | 1.538 | 4.534 | 0.486 | 1.076 | 48.4 | −33.6 | 29.7 |
-| fs_cold | 0.6053 | 1.846 | 5.613 | 0.498 | 1.107 | 49.2 | +36.8 | 27.1 |
+| tt | 0.5898 | 2.073 | 5.016 | 0.494 | 1.089 | 22.3 | +2.4 | 23.5 |
+| ss_cold | 0.5930 | 1.900 | 4.640 | 0.497 | 1.098 | 29.4 | +24.6 | 23.2 |
+| ff_hot | 0.5878 | 2.280 | 5.486 | 0.492 | 1.083 | 30.4 | −12.4 | 23.6 |
+| sf_hot | 0.5851 | 1.900 | 4.534 | 0.489 | 1.075 | 40.5 | −27.0 | 24.7 |
+| fs_cold | 0.5958 | 2.281 | 5.613 | 0.500 | 1.106 | 39.1 | +38.8 | 22.2 |
 
 Currents and voltages are at 27 °C. Tilt is the end-to-end slope of Vref and curvature the box
 tempco of what is left. The hbt corners shift VBE3 and the resistor corners shift Q3's current,
-and at sf_hot and fs_cold both tilt the same way. The worst corner is fs_cold at 49.2 ppm/°C,
-which leaves 10.8 ppm/°C to the 60 ppm/°C limit for the real opamps, offsets and layout.
+and at sf_hot and fs_cold both tilt the same way. The worst corner is sf_hot at 40.5 ppm/°C,
+which leaves 19.5 ppm/°C to the 60 ppm/°C limit for the real opamps, offsets and layout. That is
+above the 15 ppm/°C below which the plan asks for a curvature correction, so Q3 stays fed from
+p01.
 
-That is less than the 15 ppm/°C the plan asks for, so a curvature correction was tried in the
-ideal deck by feeding Q3 and its divider from a current of the same size at 27 °C that goes as
-T to a chosen power.
+Other feeds were tried in the ideal deck, with Q3 and its divider fed from a current of the same
+size at 27 °C that goes as T to a chosen power, and K chosen again without leakage.
 
 | Q3 fed by | K | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| p01 (as designed) | 17.34 | 29.4 | 38.3 | 36.6 | 48.4 | 49.2 |
-| a current constant over temperature | 15.70 | 9.3 | 20.8 | 19.9 | 25.6 | 25.6 |
-| a PTAT current | 13.74 | 30.2 | 20.0 | 36.6 | 53.8 | 53.8 |
+| p01 (as designed) | 17.18 | 22.3 | 29.4 | 30.4 | 40.5 | 39.1 |
+| a current constant over temperature | 15.55 | 10.8 | 25.1 | 23.4 | 27.8 | 27.8 |
+| a PTAT current | 13.64 | 25.6 | 16.2 | 31.4 | 48.5 | 48.5 |
 
 The PTAT feed that the plan names makes the worst corner worse, because the steeper VBE2 − VBE1
-already bends Vref the other way. A current constant over temperature halves the worst corner.
-The circuit that supplies it is not chosen yet, so the values above are for the p01 feed, and
-the open item is listed in `signoff/pending`.
+already bends Vref the other way. A current constant over temperature would gain about 13 ppm/°C
+at the worst corner, and is the correction to use if the schematic loses the margin.
+
+## Opamp1 and the mirror bank at each supply
+
+A five-transistor opamp1 (nMOS pair, pMOS mirror load) does not hold its two sides at the same
+drain voltage. The diode side of the load sits at VSG below VDD, and the output side at the gate
+of n99, Vref + VGS above ground. At 1.8 V the input device on the diode side is left with about
+0.25 V. The analysis takes the current of each side from the copies of the device
+characterisation and refers the difference to the input. The same is done for the output
+conductance of the bank. Each figure is at the corner's own supply, and line runs from 1.8 to
+3.6 V at the corner's temperature.
+
+| Corner | Opamp1 offset at −40 °C (mV) | at 125 °C (mV) | Box tempco (ppm/°C) | Line (mV/V) |
+|---|---|---|---|---|
+| tt | +0.570 | +0.577 | 21.0 | 2.90 |
+| ss_cold | −0.775 | −0.372 | 43.7 | 3.50 |
+| ff_hot | +0.827 | +0.804 | 29.4 | 2.52 |
+| sf_hot | −0.597 | −0.262 | 32.0 | 2.44 |
+| fs_cold | +0.747 | +0.727 | 37.5 | 3.93 |
+
+With this opamp the worst tempco moves to ss_cold at 43.7 ppm/°C, and line takes up to
+3.93 mV/V of the 5 mV/V allowed. The same coupling sets the DC supply rejection, and 3.5 mV/V is
+49 dB, under the 50 dB that the PSRR row asks for at 100 Hz. Opamp1 therefore needs a topology
+whose two sides see equal drain voltages, which the schematic step chooses.
 
 ## Supply current
 
@@ -110,32 +139,32 @@ Zero-load current by branch at each corner's own temperature and supply, in uA.
 
 | Branch | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| string (p100, p101, p107 and the output device) | 7.32 | 7.24 | 6.97 | 5.74 | 8.72 |
+| string (p100, p101, p107 and the output device) | 7.72 | 7.52 | 7.56 | 6.23 | 9.06 |
 | p01 and p02 | 3.76 | 4.04 | 3.00 | 2.46 | 4.87 |
 | opamp1 tail and its reference | 1.88 | 2.02 | 1.50 | 1.23 | 2.43 |
 | opamp2 tail | 1.25 | 1.35 | 1.00 | 0.82 | 1.62 |
 | sink on `vref` | 0.63 | 0.67 | 0.50 | 0.41 | 0.81 |
 | startup sense and comparator | 1.25 | 1.35 | 1.00 | 0.82 | 1.62 |
 | startup divider (budget, 1 uA at 3.6 V) | 0.89 | 0.36 | 1.00 | 0.36 | 1.00 |
-| total | 16.99 | 17.03 | 14.97 | 11.83 | 21.08 |
+| total | 17.39 | 17.31 | 15.56 | 12.32 | 21.42 |
 
-The worst corner is fs_cold at 21.08 uA, 18.92 uA inside the 40 uA limit. The startup is
+The worst corner is fs_cold at 21.42 uA, 18.58 uA inside the 40 uA limit. The startup is
 counted as two bank units and a divider budget of 1 uA at 3.6 V, which the startup step must
 keep.
 
 ## Zero-load bias of the output device
 
-At zero load the output device carries I_PTAT − I_CTAT/m and the sink. The opamp1 loop offset
+At zero load the output device carries I_PTAT − I_CTAT/m, Q1's leakage and the sink. The opamp1 loop offset
 is everything that adds to VBE2 − VBE1, which is the Q1 and Q2 saturation currents, the opamp1
-input and load pairs and p100 against p101. It is 0.994 mV one sigma.
+input and load pairs and p100 against p101. It is 1.001 mV one sigma.
 
 | Corner at −40 °C | I_PTAT − I_CTAT/m (uA) | After a 3 sigma loop offset | With the sink |
 |---|---|---|---|
-| tt | 0.563 | 0.472 | 1.201 |
-| ss_cold | 0.512 | 0.429 | 1.102 |
-| ff_hot | 0.622 | 0.522 | 1.321 |
-| sf_hot | 0.522 | 0.439 | 1.102 |
-| fs_cold | 0.610 | 0.510 | 1.321 |
+| tt | 0.867 | 0.754 | 1.483 |
+| ss_cold | 0.791 | 0.687 | 1.360 |
+| ff_hot | 0.956 | 0.832 | 1.631 |
+| sf_hot | 0.801 | 0.697 | 1.360 |
+| fs_cold | 0.944 | 0.820 | 1.631 |
 
 The string alone cannot hold 1 uA, so one nMOS copy of the bank reference (I_CTAT/8) sinks
 current from `vref`. It is the fewest copies that keep 1 uA at every corner.
@@ -150,17 +179,17 @@ temperatures.
 
 | Limit | Margin (V) | Corner | Temperature (°C) |
 |---|---|---|---|
-| opamp1 input above its lowest common mode | +0.096 | sf_hot | 125 |
-| opamp1 input below its highest common mode | +0.062 | fs_cold | −40 |
-| opamp2 input below its highest common mode | +0.260 | fs_cold | −25 |
+| opamp1 input above its lowest common mode | +0.112 | sf_hot | 125 |
+| opamp1 input below its highest common mode | +0.067 | fs_cold | −40 |
+| opamp2 input below its highest common mode | +0.310 | fs_cold | −25 |
 | opamp2 input above its lowest common mode | +0.040 | sf_hot | 125 |
-| p100 and p101 above `e1` and `e2` | +0.335 | fs_cold | −25 |
-| p107 above `vb` | +1.026 | fs_cold | −25 |
-| p01 above Q3 | +0.827 | fs_cold | −25 |
-| p02 above Ra | +1.188 | fs_cold | −25 |
-| opamp2 output reaches the bank gate | +0.511 | fs_cold | −10 |
-| `sf` stage at zero load, Vref 3 sigma high | +0.144 | ss_cold | 5 |
-| `sf` stage at 1 mA and 2.5 V | +0.278 | ss_cold | 125 |
+| p100 and p101 above `e1` and `e2` | +0.389 | fs_cold | −25 |
+| p107 above `vb` | +1.079 | fs_cold | −25 |
+| p01 above Q3 | +0.877 | fs_cold | −25 |
+| p02 above Ra | +1.238 | fs_cold | −25 |
+| opamp2 output reaches the bank gate | +0.625 | fs_cold | −10 |
+| `sf` stage at zero load, Vref 3 sigma high | +0.148 | ss_cold | 5 |
+| `sf` stage at 1 mA and 2.5 V | +0.288 | ss_cold | 125 |
 
 The opamp margins hold for five-transistor stages of the sizes in `values.toml`. The schematic
 step chooses the opamp topologies and must hold these limits with them.
@@ -170,23 +199,23 @@ step chooses the opamp topologies and must hold these limits with them.
 Each term is the one-sigma spread of a device parameter, from 64 draws of the device at its bias
 with the kit's mismatch models at tt, 27 °C (`spread.py`), times its gain into Vref. The gains
 come from a model of the core that applies each error branch by branch. Its gain for an opamp1
-offset is 4.571, which is the paper's (R1 + R2 + Rb) / R1 of Section II-D.
+offset is 4.471, which is the paper's (R1 + R2 + Rb) / R1 of Section II-D.
 
 | Term | Sigma | dVref / d | Vref sigma (%) |
 |---|---|---|---|
-| Q1 and Q2 (72 and 9 units), saturation current | 0.932 mV | 4.57 | 0.711 |
-| opamp1 input pair (80/10 um) | 0.324 mV | 4.57 | 0.247 |
-| opamp1 load pair, referred to its input | 0.100 mV | 4.57 | 0.077 |
-| Q3 (4 units) | 1.32 mV | 0.571 | 0.126 |
-| opamp2 input pair (10/8 um) | 0.691 mV | 1.19 | 0.137 |
-| opamp2 load pair, referred to its input | 0.888 mV | 1.19 | 0.176 |
-| p02, p01, p107, p100, p101 currents | 0.07 to 0.20 % | | 0.005 to 0.088 |
-| R1, R2, Rb | 0.18 to 0.26 % | | 0.018 to 0.149 |
-| Ra, Rc, Rd | 0.094 % | | 0.028 to 0.059 |
-| total | | | 0.829 |
+| Q1 and Q2 (72 and 9 units), saturation current | 0.932 mV | 4.47 | 0.706 |
+| opamp1 input pair (80/10 um) | 0.324 mV | 4.47 | 0.245 |
+| opamp1 load pair, referred to its input | 0.100 mV | 4.47 | 0.076 |
+| Q3 (4 units) | 1.32 mV | 0.565 | 0.126 |
+| opamp2 input pair (10/8 um) | 0.691 mV | 1.18 | 0.138 |
+| opamp2 load pair, referred to its input | 0.888 mV | 1.18 | 0.177 |
+| p02, p01, p107, p100, p101 currents (bank unit 8/10 um) | 0.13 to 0.38 % | | 0.009 to 0.169 |
+| R1, R2, Rb | 0.19 to 0.29 % | | 0.019 to 0.156 |
+| Ra, Rc, Rd | 0.094 % | | 0.029 to 0.059 |
+| total | | | 0.849 |
 
-The total of 0.829 % meets the design target of 0.9 %. The kit draws a 10 % saturation current
-for every npn13G2 instance, so with Q1 and Q2 as 8 and 1 single units the total is 2.175 %.
+The total of 0.849 % meets the design target of 0.9 %. The kit draws a 10 % saturation current
+for every npn13G2 instance, so with Q1 and Q2 as 8 and 1 single units the total is 2.171 %.
 That is why `bg_npn8` now holds 72 and 9 units. Gradients across the layout are not in this
 budget, and the Monte Carlo of the `spread` row sees them only after extraction.
 
@@ -198,18 +227,20 @@ fails where it disagrees with the analysis.
 
 | Figure at tt | Analysis | Study | Error | Tolerance |
 |---|---|---|---|---|
-| Vref at 27 °C | 0.599288 V | 0.599281 V | −1.1e-5 | 2 % |
-| I_PTAT at 27 °C | 1.67792 uA | 1.67806 uA | +8.6e-5 | 2 % |
+| Vref at 27 °C | 0.589820 V | 0.589812 V | −1.4e-5 | 2 % |
+| I_PTAT at 27 °C | 2.07272 uA | 2.07289 uA | +7.9e-5 | 2 % |
 | I_CTAT at 27 °C | 5.01581 uA | 5.01632 uA | +1.0e-4 | 2 % |
-| dVref/dT at −40 °C | 63.41 uV/K | 63.38 uV/K | −0.03 uV/K | 15 uV/K |
-| dVref/dT at 125 °C | −76.06 uV/K | −76.21 uV/K | −0.16 uV/K | 15 uV/K |
+| dVref/dT at −40 °C | 53.39 uV/K | 53.36 uV/K | −0.03 uV/K | 15 uV/K |
+| dVref/dT at 125 °C | 97.53 uV/K | 97.48 uV/K | −0.05 uV/K | 15 uV/K |
 
 A factor of 2 in the PTAT term moves dVref/dT by about 0.7 mV/K, and a swapped sign by twice the
 slope, so either fails the 15 uV/K tolerance. The tests in `tests/test_analysis.py` plant both.
 
 ## Limits of the analysis
 
-The opamps and mirrors of the decks are ideal, so line, load, PSRR and loop stability are not
-predicted here. The opamp sizes are first values for five-transistor stages. Sigma estimates
+The opamps and mirrors of the decks are ideal, apart from the DC errors of a five-transistor
+opamp1 and of the bank above, so load, PSRR at frequency and loop stability are not predicted
+here. Opamp2's own systematic offset is left out. The opamp sizes are first values for
+five-transistor stages. Sigma estimates
 from 64 draws carry about 9 % of their own. The diodes of each device in the decks are one unit
 and a controlled copy of its current, which is the same operating point without mismatch.
