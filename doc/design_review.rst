@@ -13,8 +13,9 @@ For each of its cases the rule is in the bandgap's block description, and the ca
 pending list as a project specification row in ``signoff/bandgap.toml``.
 
 The hand analysis of step 2 changed the plan (H1 to H3). Those changes and the design values were
-reviewed once more by a reviewer who had only the brief, the plan, the first review and the
-analysis, and who simulated its cases with the kit's models (R1 to R5).
+put to one more reviewer, who had only the brief, the plan, the first review and the analysis,
+and who simulated its cases with the kit's models (R1 to R5). That reviewer did not check the
+startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the corner crossings.
 
 .. list-table::
    :header-rows: 1

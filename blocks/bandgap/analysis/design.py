@@ -23,6 +23,7 @@ class Design:
     q3_units: int = 4
     unit_w: float = 0.5
     unit_l: float = 6.5
+    # a starting point only; run.solve sizes every resistor
     units: dict = field(default_factory=lambda: {"R1": 10, "R2": 2, "Rb": 24, "Ra": 76, "Rc": 152, "Rd": 152})
     # pMOS bank in units of I_CTAT / p107
     bank: dict = field(default_factory=lambda: {
@@ -71,7 +72,7 @@ def state(design, ctat, index, offset=0.0):
     units = design.units
     vbe3 = ctat["vbe3"][index]
     ictat = core.i_ctat(vbe3, design.rprime_units() * unit, design.mirror_ratio)
-    # equation (2) with the simulated difference of VBE2 and VBE1, which at these densities is above V_T ln 8
+    # equation (2) with the simulated difference of VBE2 and VBE1, which the model's emission coefficient puts above V_T ln 8
     iptat = (ctat["vbe2"][index] - ctat["vbe1"][index] + offset) / (units["R1"] * unit)
     r1, r2, rb = (units[name] * unit for name in ("R1", "R2", "Rb"))
     # collector-substrate leakage leaves the string, which at 125 C is about 1 % of Q1's current

@@ -221,9 +221,9 @@ def supply_rows(design, states, points):
 def bias_rows(design, data, states, offset):
     rows = {}
     for name, corner_data in data.items():
-        index = TEMPS.index(TEMPS[0])
-        nominal = states[name][index]
-        shifted = designs.state(design, corner_data, index, offset=-3 * offset)
+        cold = TEMPS.index(-40)
+        nominal = states[name][cold]
+        shifted = designs.state(design, corner_data, cold, offset=-3 * offset)
         sink = design.sinks["vref_sink"] * nominal["iunit"]
         rows[name] = {"nominal_ua": nominal["bias"] * 1e6, "three_sigma_ua": shifted["bias"] * 1e6,
                       "with_sink_ua": (shifted["bias"] + sink) * 1e6}
