@@ -15,16 +15,12 @@ def device_lines(name, kind, size, current, source=0.0, bulk=0.0):
     sign = 1 if kind == "n" else -1
     geometry = f"w={width:g}e-6 l={length:g}e-6 ng=1 m=1"
     lines = [f"V{name}s {name}_s 0 {sign * source:.4f}", f"V{name}b {name}_b 0 {sign * bulk:.4f}"]
-    if kind == "n":
-        lines += [f"I{name} 0 {name}_g {current:.6g}", f"X{name} {name}_g {name}_g {name}_s {name}_b {model} {geometry}"]
-    else:
-        lines += [f"I{name} {name}_g 0 {current:.6g}", f"X{name} {name}_g {name}_g {name}_s {name}_b {model} {geometry}"]
     # a second diode at 10 % more current gives gm / I
-    high = f"{name}_h"
-    if kind == "n":
-        lines += [f"I{name}h 0 {high} {1.1 * current:.6g}", f"X{name}h {high} {high} {name}_s {name}_b {model} {geometry}"]
-    else:
-        lines += [f"I{name}h {high} 0 {1.1 * current:.6g}", f"X{name}h {high} {high} {name}_s {name}_b {model} {geometry}"]
+    for suffix, drive in (("", current), ("h", 1.1 * current)):
+        node = f"{name}_g" if not suffix else f"{name}_h"
+        feed = f"0 {node}" if kind == "n" else f"{node} 0"
+        lines += [f"I{name}{suffix} {feed} {drive:.6g}",
+                  f"X{name}{suffix} {node} {node} {name}_s {name}_b {model} {geometry}"]
     for index, step in enumerate(STEPS):
         node = f"{name}_d{index}"
         lines += [f"V{name}d{index} {node} {name}_s {sign * step:.4f}",

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import functools
 import math
 import sys
 import tomllib
@@ -133,9 +134,7 @@ def lowest(rows, name, margin, corner, temp):
 def limits_rows(design, states, devices, spread_sigma):
     """Common-mode ranges and headroom at 1.8 V over -40 to 125 C at every corner: name to (margin, corner, temp)."""
     rows = {}
-
-    def keep(name, margin, corner, temp):
-        lowest(rows, name, margin, corner, temp)
+    keep = functools.partial(lowest, rows)
 
     for corner, points in states.items():
         mosdata = devices[corner]

@@ -78,6 +78,16 @@ def gain(design, point, parameter, step):
             - vref_perturbed(design, point, **{parameter: -step})) / (2 * step)
 
 
+def opamp1_loop(design, sigma, gm_over_i):
+    """One sigma of each term that adds to VBE2 - VBE1 ahead of opamp1, in V."""
+    return {
+        f"Q1 and Q2 ({design.q1_units} and {design.q2_units} npn13G2), saturation current":
+            sigma["npn"] * math.sqrt(1 / design.q1_units + 1 / design.q2_units),
+        "opamp1 input pair": math.sqrt(2) * sigma["ota1_in"],
+        "opamp1 load pair, referred to its input":
+            math.sqrt(2) * sigma["ota1_load"] * gm_over_i["ota1_load"] / gm_over_i["ota1_in"]}
+
+
 def budget(design, point, sigma, gm_over_i):
     """Each mismatch term as (name, parameter, sigma of the parameter, d Vref / d parameter, sigma of Vref in %)."""
     units = design.units
@@ -88,11 +98,8 @@ def budget(design, point, sigma, gm_over_i):
         slope = gain(design, point, parameter, step)
         rows.append((name, parameter, spread, slope, abs(slope) * spread / point["vref"] * 100))
 
-    q12 = sigma["npn"] * math.sqrt(1 / design.q1_units + 1 / design.q2_units)
-    add(f"Q1 and Q2 ({design.q1_units} and {design.q2_units} npn13G2), saturation current", "os1", q12, 1e-4)
-    add("opamp1 input pair", "os1", math.sqrt(2) * sigma["ota1_in"], 1e-4)
-    load1 = math.sqrt(2) * sigma["ota1_load"] * gm_over_i["ota1_load"] / gm_over_i["ota1_in"]
-    add("opamp1 load pair, referred to its input", "os1", load1, 1e-4)
+    for name, spread in opamp1_loop(design, sigma, gm_over_i).items():
+        add(name, "os1", spread, 1e-4)
     add(f"Q3 ({design.q3_units} npn13G2)", "vbe3", sigma["npn"] / math.sqrt(design.q3_units), 1e-4)
     add("opamp2 input pair", "os2", math.sqrt(2) * sigma["ota2_in"], 1e-4)
     load2 = math.sqrt(2) * sigma["ota2_load"] * gm_over_i["ota2_load"] / gm_over_i["ota2_in"]
@@ -106,11 +113,7 @@ def budget(design, point, sigma, gm_over_i):
 
 
 def loop_offset(design, sigma, gm_over_i, point):
-    """One sigma of everything that adds to V_T ln 8 in opamp1's loop, in V."""
+    """One sigma of everything that adds to V_T ln 8 in opamp1's loop, p100 against p101 included, in V."""
     thermal = core.thermal_voltage(point["temp"])
     mirror = sigma["bank_unit"] * gm_over_i["bank_unit"] * math.sqrt(1 / design.bank["p100"] + 1 / design.bank["p101"])
-    return core.root_sum_square([
-        sigma["npn"] * math.sqrt(1 / design.q1_units + 1 / design.q2_units),
-        math.sqrt(2) * sigma["ota1_in"],
-        math.sqrt(2) * sigma["ota1_load"] * gm_over_i["ota1_load"] / gm_over_i["ota1_in"],
-        thermal * mirror])
+    return core.root_sum_square([*opamp1_loop(design, sigma, gm_over_i).values(), thermal * mirror])
