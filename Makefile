@@ -9,17 +9,23 @@ export OMP_NUM_THREADS := 1
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
-	--tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1'
+XSCHEM_RUN := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc
+XSCHEM := $(XSCHEM_RUN) --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1'
+XSCHEM_SIM := $(XSCHEM_RUN) --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 0'
 
-CELLS := bg_npn8
+DRAWN := bg_npn8
+CELLS := $(DRAWN) bg_res bg_q3 bg_pmirror bg_ota1 bg_ota2 bandgap_sf
+VARIANTS := sf
 LIBRARY := $(wildcard sg13prims/*.py)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+SCHEMATICS := $(wildcard blocks/bandgap/xschem/*.sch blocks/bandgap/xschem/*.sym)
+BENCH_SOURCES := $(wildcard blocks/bandgap/benches/*.sp blocks/bandgap/benches/*.inc blocks/bandgap/benches/*.py)
+BENCHES := $(VARIANTS:%=build/benches/%/.rendered)
 
 ANALYSIS := $(wildcard blocks/bandgap/analysis/*.py)
 
-.PHONY: all analysis values netlists layouts signoff test venv schematics clean
+.PHONY: all analysis values netlists layouts benches signoff test venv schematics clean
 
 all: analysis signoff
 
@@ -41,20 +47,36 @@ netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
 
-build/netlist/%.spice: blocks/bandgap/xschem/%.sch blocks/bandgap/xschem/%.sym
+# a cell's netlist holds the cells under it, so any schematic change remakes every netlist
+build/netlist/%.spice: blocks/bandgap/xschem/%.sch $(SCHEMATICS)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd blocks/bandgap/xschem && $(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# the simulation form, for the project's own tests
+build/netlist/sim/%.spice: blocks/bandgap/xschem/%.sch $(SCHEMATICS)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd blocks/bandgap/xschem && $(XSCHEM_SIM) -o $(CURDIR)/$(@D) -N $(@F) $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@# xschem comments out the top's .subckt and .ends in this form
+	sed -i 's/^\*\*\(\.subckt\|\.ends\)/\1/' $@
+
+benches: $(BENCHES)
+
+build/benches/%/.rendered: $(BENCH_SOURCES) blocks/bandgap/analysis/values.toml
+	python3 blocks/bandgap/benches/render.py $* $(@D)
+	@touch $@
 
 build/gds/%.gds: blocks/bandgap/layout/%.py blocks/bandgap/layout/%_pattern.py $(LIBRARY)
 	@mkdir -p $(@D)
 	klayout -zz -r $< -rd output=$@
 
-# the schematic is typed out from the layout's unit pattern
+# bg_npn8 is typed out from the layout's unit pattern, the other cells from the analysis's values
 schematics:
 	python3 blocks/bandgap/xschem/bg_npn8_sch.py
+	python3 blocks/bandgap/xschem/cells_sch.py
 
-signoff: netlists layouts
+signoff: netlists layouts benches
 	signoff run signoff/bandgap.toml
 
 venv: $(VENV)/installed
@@ -65,7 +87,7 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	@touch $@
 
-test: venv netlists layouts
+test: venv netlists layouts benches
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -33,3 +33,14 @@ def test_netlist_holds_each_unit_of_the_pattern():
         found[key] = found.get(key, 0) + 1
     assert found == expected
     assert ".subckt bg_npn8 BC1 E1 BC2 E2 VSS" in netlist
+
+
+def test_committed_cells_are_what_their_generator_types(tmp_path):
+    spec = importlib.util.spec_from_file_location("cells_sch", XSCHEM / "cells_sch.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.main(tmp_path)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written, "the generator wrote nothing"
+    for name in written:
+        assert (XSCHEM / name).read_text() == (tmp_path / name).read_text(), f"{name} differs from its generator's output"

@@ -29,6 +29,36 @@ def undrawn_cells():
     return {cell["name"] for cell in config.get("cell", []) if cell.get("layout") == ""}
 
 
+SCALE = {"u": 1e-6, "n": 1e-9, "": 1.0}
+SIZE = re.compile(r"^([-+]?[\d.]+(?:e[-+]?\d+)?)(u|n)?$", re.I)
+
+
+def micrometres(text):
+    match = SIZE.match(text or "")
+    if not match:
+        raise ValueError(f"unreadable size {text!r}")
+    return float(match[1]) * SCALE[(match[2] or "").lower()] * 1e6
+
+
+def devices(placed, prefix=""):
+    return [attributes for symbol, attributes in placed
+            if "sg13g2_pr/" in symbol and attributes.get("name", "").startswith(prefix)]
+
+
+def check_size(cell, placed, key, value):
+    prefix, dimension = (key[: -len("_w_um")], "w") if key.endswith("w_um") else (key[: -len("_l_um")], "l")
+    prefix = prefix.upper() + "_" if prefix else ""
+    found = devices(placed, prefix)
+    if not found:
+        return [f"{cell}: no device {prefix}* for {key}"]
+    faults = []
+    for attributes in found:
+        size = micrometres(attributes.get(dimension))
+        if abs(size - value) > 1e-6 * max(value, 1.0):
+            faults.append(f"{cell}: {attributes['name']} has {dimension}={size:g} um where the analysis gives {value:g}")
+    return faults
+
+
 def check_cell(cell, wanted):
     """Faults between a schematic and its section of the values file."""
     placed = instances(SCHEMATICS / f"{cell}.sch")
@@ -39,6 +69,8 @@ def check_cell(cell, wanted):
             found = sum(1 for _, attributes in placed if attributes.get("name", "").startswith(prefix))
             if found != count:
                 faults.append(f"{cell}: {found} {prefix}* instances where the analysis gives {count}")
+        elif key.endswith(("w_um", "l_um")):
+            faults += check_size(cell, placed, key, count)
         elif key == "nx":
             for symbol, attributes in placed:
                 if symbol.endswith("npn13G2.sym") and attributes.get("Nx") != str(count):
@@ -76,3 +108,28 @@ def test_check_catches_another_nx():
 def test_check_refuses_an_unknown_value():
     wanted = dict(values()["cells"]["bg_npn8"], colour=3)
     assert check_cell("bg_npn8", wanted) == ["bg_npn8: no check for the value colour"]
+
+
+def test_check_catches_a_width_just_off():
+    wanted = dict(values()["cells"]["bg_ota1"])
+    wanted["in_w_um"] += 0.01
+    assert any("MIN" not in fault and "IN_1 has w=80" in fault for fault in check_cell("bg_ota1", wanted))
+
+
+def test_check_catches_a_length_on_a_resistor():
+    wanted = dict(values()["cells"]["bg_res"], l_um=2.9)
+    faults = check_cell("bg_res", wanted)
+    assert len(faults) == sum(values()["cells"]["bg_res"][key] for key in values()["cells"]["bg_res"] if key.endswith("_units"))
+
+
+def test_check_finds_no_device_for_an_unknown_prefix():
+    assert check_cell("bg_ota2", {"tail_w_um": 8}) == ["bg_ota2: no device TAIL_* for tail_w_um"]
+
+
+def test_sizes_are_read_in_both_forms():
+    assert micrometres("8u") == 8
+    assert abs(micrometres("0.5e-6") - 0.5) < 1e-12
+    with pytest.raises(ValueError):
+        micrometres("eight")
+    with pytest.raises(ValueError):
+        micrometres(None)

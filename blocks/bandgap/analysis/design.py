@@ -28,9 +28,9 @@ class Design:
     # pMOS bank in units of I_CTAT / p107
     bank: dict = field(default_factory=lambda: {
         "p107": 8, "p02": 2, "p01": 4, "p100": 1, "p101": 1,
-        "ota2_tail": 2, "nref": 1, "start_sense": 1, "start_bias": 1})
+        "ota2_tail": 2, "ota2_out": 1, "nref": 1, "start_sense": 1, "start_bias": 1})
     # nMOS copies of the nref diode
-    sinks: dict = field(default_factory=lambda: {"ota1_tail": 2, "vref_sink": 0})
+    sinks: dict = field(default_factory=lambda: {"ota1_tail": 2, "ota1_out": 2, "vref_sink": 0})
     # (kind, width um, length um)
     sizes: dict = field(default_factory=lambda: {
         "bank_unit": ("p", 8.0, 10.0),
@@ -94,7 +94,9 @@ def supply_current(design, point, vdd):
         "string (p100, p101, p107 and the output device)": point["iptat"] + point["ictat"] * (1 + design.alpha),
         "p01 and p02": (bank["p01"] + bank["p02"]) * unit,
         "opamp1 tail and its reference": (bank["nref"] + design.sinks["ota1_tail"]) * unit,
+        "opamp1 second stage": design.sinks["ota1_out"] * unit,
         "opamp2 tail": bank["ota2_tail"] * unit,
+        "opamp2 second stage": bank["ota2_out"] * unit,
         "vref sink": design.sinks["vref_sink"] * unit,
         "startup sense and comparator": (bank["start_sense"] + bank["start_bias"]) * unit,
         "startup divider (budget)": STARTUP_DIVIDER_UA * 1e-6 * max(vdd - 0.8, 0.0) / 2.8,

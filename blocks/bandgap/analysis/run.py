@@ -154,7 +154,7 @@ def limits_rows(design, states, devices, spread_sigma):
             keep("p107 above vb", supply - point["vb"] - vsat["bank_unit"], corner, temp)
             keep("p01 above Q3", supply - point["vbe3"] - vsat["bank_unit"], corner, temp)
             keep("p02 above Ra", supply - point["va"] - vsat["bank_unit"], corner, temp)
-            keep("opamp2 output reaches the bank gate", supply - vgs["bank_unit"] - vsat["ota2_load"], corner, temp)
+            keep("opamp2 second stage below the bank gate", supply - vgs["bank_unit"] - vsat["ota2_load"], corner, temp)
             keep("sf stage at zero load, Vref 3 sigma high",
                  supply - vsat["ota1_load"] - point["vref"] * (1 + 3 * spread_sigma) - vgs["n99"], corner, temp)
             keep("sf stage at 1 mA and 2.5 V", LOAD_SUPPLY - vsat["ota1_load"] - point["vref"] - vgs["n99_load"],
@@ -266,7 +266,30 @@ def values_text(design, k, states):
                   f"w_um = {width:g}", f"l_um = {length:g}"]
     lines += ["", "[cells.bg_npn8]", f"q1_units = {design.q1_units}", f"q2_units = {design.q2_units}", "nx = 1",
               "", "[cells.bg_q3]", f"q3_units = {design.q3_units}", "nx = 1"]
+    lines += ["", "[cells.bg_res]", f"w_um = {design.unit_w:g}", f"l_um = {design.unit_l:g}"]
+    lines += [f"{name.lower()}_units = {count}" for name, count in design.units.items()]
+    bank = design.bank
+    lines += ["", "[cells.bg_pmirror]", f"w_um = {design.sizes['bank_unit'][1]:g}",
+              f"l_um = {design.sizes['bank_unit'][2]:g}"]
+    lines += [f"{name}_units = {bank[name]}" for name in ("p01", "p02", "p107", "p100", "p101")]
+    lines += [f"tail_units = {bank['ota2_tail']}", f"gate_units = {bank['ota2_out']}", f"nref_units = {bank['nref']}"]
+    lines += ["", "[cells.bg_ota1]"]
+    lines += device_values("in", design.sizes["ota1_in"], 2) + device_values("load", design.sizes["ota1_load"], 2)
+    # the second stage copies the load's current density, so both drains of the pair sit at one voltage
+    lines += device_values("drive", design.sizes["ota1_load"], design.sinks["ota1_out"] * 2 // design.sinks["ota1_tail"])
+    for name, count in (("tail", design.sinks["ota1_tail"]), ("ref", 1), ("bias", design.sinks["ota1_out"]),
+                        ("sink", design.sinks["vref_sink"])):
+        lines += device_values(name, design.sizes["nref_unit"], count)
+    lines += ["", "[cells.bg_ota2]"]
+    lines += device_values("in", design.sizes["ota2_in"], 2) + device_values("load", design.sizes["ota2_load"], 2)
+    lines += device_values("drive", design.sizes["ota2_load"], bank["ota2_out"] * 2 // bank["ota2_tail"])
+    lines += ["", "[cells.bandgap_sf]"] + device_values("n99", design.sizes["n99"], 1)
     return "\n".join(lines) + "\n"
+
+
+def device_values(name, size, count):
+    _, width, length = size
+    return [f"{name}_units = {count}", f"{name}_w_um = {width:g}", f"{name}_l_um = {length:g}"]
 
 
 def main(argv=None):

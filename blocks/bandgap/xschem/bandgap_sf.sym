@@ -1,0 +1,25 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 80 -10 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -10 {}
+L 4 -80 10 -100 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
+T {VDD} -75 3 0 0 0.15 0.15 {}
+L 4 -80 30 -100 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+T {VSS} -75 23 0 0 0.15 0.15 {}
+L 4 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=VREF dir=inout}
+T {VREF} 75 3 0 1 0.15 0.15 {}
+T {@name} -80 -30 0 0 0.2 0.2 {}
+T {@symname} -80 55 0 0 0.15 0.15 {}
+T {bandgap, sf output} -70 30 0 0 0.12 0.12 {}

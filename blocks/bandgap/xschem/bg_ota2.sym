@@ -1,0 +1,31 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 80 -10 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -10 {}
+L 4 -80 10 -100 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=INP dir=inout}
+T {INP} -75 3 0 0 0.15 0.15 {}
+L 4 -80 30 -100 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=INN dir=inout}
+T {INN} -75 23 0 0 0.15 0.15 {}
+L 4 -80 50 -100 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=TAIL dir=inout}
+T {TAIL} -75 43 0 0 0.15 0.15 {}
+L 4 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=VSS dir=inout}
+T {VSS} 75 3 0 1 0.15 0.15 {}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=OUT dir=inout}
+T {OUT} 75 23 0 1 0.15 0.15 {}
+T {@name} -80 -30 0 0 0.2 0.2 {}
+T {@symname} -80 75 0 0 0.15 0.15 {}
+T {opamp2} -70 50 0 0 0.12 0.12 {}

@@ -1,0 +1,37 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 80 -10 80 90 {}
+L 4 80 90 -80 90 {}
+L 4 -80 90 -80 -10 {}
+L 4 -80 10 -100 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VREF dir=inout}
+T {VREF} -75 3 0 0 0.15 0.15 {}
+L 4 -80 30 -100 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=X dir=inout}
+T {X} -75 23 0 0 0.15 0.15 {}
+L 4 -80 50 -100 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VB dir=inout}
+T {VB} -75 43 0 0 0.15 0.15 {}
+L 4 -80 70 -100 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=A dir=inout}
+T {A} -75 63 0 0 0.15 0.15 {}
+L 4 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=Q3 dir=inout}
+T {Q3} 75 3 0 1 0.15 0.15 {}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=TAP dir=inout}
+T {TAP} 75 23 0 1 0.15 0.15 {}
+L 4 80 50 100 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=VSS dir=inout}
+T {VSS} 75 43 0 1 0.15 0.15 {}
+T {@name} -80 -30 0 0 0.2 0.2 {}
+T {@symname} -80 95 0 0 0.15 0.15 {}
+T {R1 R2 Rb Ra Rc Rd} -70 70 0 0 0.12 0.12 {}
