@@ -12,7 +12,7 @@ The second review of the plan was made by reading the architecture, and nothing 
 For each of its cases the rule is in the bandgap's block description, and the case is held on the
 pending list as a project specification row in ``signoff/bandgap.toml``.
 
-The hand analysis of step 2 changed the plan (H1 to H3). Those changes and the design values were
+The hand analysis of step 2 changed the plan (H1 to H3), and the schematic of step 3 changed it again (T1 and T2). Those changes and the design values were
 put to one more reviewer, who had only the brief, the plan, the first review and the analysis,
 and who simulated its cases with the kit's models (R1 to R5). That reviewer did not check the
 startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the corner crossings.
@@ -30,7 +30,7 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - At zero load n99 or p99 supplies only the R2 current, I_PTAT − I_CTAT/m, which can reach zero at −40 °C with a 3 sigma opamp1 offset. The output device then cuts off and the loop loses control.
      - high
      - The hand analysis keeps I_PTAT − I_CTAT/m at 1 uA or more at −40 °C at every corner after a 3 sigma offset, or a sink from the core mirror on ``vref`` carries the bias.
-     - The hand analysis shows that the string alone gives 0.687 uA at −40 °C after a 3 sigma loop offset, so one nMOS copy of the bank reference sinks current from ``vref`` and the lowest bias is 1.360 uA (``make analysis``). Tests ``test_bias_just_past_1_ua_fails``, ``test_lowest_bias_in_both_orders`` and ``test_sink_is_the_fewest_copies_that_hold_1_ua``. Not built yet: the ``dc`` bench at ss_cold and fs_cold, added in step 3 (``sf`` schematic).
+     - The hand analysis shows that the string alone gives 0.687 uA at −40 °C after a 3 sigma loop offset, so one nMOS copy of the bank reference sinks current from ``vref`` and the lowest bias is 1.360 uA (``make analysis``). Tests ``test_bias_just_past_1_ua_fails``, ``test_lowest_bias_in_both_orders`` and ``test_sink_is_the_fewest_copies_that_hold_1_ua``. The ``dc`` bench on the ``bandgap_sf`` schematic prints the bias (``dc.bias_ua``) at every corner, lowest 0.793 uA at ss_cold and 0.946 uA at fs_cold, to which the sink adds about 0.7 uA in n99 (``signoff run``). Test ``tests/test_operating_point.py`` holds the bias at tt to the analysis with its sign.
    * - D2 Startup fooled by the output stage
      - In ``ldo`` at ss_cold and 1.8 V the output device holds Vref up while the core is dead, so a startup that senses Vref never injects.
      - high
@@ -50,12 +50,12 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - I_CTAT = VBE3 / R' is 1.45 times higher cold with bcs resistors than at ff_hot. A current budget checked at ff_hot reaches about 50 uA at fs_cold against the 40 uA limit.
      - high
      - The hand analysis sums every branch at every corner, p01 and p02 run at I_CTAT/4, and the startup diode is fed from the supply.
-     - The hand analysis sums every branch at every corner, the startup's budget included, and finds fs_cold worst at 21.42 uA (``make analysis``). Tests ``test_iq_just_past_40_ua_fails`` and ``test_worst_supply_current_in_both_orders``. Not built yet: the ``iq`` row at fs_cold, added in step 3.
+     - The hand analysis sums every branch at every corner, the startup's budget included, and finds fs_cold worst at 23.85 uA with both opamps' second stages (``make analysis``). Tests ``test_iq_just_past_40_ua_fails`` and ``test_worst_supply_current_in_both_orders``. The ``iq`` row on the schematic is worst at fs_cold, 21.24 uA without the startup (``signoff run``).
    * - D6 V_T coefficient K from a fixed-current probe
      - Q3's current scales as VBE3/R and rppd has tc1 = +170 ppm/K, so K is about 16.4 to 16.6 rather than the 15.8 of a fixed 2 uA probe. A design at 15.8 leaves about 50 ppm/°C of tilt before the hbt corners (about ±20 ppm/°C) and the curvature (about 30 ppm/°C) are added.
      - high
      - K is taken from an ngspice run of the whole CTAT generator at its own bias, and curvature and tilt are printed at every corner.
-     - K comes from the CTAT generator at every corner: 18.3 to 19.2 with V_T ln 8 against 15.4 to 16.0 for the fixed probe, and 17.18 without leakage, 17.16 as built (findings H2 and R3). The study deck of the whole core agrees with the analysis on dVref/dT at −40 °C and 125 °C to 0.05 uV/K against a tolerance of 15 uV/K, checked by ``make analysis``. Tests ``test_study_with_the_ptat_term_doubled_fails_on_the_slopes`` and ``test_worst_tempco_in_both_orders``. Not built yet: the ``tempco`` row at every corner, added in step 3.
+     - K comes from the CTAT generator at every corner: 18.3 to 19.2 with V_T ln 8 against 15.4 to 16.0 for the fixed probe, and 17.18 without leakage, 17.16 as built (findings H2 and R3). The study deck of the whole core agrees with the analysis on dVref/dT at −40 °C and 125 °C to 0.05 uV/K against a tolerance of 15 uV/K, checked by ``make analysis``. Tests ``test_study_with_the_ptat_term_doubled_fails_on_the_slopes`` and ``test_worst_tempco_in_both_orders``. The ``tempco`` row on the schematic gives 22.2 to 40.0 ppm/°C, within 0.6 ppm/°C of the analysis at each corner (``signoff run``).
    * - D7 Which coefficient of V_T
      - The paper's equation (4) can be read with the V_T coefficient factored out or as printed. The two readings differ by a factor of about 2.5 in the PTAT term.
      - high
@@ -65,7 +65,7 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - Near Vref = 0.3 V an opamp1 offset moves Vref by about 0.72 %/mV, so a 10u/1u input pair alone gives 2.2 % sigma against the 1 % allowed.
      - high
      - Device areas are allocated term by term (opamp1 inputs at least 150 um² each, opamp2 pair 40 um², p107 and p02 at least 100 um²), and all six resistors sit in one array.
-     - The spread budget of the hand analysis gives 0.849 % one sigma with opamp1 inputs of 800 um² each and Q1 and Q2 of 72 and 9 units (finding H1). Tests ``test_opamp1_offset_gain_is_the_papers`` and ``test_opamp2_offset_gain_is_the_papers``. Not built yet: the 40-run Monte Carlo figure of ``spread`` beside it, added in step 3 (``sf`` schematic).
+     - The spread budget of the hand analysis gives 0.849 % one sigma with opamp1 inputs of 800 um² each and Q1 and Q2 of 72 and 9 units (finding H1). Tests ``test_opamp1_offset_gain_is_the_papers`` and ``test_opamp2_offset_gain_is_the_papers``. The 40-run Monte Carlo of the ``bandgap_sf`` schematic gives 0.889 % one sigma (row ``spread`` of ``signoff run``), which the 40 samples estimate to about ±11 %.
    * - D9 CI budget
      - On two cores, DRC, LVS, extraction and benches at five corners for two variants take about 57 of the 60 minutes before the ADC is added.
      - medium
@@ -115,7 +115,7 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - The kit's mismatch model draws the saturation current of every npn13G2 instance with a 10 % sigma. With Q1 and Q2 as 8 and 1 single units the spread budget gives 2.171 % one sigma against the 1 % allowed.
      - high
      - ``bg_npn8`` holds 72 and 9 units in a 9 × 9 common centroid, which brings the budget to 0.849 %.
-     - The spread budget of ``make analysis``, ``tests/test_values.py`` (the schematic against the generated values) and LVS of ``bg_npn8`` with 121 devices in ``signoff run``. Not built yet: the 40-run Monte Carlo, added in step 3.
+     - The spread budget of ``make analysis``, ``tests/test_values.py`` (the schematic against the generated values) and LVS of ``bg_npn8`` with 121 devices in ``signoff run``. The 40-run Monte Carlo on the schematic gives 0.889 % (``signoff run``).
    * - H2 VBE2 − VBE1 is not V_T ln 8
      - The npn13G2 model has a forward emission coefficient of 1.018 that rises by 1.5e-4 per K, so VBE2 − VBE1 rises about 8 % faster than V_T ln 8, and the leakage of R3 adds about 1.5 %. A design with V_T ln 8 puts K about 1.6 too high, which tilts Vref by about 130 ppm/°C.
      - high
@@ -130,12 +130,12 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - With a five-transistor opamp1 at 1.8 V the input device on the diode side of the load keeps about 0.25 V of drain voltage while the other sits near 0.9 V. The offset is −0.77 mV at −40 °C and moves with temperature. The reviewer's run gave 55.1 ppm/°C at ss_cold with the earlier string.
      - high
      - The analysis now takes this offset and the bank's output conductance at each corner's supply, and gives 43.7 ppm/°C at ss_cold with the present string. Opamp1 must hold both sides of its pair at equal drain voltages, which the schematic step chooses.
-     - The table of opamp1 and the bank at each supply in ``make analysis``. Not built yet: the ``tempco`` row at every corner, added in step 3.
+     - Opamp1 has two stages, and its second stage takes the first stage's output at the load's current density, so both drains of the pair sit at VDD − VSG. The ``tempco`` row on the schematic gives 29.9 ppm/°C at ss_cold (``signoff run``).
    * - R2 PSRR at 100 Hz with a five-transistor opamp1
      - The same offset follows the supply. The reviewer's ac run gave 41.3 dB at ss_cold against the 50 dB limit, and the analysis gives 2.4 to 3.9 mV/V of line, 49 dB at ss_cold.
      - high
      - The same opamp1 topology requirement as R1.
-     - Pending row ``miss:opamp1_supply_coupling``. Not built yet: the ``psrr`` and ``line`` rows, added in step 3.
+     - The ``line`` row on the schematic gives 0.06 to 0.10 mV/V at every corner with the two-stage opamp1 (``signoff run``), and ``miss:opamp1_supply_coupling`` is closed. Not built yet: the ``psrr`` row, added with the dynamic rows of the ``sf`` stage.
    * - R3 Diode leakage missing from the analysis decks
      - The decks simulated one unit of each diode and copied only its emitter current, so the collector-substrate leakage of the other units (85 pA a unit at 125 °C, 1 % of a Q1 unit) was lost. With it the worst corner moved by up to 7 ppm/°C for the earlier string.
      - medium
@@ -151,3 +151,13 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - low
      - The bank unit is halved to 8/10 um, which raises the spread budget only to 0.849 %. Compensation uses MOS capacitors where it can.
      - Not built yet: the area of the whole layout, measured in step 8. The goal is not a binding row.
+   * - T1 Opamp2 cannot reach the bank gate
+     - A pMOS-pair opamp2 with an nMOS mirror keeps its output below its tail node, about 1.1 V, while the bank gate sits at VDD − VSG, 2.7 V at 3.6 V. The analysis checked only the nMOS side of that output.
+     - high
+     - Opamp2 has a second stage, one nMOS 8/20 that sinks the current of a diode-connected bank unit, so the bank copies it. Both drains of the pair sit at the nMOS VGS.
+     - The ``dc``, ``line`` and ``tempco`` rows at every corner on the schematic (``signoff run``). The analysis now names the check "opamp2 second stage below the bank gate" and counts the stage in the supply current.
+   * - T2 DC solutions that are not the working state
+     - Without a startup, ``op`` with a ``.nodeset`` failed or ended away from the working state in trials at tt and at 3.3 to 3.6 V, each temperature of ``dc temp`` restarts the solution, and a start with Vref, e1 and e2 clamped let one mismatch sample slide into a state with Vref at 2.2 V.
+     - high
+     - Each bench starts at 1.5 V with q3 and the gate of n99 clamped, releases the clamps by 1.77 V and follows the working state by continuation. A bench prints nothing when I_PTAT or Vref leave their working range at any point, and ``reltol`` is 1e-5.
+     - Tests ``tests/test_bench_arithmetic.py`` (a stuck stand-in and one that leaves the working state at one temperature print nothing), 40 of 40 Monte Carlo samples and every corner and crossing in the working state. Pending row ``miss:zero_state_output_on`` keeps the case of the output device left on in the zero state for the startup of step 4.

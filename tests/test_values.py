@@ -113,7 +113,7 @@ def test_check_refuses_an_unknown_value():
 def test_check_catches_a_width_just_off():
     wanted = dict(values()["cells"]["bg_ota1"])
     wanted["in_w_um"] += 0.01
-    assert any("MIN" not in fault and "IN_1 has w=80" in fault for fault in check_cell("bg_ota1", wanted))
+    assert any("IN_1 has w=80 um" in fault for fault in check_cell("bg_ota1", wanted))
 
 
 def test_check_catches_a_length_on_a_resistor():

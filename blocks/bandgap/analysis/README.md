@@ -130,8 +130,9 @@ conductance of the bank. Each figure is at the corner's own supply, and line run
 
 With this opamp the worst tempco moves to ss_cold at 43.7 ppm/°C, and line takes up to
 3.93 mV/V of the 5 mV/V allowed. The same coupling sets the DC supply rejection, and 3.5 mV/V is
-49 dB, under the 50 dB that the PSRR row asks for at 100 Hz. Opamp1 therefore needs a topology
-whose two sides see equal drain voltages, which the schematic step chooses.
+49 dB, under the 50 dB that the PSRR row asks for at 100 Hz. Opamp1 therefore has a second
+stage at the load's current density, which holds both sides at one drain voltage, and the
+schematic measures 0.06 to 0.10 mV/V of line.
 
 ## Supply current
 
@@ -142,15 +143,18 @@ Zero-load current by branch at each corner's own temperature and supply, in uA.
 | string (p100, p101, p107 and the output device) | 7.72 | 7.52 | 7.56 | 6.23 | 9.06 |
 | p01 and p02 | 3.76 | 4.04 | 3.00 | 2.46 | 4.87 |
 | opamp1 tail and its reference | 1.88 | 2.02 | 1.50 | 1.23 | 2.43 |
+| opamp1 second stage | 1.25 | 1.35 | 1.00 | 0.82 | 1.62 |
 | opamp2 tail | 1.25 | 1.35 | 1.00 | 0.82 | 1.62 |
+| opamp2 second stage | 0.63 | 0.67 | 0.50 | 0.41 | 0.81 |
 | sink on `vref` | 0.63 | 0.67 | 0.50 | 0.41 | 0.81 |
 | startup sense and comparator | 1.25 | 1.35 | 1.00 | 0.82 | 1.62 |
 | startup divider (budget, 1 uA at 3.6 V) | 0.89 | 0.36 | 1.00 | 0.36 | 1.00 |
-| total | 17.39 | 17.31 | 15.56 | 12.32 | 21.42 |
+| total | 19.27 | 19.33 | 17.06 | 13.55 | 23.85 |
 
-The worst corner is fs_cold at 21.42 uA, 18.58 uA inside the 40 uA limit. The startup is
+The worst corner is fs_cold at 23.85 uA, 16.15 uA inside the 40 uA limit. The startup is
 counted as two bank units and a divider budget of 1 uA at 3.6 V, which the startup step must
-keep.
+keep. Without the startup's two rows the sum is 17.13 uA at tt and 21.23 uA at fs_cold, and the
+`dc` bench on the schematic measures 17.13 uA and 21.24 uA.
 
 ## Zero-load bias of the output device
 
@@ -187,7 +191,7 @@ temperatures.
 | p107 above `vb` | +1.079 | fs_cold | −25 |
 | p01 above Q3 | +0.877 | fs_cold | −25 |
 | p02 above Ra | +1.238 | fs_cold | −25 |
-| opamp2 output reaches the bank gate | +0.625 | fs_cold | −10 |
+| opamp2 second stage below the bank gate | +0.625 | fs_cold | −10 |
 | `sf` stage at zero load, Vref 3 sigma high | +0.148 | ss_cold | 5 |
 | `sf` stage at 1 mA and 2.5 V | +0.288 | ss_cold | 125 |
 
