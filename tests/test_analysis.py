@@ -355,3 +355,10 @@ def test_sink_is_the_fewest_copies_that_hold_1_ua():
     fewer = replace(design, sinks={**design.sinks, "vref_sink": count - 1})
     rows = analysis.bias_rows(fewer, data, analysis.profile(fewer, data), 0.0)
     assert min(row["with_sink_ua"] for row in rows.values()) < 1.0
+
+
+def test_second_stage_units_match_the_load_density():
+    assert analysis.matched_units(2, 2) == 2
+    assert analysis.matched_units(1, 2) == 1
+    with pytest.raises(ValueError):
+        analysis.matched_units(1, 3)

@@ -31,7 +31,7 @@ def run_bench(bench, vref, folder, temp=27, vdd=3.3):
 
 
 def test_tempco_of_a_known_bow_and_tilt(tmp_path):
-    # 1 uV/K^2 about 42.5 C and 20 uV/K: box, tilt and curvature worked by hand
+    # 1 uV/K^2 about 42.5 C and 20 uV/K; the expected figures are computed below from the same curve
     output = run_bench("tempco", "0.6 + 1e-6 * (temper - 42.5) * (temper - 42.5) + 2e-5 * (temper - 42.5)", tmp_path)
     found = spice.figures(output, ("tc_ppm", "tilt_ppm", "curvature_ppm"))
     values = [0.6 + 1e-6 * (t / 4 - 40 - 42.5) ** 2 + 2e-5 * (t / 4 - 40 - 42.5) for t in range(661)]
@@ -74,3 +74,10 @@ def test_line_ignores_the_start_below_1v8(tmp_path):
 def test_dc_prints_the_corner_supply_point(tmp_path):
     output = run_bench("dc", "0.5 + 0.01 * v(VDD)", tmp_path, vdd=2.5)
     assert spice.figures(output, ("vref_v",))["vref_v"] == pytest.approx(0.525, abs=1e-9)
+
+
+def test_dc_prints_nothing_for_a_stuck_core(tmp_path):
+    output = run_bench("dc", "0.2", tmp_path)
+    with pytest.raises(spice.SpiceError):
+        spice.figures(output, ("vref_v",))
+    assert "not in its working state" in output

@@ -276,15 +276,22 @@ def values_text(design, k, states):
     lines += ["", "[cells.bg_ota1]"]
     lines += device_values("in", design.sizes["ota1_in"], 2) + device_values("load", design.sizes["ota1_load"], 2)
     # the second stage copies the load's current density, so both drains of the pair sit at one voltage
-    lines += device_values("drive", design.sizes["ota1_load"], design.sinks["ota1_out"] * 2 // design.sinks["ota1_tail"])
+    lines += device_values("drive", design.sizes["ota1_load"], matched_units(design.sinks["ota1_out"], design.sinks["ota1_tail"]))
     for name, count in (("tail", design.sinks["ota1_tail"]), ("ref", 1), ("bias", design.sinks["ota1_out"]),
                         ("sink", design.sinks["vref_sink"])):
         lines += device_values(name, design.sizes["nref_unit"], count)
     lines += ["", "[cells.bg_ota2]"]
     lines += device_values("in", design.sizes["ota2_in"], 2) + device_values("load", design.sizes["ota2_load"], 2)
-    lines += device_values("drive", design.sizes["ota2_load"], bank["ota2_out"] * 2 // bank["ota2_tail"])
+    lines += device_values("drive", design.sizes["ota2_load"], matched_units(bank["ota2_out"], bank["ota2_tail"]))
     lines += ["", "[cells.bandgap_sf]"] + device_values("n99", design.sizes["n99"], 1)
     return "\n".join(lines) + "\n"
+
+
+def matched_units(stage, tail):
+    """Load-sized units of a second stage that carries stage copies while each load carries tail / 2."""
+    if (2 * stage) % tail:
+        raise ValueError(f"a second stage of {stage} copies over a tail of {tail} needs a fraction of a load unit")
+    return 2 * stage // tail
 
 
 def device_values(name, size, count):

@@ -9,7 +9,10 @@ HEADER = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "
 
 
 def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem"
+    root = os.environ.get("PDK_ROOT", "").strip()
+    if not root:
+        raise EnvironmentError("PDK_ROOT is unset, so the kit's symbols cannot be found")
+    return Path(root) / "ihp-sg13g2/libs.tech/xschem"
 
 
 def symbol_path(symbol):
