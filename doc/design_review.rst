@@ -161,3 +161,8 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - high
      - Each bench starts at 1.5 V with q3 and the gate of n99 clamped, releases the clamps by 1.77 V and follows the working state by continuation. A bench prints nothing when I_PTAT or Vref leave their working range at any point, and ``reltol`` is 1e-5.
      - Tests ``tests/test_bench_arithmetic.py`` (a stuck stand-in and one that leaves the working state at one temperature print nothing), 40 of 40 Monte Carlo samples and every corner and crossing in the working state. Pending row ``miss:zero_state_output_on`` keeps the case of the output device left on in the zero state for the startup of step 4.
+   * - T3 Tempco of untrimmed parts
+     - The tempco row holds at the nominal corners, but 40 mismatch samples at tt give 21.0 to 69.3 ppm/°C, and one of them exceeds 60 ppm/°C. The opamp1 offset and the diodes' saturation currents tilt Vref as they shift it.
+     - medium
+     - None in this step. The specification judges tempco at the corners, and a trim is planned for the next release. Larger opamp1 and diode devices would narrow the tilt at a cost in area.
+     - Pending row ``miss:tempco_mismatch``, from a ``signoff sim`` run of 40 samples outside CI.

@@ -119,6 +119,16 @@ analysis, because neither opamp's offset now follows the supply. `tests/test_ope
 compares Vref, I_PTAT, I_CTAT and the zero-load bias at tt, 27 °C with the analysis (tolerances
 1 %, 2 %, 2 % and 5 %).
 
+## Mismatch probes
+
+Outside CI, the `tempco` and `line` benches were run on 40 mismatch samples at tt with
+`signoff sim signoff/bandgap.toml BENCH --schematic --corner tt --samples 40`. Every sample
+reached the working state. Line stays between 0.072 and 0.076 mV/V. Tempco spreads from 21.0 to
+69.3 ppm/°C (sigma 11 ppm/°C) and its tilt from −42.9 to +69.3 ppm/°C, while the curvature
+stays between 22.3 and 24.7 ppm/°C. The offsets that spread Vref also tilt it, and one sample of
+40 lies above the 60 ppm/°C of the tempco row. The row itself is judged at the nominal corners, so
+this is listed as `miss:tempco_mismatch` rather than as a failed row.
+
 ## Corner crossings
 
 The `dc` bench was run once outside CI at the crossings (`python3 benches/standalone.py`), and
