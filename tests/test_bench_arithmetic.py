@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -5,7 +6,9 @@ import pytest
 import spice
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "build/benches/sf"
+SPEC = importlib.util.spec_from_file_location("standalone", ROOT / "blocks/bandgap/benches/standalone.py")
+standalone = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(standalone)
 
 
 def fake_core(vref):
@@ -20,11 +23,10 @@ def fake_core(vref):
 
 
 def run_bench(bench, vref, folder, temp=27, vdd=3.3):
-    for path in (BENCHES / f"{bench}.sp", BENCHES / "release.inc"):
-        if not path.is_file():
-            pytest.fail(f"{path} is not built: run make benches first")
-    body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include release.inc", (BENCHES / "release.inc").read_text())
+    try:
+        body = standalone.bench_text(bench, "sf")
+    except FileNotFoundError as missing:
+        pytest.fail(str(missing))
     deck = "\n".join([f"{bench} bench on a stand-in core", *spice.model_lines(), f".temp {temp}",
                       f".param vdd={vdd}", fake_core(vref), body])
     return spice.run(deck, folder)

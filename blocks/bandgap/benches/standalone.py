@@ -22,18 +22,24 @@ CROSSINGS = (
 )
 
 
+def bench_text(bench, variant):
+    """A rendered bench without its title, with release.inc written in."""
+    folder = ROOT / "build/benches" / variant
+    for path in (folder / f"{bench}.sp", folder / "release.inc"):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is not built: run make benches first")
+    body = (folder / f"{bench}.sp").read_text().split("\n", 1)[1]
+    return body.replace(".include release.inc", (folder / "release.inc").read_text())
+
+
 def deck(bench, variant, mos, res, hbt, temp, vdd):
     """A rendered bench with the kit's models and the schematic, for ngspice without signoff."""
-    folder = ROOT / "build/benches" / variant
     netlist = ROOT / "build/netlist/sim" / f"bandgap_{variant}.spice"
-    for path in (folder / f"{bench}.sp", folder / "release.inc", netlist):
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} is not built: run make netlists benches first")
-    body = (folder / f"{bench}.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include release.inc", (folder / "release.inc").read_text())
+    if not netlist.is_file():
+        raise FileNotFoundError(f"{netlist} is not built: run make netlists first")
     return "\n".join([f"bandgap {variant} {bench} at {mos} {res} {hbt} {temp} C {vdd} V",
                       *spice.model_lines(mos, res, hbt), f".temp {temp}", f".param vdd={vdd}",
-                      f".include {netlist}", body])
+                      f".include {netlist}", bench_text(bench, variant)])
 
 
 def measure(bench, variant, point, folder):
