@@ -345,7 +345,8 @@ def test_string_is_chosen_by_its_worst_corner_in_either_order(order):
 
 
 def test_sink_is_the_fewest_copies_that_hold_1_ua():
-    design = designs.Design(units={"R1": 30, "R2": 10, "Rb": 40, "Ra": 160, "Rc": 160, "Rd": 160})
+    design = designs.Design(units={"R1": 30, "R2": 10, "Rb": 40, "Ra": 160, "Rc": 160, "Rd": 160},
+                            sinks={"ota1_tail": 2, "ota1_out": 2, "vref_sink": 0})
     data = {"tt": fake_ctat()}
     sized = analysis.size_sink(design, data, 0.0)
     count = sized.sinks["vref_sink"]
@@ -355,6 +356,12 @@ def test_sink_is_the_fewest_copies_that_hold_1_ua():
     fewer = replace(design, sinks={**design.sinks, "vref_sink": count - 1})
     rows = analysis.bias_rows(fewer, data, analysis.profile(fewer, data), 0.0)
     assert min(row["with_sink_ua"] for row in rows.values()) < 1.0
+
+
+def test_sink_keeps_the_design_count_for_the_follower_pole():
+    design = designs.Design(units={"R1": 30, "R2": 10, "Rb": 40, "Ra": 160, "Rc": 160, "Rd": 160})
+    sized = analysis.size_sink(design, {"tt": fake_ctat()}, 0.0)
+    assert sized.sinks["vref_sink"] == design.sinks["vref_sink"] == 16
 
 
 def test_second_stage_units_match_the_load_density():

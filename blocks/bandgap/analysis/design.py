@@ -29,8 +29,14 @@ class Design:
     bank: dict = field(default_factory=lambda: {
         "p107": 8, "p02": 2, "p01": 4, "p100": 1, "p101": 1,
         "ota2_tail": 2, "ota2_out": 1, "nref": 1, "start_sense": 1, "start_bias": 1})
-    # nMOS copies of the nref diode
-    sinks: dict = field(default_factory=lambda: {"ota1_tail": 2, "ota1_out": 2, "vref_sink": 0})
+    # nMOS copies of the nref diode; sixteen on vref put the follower's pole with 1 nF at zero load near
+    # the loop's unity-gain frequency, where the compensation zero sits
+    sinks: dict = field(default_factory=lambda: {"ota1_tail": 2, "ota1_out": 2, "vref_sink": 16})
+    # the sf output stage's Miller network, from opamp1's output through cmim units and a series rppd
+    # chain to its first stage; opamp2's first stage has cmim units to ground, because a Miller
+    # capacitor there would tie the bank gates, which follow VDD, to a node that follows ground
+    compensation: dict = field(default_factory=lambda: {"cc_units": 8, "cc_side_um": 22.0, "rz_units": 20,
+                                                         "rz_l_um": 40.0, "c2_units": 8, "c2_side_um": 52.0})
     # (kind, width um, length um)
     sizes: dict = field(default_factory=lambda: {
         "bank_unit": ("p", 8.0, 10.0),

@@ -25,12 +25,13 @@ def kit_root():
     return kit
 
 
-def model_lines(mos="tt", res="typ", hbt="typ", mismatch=False):
+def model_lines(mos="tt", res="typ", hbt="typ", mismatch=False, cap="typ"):
     folder = kit_root() / "libs.tech/ngspice/models"
     end = "_mismatch" if mismatch else ""
     return [f".lib {folder}/cornerMOShv.lib mos_{mos}{end}",
             f".lib {folder}/cornerRES.lib res_{res}{end}",
-            f".lib {folder}/cornerHBT.lib hbt_{hbt}{end}"]
+            f".lib {folder}/cornerHBT.lib hbt_{hbt}{end}",
+            f".lib {folder}/cornerCAP.lib cap_{cap}{end}"]
 
 
 def run(deck, folder):

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 80 -10 80 90 {}
-L 4 80 90 -80 90 {}
-L 4 -80 90 -80 -10 {}
+L 4 80 -10 80 110 {}
+L 4 80 110 -80 110 {}
+L 4 -80 110 -80 -10 {}
 L 4 -80 10 -100 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=INP dir=inout}
 T {INP} -75 3 0 0 0.15 0.15 {}
@@ -32,6 +32,9 @@ T {OUT} 75 43 0 1 0.15 0.15 {}
 L 4 80 70 100 70 {}
 B 5 97.5 67.5 102.5 72.5 {name=SINK dir=inout}
 T {SINK} 75 63 0 1 0.15 0.15 {}
+L 4 80 90 100 90 {}
+B 5 97.5 87.5 102.5 92.5 {name=COMP dir=inout}
+T {COMP} 75 83 0 1 0.15 0.15 {}
 T {@name} -80 -30 0 0 0.2 0.2 {}
-T {@symname} -80 95 0 0 0.15 0.15 {}
-T {opamp1} -70 70 0 0 0.12 0.12 {}
+T {@symname} -80 115 0 0 0.15 0.15 {}
+T {opamp1} -70 90 0 0 0.12 0.12 {}

@@ -74,6 +74,10 @@ class Sheet:
         attributes = f"w={number(w)}e-6\nl={number(l)}e-6\nmodel=rppd\nbody={body}\nspiceprefix=X\nb=0\nm=1"
         self.place("sg13g2_pr/rppd.sym", name, {"P": plus, "M": minus}, attributes)
 
+    def cmim(self, name, w, l, plus, minus):
+        attributes = f"model=cap_cmim\nw={number(w)}e-6\nl={number(l)}e-6\nm=1\nspiceprefix=X"
+        self.place("sg13g2_pr/cap_cmim.sym", name, {"c0": plus, "c1": minus}, attributes)
+
     def npn(self, name, collector, base, emitter, substrate):
         attributes = "model=npn13G2\nspiceprefix=X\nNx=1"
         self.place("sg13g2_pr/npn13G2.sym", name, {"C": collector, "B": base, "E": emitter, "S": substrate}, attributes)

@@ -71,7 +71,7 @@ no figure here depends on it.
 | R1, R2, Rb | 17, 18 and 41 units (26.6, 28.1 and 64.0 kΩ) |
 | Ra, Rc, Rd | 162 units each (253.1 kΩ), so R' / Ra = 2 |
 | mirror bank units | p107 8, p02 2, p01 4, p100 1, p101 1, opamp2 tail 2, nMOS reference 1, startup 2 |
-| nMOS copies of the reference | opamp1 tail 2, sink on `vref` 1 |
+| nMOS copies of the reference | opamp1 tail 2, sink on `vref` 16 |
 | Vref, V_b | 0.5898 V, 0.4941 V at tt, 27 °C |
 | I_PTAT, I_CTAT | 2.073 uA, 5.016 uA at tt, 27 °C |
 
@@ -146,15 +146,17 @@ Zero-load current by branch at each corner's own temperature and supply, in uA.
 | opamp1 second stage | 1.25 | 1.35 | 1.00 | 0.82 | 1.62 |
 | opamp2 tail | 1.25 | 1.35 | 1.00 | 0.82 | 1.62 |
 | opamp2 second stage | 0.63 | 0.67 | 0.50 | 0.41 | 0.81 |
-| sink on `vref` | 0.63 | 0.67 | 0.50 | 0.41 | 0.81 |
+| sink on `vref` | 10.03 | 10.77 | 8.00 | 6.55 | 12.98 |
 | startup sense and comparator | 1.25 | 1.35 | 1.00 | 0.82 | 1.62 |
 | startup divider (budget, 1 uA at 3.6 V) | 0.89 | 0.36 | 1.00 | 0.36 | 1.00 |
-| total | 19.27 | 19.33 | 17.06 | 13.55 | 23.85 |
+| total | 28.67 | 29.43 | 24.57 | 19.69 | 36.02 |
 
-The worst corner is fs_cold at 23.85 uA, 16.15 uA inside the 40 uA limit. The startup is
+The worst corner is fs_cold at 36.02 uA, 3.98 uA inside the 40 uA limit. The startup is
 counted as two bank units and a divider budget of 1 uA at 3.6 V, which the startup step must
-keep. Without the startup's two rows the sum is 17.13 uA at tt and 21.23 uA at fs_cold, and the
-`dc` bench on the schematic measures 17.13 uA and 21.24 uA.
+keep. Without the startup's two rows the sum is 26.53 uA at tt and 33.40 uA at fs_cold, and the
+`dc` bench on the schematic measures 26.55 uA and 33.48 uA. Sixteen sink copies, chosen for the
+output loop's phase margin with 1 nF on `vref` (block description, Compensation), take most of
+the margin that the step before left.
 
 ## Zero-load bias of the output device
 
@@ -164,14 +166,26 @@ input and load pairs and p100 against p101. It is 1.001 mV one sigma.
 
 | Corner at −40 °C | I_PTAT − I_CTAT/m (uA) | After a 3 sigma loop offset | With the sink |
 |---|---|---|---|
-| tt | 0.867 | 0.754 | 1.483 |
-| ss_cold | 0.791 | 0.687 | 1.360 |
-| ff_hot | 0.956 | 0.832 | 1.631 |
-| sf_hot | 0.801 | 0.697 | 1.360 |
-| fs_cold | 0.944 | 0.820 | 1.631 |
+| tt | 0.867 | 0.754 | 12.429 |
+| ss_cold | 0.791 | 0.687 | 11.460 |
+| ff_hot | 0.956 | 0.832 | 13.619 |
+| sf_hot | 0.801 | 0.697 | 11.308 |
+| fs_cold | 0.944 | 0.820 | 13.800 |
 
-The string alone cannot hold 1 uA, so one nMOS copy of the bank reference (I_CTAT/8) sinks
-current from `vref`. It is the fewest copies that keep 1 uA at every corner.
+The string alone cannot hold 1 uA, so nMOS copies of the bank reference (I_CTAT/8 each) sink
+current from `vref`. One copy would keep 1 uA at every corner. The design takes sixteen, for the
+follower's pole with 1 nF, and the sizing starts from that count and adds copies only if 1 uA is
+not held.
+
+## Output loop
+
+The analysis prints a hand estimate of the output loop at 27 °C for each corner: the unity-gain
+frequency beta gm1 / 2 pi Cc, with beta = R1 / (R1 + R2 + Rb) = 0.224 and gm1 one opamp1 input
+device at half the tail, the follower's pole with 1 nF at zero load, and the zero of the Miller
+network, whose rppd chain is scaled from the core's unit by length. At tt these are 85.7 kHz,
+41.3 kHz and 61.1 kHz, and `values.toml` keeps them for the loop bench's one-point comparison.
+The cmim area and edge capacitance (1.5 fF/um² and 0.04 fF/um) are read from the kit's typical
+corner.
 
 ## Common-mode ranges and headroom at 1.8 V
 
