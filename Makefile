@@ -17,10 +17,12 @@ DRAWN := bg_npn8
 CELLS := $(DRAWN) bg_res bg_q3 bg_pmirror bg_ota1 bg_ota2 bandgap_sf
 VARIANTS := sf
 LIBRARY := $(wildcard sg13prims/*.py)
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice) \
+	$(VARIANTS:%=build/netlist/sim/bandgap_%_loop.spice) $(VARIANTS:%=build/netlist/sim/bandgap_%_coreloop.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 SCHEMATICS := $(wildcard blocks/bandgap/xschem/*.sch blocks/bandgap/xschem/*.sym)
-BENCH_SOURCES := $(wildcard blocks/bandgap/benches/*.sp blocks/bandgap/benches/*.inc blocks/bandgap/benches/*.py)
+BENCH_SOURCES := $(wildcard blocks/bandgap/benches/*.sp blocks/bandgap/benches/*.inc blocks/bandgap/benches/*.part \
+	blocks/bandgap/benches/*.py)
 BENCHES := $(VARIANTS:%=build/benches/%/.rendered)
 
 ANALYSIS := $(wildcard blocks/bandgap/analysis/*.py)
@@ -63,7 +65,8 @@ build/netlist/sim/%.spice: blocks/bandgap/xschem/%.sch $(SCHEMATICS)
 
 benches: $(BENCHES)
 
-build/benches/%/.rendered: $(BENCH_SOURCES) blocks/bandgap/analysis/values.toml
+build/benches/%/.rendered: $(BENCH_SOURCES) blocks/bandgap/analysis/values.toml build/netlist/bandgap_%.spice \
+		build/netlist/sim/bandgap_%_loop.spice build/netlist/sim/bandgap_%_coreloop.spice
 	python3 blocks/bandgap/benches/render.py $* $(@D)
 	@touch $@
 

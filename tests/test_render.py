@@ -13,10 +13,51 @@ SPEC.loader.exec_module(render)
 
 
 def test_every_field_of_the_benches_has_a_value():
-    table = render.fields("sf")
+    table = dict(render.fields("sf"), loop_subckt="", coreloop_subckt="")
     for source in [*BENCHES.glob("*.sp"), *BENCHES.glob("*.inc")]:
-        text = render.render(source.read_text(), table)
+        text = render.render(source.read_text(), render.bench_table(source.name, table))
         assert not re.search(r"@\w+@", text), source.name
+    core = render.render((BENCHES / "loop.sp").read_text(), render.bench_table("coreloop.sp", table))
+    assert not re.search(r"@\w+@", core)
+
+
+def test_loop_benches_hold_and_clamp_the_far_side_of_their_breaks():
+    table = dict(render.fields("sf"), loop_subckt="", coreloop_subckt="")
+    loop = render.render((BENCHES / "loop.sp").read_text(), render.bench_table("loop.sp", table))
+    core = render.render((BENCHES / "loop.sp").read_text(), render.bench_table("coreloop.sp", table))
+    assert "Bclampgate gate 0" in loop and "Rhold1 gate " in loop and "xdut.gate" not in loop
+    assert "xdut vdd 0 vref drive pg bandgap_sf_coreloop" in core and "Vi pg drive" in core
+    assert "Bclamppg pg 0" in core and "Rhold3 pg " in core and "xdut.pg" not in core
+    assert "Bclampgate xdut.gate 0" in core
+
+
+NETLIST = """.subckt top VDD VSS VREF
+xa VDD a VSS pair
+QQ3_1 q3 q3 VSS VSS npn13G2 le=900e-9 we=70.0n m=1
+.ends
+.subckt pair VDD A VSS
+XQ1_1 A A VSS VSS npn13G2 le=900e-9 we=70.0n m=1
+R1 A VSS 1k
+.ends
+"""
+
+
+def test_thermal_nodes_follow_the_hierarchy_and_both_prefixes():
+    assert sorted(render.thermal_nodes(NETLIST, "top")) == ["xdut.xa.xq1_1.t", "xdut.xqq3_1.t"]
+
+
+def test_thermal_nodes_of_a_missing_top_or_of_no_npn_fail():
+    with pytest.raises(ValueError):
+        render.thermal_nodes(NETLIST, "nothere")
+    with pytest.raises(ValueError):
+        render.thermal_nodes(".subckt top A\nR1 A 0 1k\n.ends\n", "top")
+
+
+def test_subckt_is_taken_alone_and_a_missing_one_fails():
+    text = render.subckt(NETLIST, "pair")
+    assert text.startswith(".subckt pair") and text.endswith(".ends") and "QQ3_1" not in text
+    with pytest.raises(ValueError):
+        render.subckt(NETLIST, "nothere")
 
 
 def test_fields_come_from_the_values_file():

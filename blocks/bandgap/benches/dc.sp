@@ -1,7 +1,7 @@
 bandgap @variant@ operating point at zero load
 Vdd vdd 0 {vdd}
 xdut vdd 0 vref bandgap_@variant@
-.include release.inc
+@release@
 .csparam supply={vdd}
 
 .control

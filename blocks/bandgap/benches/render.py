@@ -4,8 +4,31 @@ import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[2]
 VALUES = HERE.parent / "analysis/values.toml"
 TOKEN = re.compile(r"@(\w+)@")
+PARTS = ("release", "held_netlist", "held_control")
+# nodes held after the continuation, vref first; the loop benches hold the far side of their breaks,
+# which is a net of the bench
+HELD = ("vref", "@gate@", "xdut.q3", "@pg@", "xdut.e1", "xdut.e2", "xdut.x", "xdut.vb", "xdut.a", "xdut.tap",
+        "xdut.tail2", "xdut.nref", "xdut.comp", "xdut.xota1.mirror", "xdut.xota1.common", "xdut.xota2.first",
+        "xdut.xota2.mirror")
+GATES = {"loop.sp": "gate"}
+BANKS = {"coreloop.sp": "pg"}
+# loop.sp is written twice, once for each loop
+LOOPS = {"loop.sp": ("loop", "gate", "output loop", "the output device's gate"),
+         "coreloop.sp": ("coreloop", "pg", "core loop", "the bank's gates")}
+
+
+def holds(gate, bank):
+    nodes = [node.replace("@gate@", gate).replace("@pg@", bank) for node in HELD]
+    netlist = "\n".join(f"Rhold{index} {node} mhold{index} {{rhold}}\nLhold{index} mhold{index} nhold{index} 1e12\n"
+                        f"Vhold{index} nhold{index} 0 {{hold{index}}}" for index, node in enumerate(nodes))
+    values = "\n".join(f"let value = v({node})[held]\nalterparam hold{index} = $&value"
+                       for index, node in enumerate(nodes))
+    total = " + ".join(f"abs(i(vhold{index}))" for index in range(1, len(nodes)))
+    return {"holds": netlist, "hold_params": " ".join(f"hold{index}=0" for index in range(len(nodes))),
+            "hold_values": values, "hold_sum": total}
 
 
 def fields(variant):
@@ -17,6 +40,17 @@ def fields(variant):
     return table
 
 
+def bench_table(name, table):
+    """The fields of one bench, with the nets its holds and clamps sit on and its parts written out."""
+    local = dict(table, gate=GATES.get(name, "xdut.gate"), pg=BANKS.get(name, "xdut.pg"))
+    if name in LOOPS:
+        loop, far, what, where = LOOPS[name]
+        local.update(loop=loop, far=far, loop_name=what, loop_break=where, loop_subckt=table[f"{loop}_subckt"])
+    local.update(holds(local["gate"], local["pg"]))
+    local.update({part: render((HERE / f"{part}.part").read_text(), local) for part in PARTS})
+    return local
+
+
 def render(text, table):
     def swap(match):
         if match[1] not in table:
@@ -25,18 +59,63 @@ def render(text, table):
     return TOKEN.sub(swap, text)
 
 
+def thermal_nodes(netlist, top):
+    """The self-heating node of every npn under the top cell, as ngspice names it below the instance xdut."""
+    cells = {}
+    for block in re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", netlist, re.M | re.S | re.I):
+        cells[block[0].lower()] = [line for line in block[1].splitlines() if line[:1].upper() in ("X", "Q")]
+    if top.lower() not in cells:
+        raise ValueError(f"the netlist holds no subcircuit {top}")
+    nodes = []
+
+    def walk(cell, path):
+        for line in cells[cell]:
+            words = [word for word in line.split() if "=" not in word]
+            name, model = words[0].lower(), words[-1].lower()
+            if model == "npn13g2":
+                # a Q line becomes an X instance of the kit's npn subcircuit
+                nodes.append(f"{path}.{name if name.startswith('x') else 'x' + name}.t")
+            elif model in cells:
+                walk(model, f"{path}.{name}")
+    walk(top.lower(), "xdut")
+    if not nodes:
+        raise ValueError(f"no npn13G2 under {top}")
+    return nodes
+
+
+def subckt(netlist, name):
+    """One subcircuit's own lines, without the cells it instantiates."""
+    found = re.search(rf"^\.subckt {name}\b.*?^\.ends\b", netlist, re.M | re.S | re.I)
+    if not found:
+        raise ValueError(f"the netlist holds no subcircuit {name}")
+    return "\n".join(line for line in found[0].splitlines() if not line.startswith("*"))
+
+
+def thermal_text(netlist, top):
+    return "".join(f".nodeset v({node})=0\n" for node in thermal_nodes(netlist, top))
+
+
 def main():
     parser = argparse.ArgumentParser(description="bench decks for one variant of the bandgap")
     parser.add_argument("variant")
     parser.add_argument("out")
+    parser.add_argument("--netlist", default=None, help="the top's netlist (default: build/netlist/bandgap_VARIANT.spice)")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     table = fields(args.variant)
-    for source in sorted([*HERE.glob("*.sp"), *HERE.glob("*.inc")]):
-        text = render(source.read_text(), table)
-        (out / source.name).write_text(f"{text.splitlines()[0]}\n* rendered by render.py from {source.name}\n"
+    netlist = Path(args.netlist) if args.netlist else ROOT / f"build/netlist/bandgap_{args.variant}.spice"
+    for loop in ("loop", "coreloop"):
+        name = f"bandgap_{args.variant}_{loop}"
+        table[f"{loop}_subckt"] = subckt((ROOT / f"build/netlist/sim/{name}.spice").read_text(), name)
+    sources = {source.name: source for source in [*HERE.glob("*.sp"), *HERE.glob("*.inc")]}
+    sources.update({name: HERE / "loop.sp" for name in LOOPS})
+    for name, source in sorted(sources.items()):
+        text = render(source.read_text(), bench_table(name, table))
+        (out / name).write_text(f"{text.splitlines()[0]}\n* rendered by render.py from {source.name}\n"
                                        + "\n".join(text.splitlines()[1:]) + "\n")
+    (out / "thermal.inc").write_text(f"* written by render.py from {netlist.name}\n"
+                                     + thermal_text(netlist.read_text(), f"bandgap_{args.variant}"))
 
 
 if __name__ == "__main__":

@@ -8,8 +8,14 @@ sys.path.insert(0, str(ROOT / "blocks/bandgap/analysis"))
 
 import spice  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "blocks/bandgap/benches"))
+import render  # noqa: E402
+
 FIGURES = {"dc": ("vref_v", "iq_ua", "iptat_ua", "ictat_ua", "bias_ua"),
-           "tempco": ("tc_ppm", "tilt_ppm", "curvature_ppm"), "line": ("line_mv_per_v",)}
+           "tempco": ("tc_ppm", "tilt_ppm", "curvature_ppm"), "line": ("line_mv_per_v",),
+           "loop": ("pm_deg", "ugf_khz"), "coreloop": ("pm_deg", "ugf_khz"), "loadstep": ("settle_us", "tail_mv")}
+# the dynamic benches run at the crossings with the heaviest output: 1 mA and 1 nF
+DYNAMIC = {"loop": {"iload": "1m", "cload": "1n"}, "loadstep": {"cload": "1n"}}
 
 # slow and cold, fast and hot at 1.8 V, and the MOS corners against the other resistor corner
 CROSSINGS = (
@@ -22,38 +28,71 @@ CROSSINGS = (
 )
 
 
-def bench_text(bench, variant):
-    """A rendered bench without its title, with release.inc written in."""
+def bench_text(bench, variant, thermal=None):
+    """A rendered bench without its title, with its includes written in and the simulation netlist's
+    names for the npn self-heating nodes, or the given nodesets in their place."""
     folder = ROOT / "build/benches" / variant
-    for path in (folder / f"{bench}.sp", folder / "release.inc"):
+    netlist = ROOT / "build/netlist/sim" / f"bandgap_{variant}.spice"
+    for path in (folder / f"{bench}.sp", netlist):
         if not path.is_file():
-            raise FileNotFoundError(f"{path} is not built: run make benches first")
+            raise FileNotFoundError(f"{path} is not built: run make netlists benches first")
     body = (folder / f"{bench}.sp").read_text().split("\n", 1)[1]
-    return body.replace(".include release.inc", (folder / "release.inc").read_text())
+    if thermal is None:
+        thermal = render.thermal_text(netlist.read_text(), f"bandgap_{variant}")
+    return body.replace(".include thermal.inc", thermal)
 
 
-def deck(bench, variant, mos, res, hbt, temp, vdd):
+def deck(bench, variant, mos, res, hbt, temp, vdd, cap="typ", params=None):
     """A rendered bench with the kit's models and the schematic, for ngspice without signoff."""
     netlist = ROOT / "build/netlist/sim" / f"bandgap_{variant}.spice"
     if not netlist.is_file():
         raise FileNotFoundError(f"{netlist} is not built: run make netlists first")
+    # signoff appends its parameters after the deck, and so does this
+    extra = [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join([f"bandgap {variant} {bench} at {mos} {res} {hbt} {temp} C {vdd} V",
-                      *spice.model_lines(mos, res, hbt), f".temp {temp}", f".param vdd={vdd}",
-                      f".include {netlist}", bench_text(bench, variant)])
+                      *spice.model_lines(mos, res, hbt, cap=cap), f".temp {temp}", f".param vdd={vdd}",
+                      f".include {netlist}", bench_text(bench, variant).replace("\n.end\n", "\n"), *extra, ".end", ""])
 
 
-def measure(bench, variant, point, folder):
+def measure(bench, variant, point, folder, params=None):
     name, *corner = point
-    output = spice.run(deck(bench, variant, *corner), Path(folder) / f"{bench}_{name}")
+    output = spice.run(deck(bench, variant, *corner, params=params), Path(folder) / f"{bench}_{name}_{corner[-1]}")
     return spice.figures(output, FIGURES[bench])
 
 
+def dynamic(args):
+    """The loop and load-step benches at each crossing's supply and at 2.5 V; a run that prints no figure
+    is reported as such."""
+    jobs = [(bench, (*point[:5], vdd)) for point in CROSSINGS for vdd in sorted({point[5], 2.5})
+            for bench in DYNAMIC]
+
+    def one(job):
+        bench, point = job
+        try:
+            return measure(bench, args.variant, point, args.out, DYNAMIC[bench])
+        except spice.SpiceError as error:
+            return {"error": str(error)}
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = dict(zip(jobs, pool.map(one, jobs)))
+    print("| Crossing | VDD | phase margin, 1 mA, 1 nF (°) | unity gain (kHz) | load step settling, 1 nF (us) | tail (mV) |")
+    print("|---|---|---|---|---|---|")
+    for point in dict.fromkeys((job[1] for job in jobs)):
+        loop, step = results[("loop", point)], results[("loadstep", point)]
+        cells = [f"{loop['pm_deg']:.1f}", f"{loop['ugf_khz']:.1f}"] if "error" not in loop else ["no figure"] * 2
+        cells += [f"{step['settle_us']:.1f}", f"{step['tail_mv']:.3f}"] if "error" not in step else ["no figure"] * 2
+        print(f"| {point[0]} | {point[5]} V | " + " | ".join(cells) + " |")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="the dc and tempco benches at the corner crossings")
+    parser = argparse.ArgumentParser(description="the benches at the corner crossings")
     parser.add_argument("--variant", default="sf")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--dynamic", action="store_true", help="the loop and load-step benches instead")
     args = parser.parse_args()
+    if args.dynamic:
+        dynamic(args)
+        return
     jobs = [("dc", point) for point in CROSSINGS] + [("tempco", point) for point in CROSSINGS[2:]]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: measure(job[0], args.variant, job[1], args.out), jobs))

@@ -1,10 +1,10 @@
 bandgap @variant@ reference voltage from -40 to 125 C
-* the supply rises from the 1.5 V start that release.inc needs to the corner's by -40 C, in steps
+* the supply rises from the 1.5 V start that the clamps need to the corner's by -40 C, in steps
 * of 26 mV that the continuation follows
 Vsupply supply 0 {vdd}
 Bsupply vdd 0 v=min(v(supply), 1.5 + 0.105 * (temper + 60))
 xdut vdd 0 vref bandgap_@variant@
-.include release.inc
+@release@
 
 .control
 dc temp -60 125 0.25

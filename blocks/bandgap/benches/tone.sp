@@ -1,0 +1,27 @@
+bandgap @variant@ supply rejection from a 10 mV, 100 Hz tone on VDD
+xdut vdd 0 vref bandgap_@variant@
+@release@
+@held_netlist@
+.param iramp=0 tone=10m
+.csparam supply={vdd}
+
+.control
+* the working state's dc value at the supply
+dc vsweep 1.5 $&supply 0.01
+let value = v(vref)[length(v(vref)) - 1]
+set target = $&value
+
+* the transient ramps the supply from the clamped start in 50 us, and the tone rides on it; a fixed
+* step of 10 us over three periods, of which the last is measured
+option reltol=1e-7
+tran 10u 30m 0 10u
+meas tran ripple pp v(vref) from=20m to=30m
+meas tran level avg v(vref) from=20m to=30m
+if abs(level - $target) < 0.01 * $target
+  let tone_psrr_db = -20 * log10(ripple / 20m)
+  print tone_psrr_db
+else
+  echo "tone: the core is not in its working state"
+end
+.endc
+.end
