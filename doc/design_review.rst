@@ -12,7 +12,7 @@ The second review of the plan was made by reading the architecture, and nothing 
 For each of its cases the rule is in the bandgap's block description, and the case is held on the
 pending list as a project specification row in ``signoff/bandgap.toml``.
 
-The hand analysis of step 2 changed the plan (H1 to H3), and the schematic of step 3 changed it again (T1 and T2). Those changes and the design values were
+The hand analysis of step 2 changed the plan (H1 to H3), and the schematic of step 3 changed it again (T1 to T6). Those changes and the design values were
 put to one more reviewer, who had only the brief, the plan, the first review and the analysis,
 and who simulated its cases with the kit's models (R1 to R5). That reviewer did not check the
 startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the corner crossings.
@@ -45,7 +45,7 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - p99 is a common-source stage and n99 a follower, so loop gain differs by 3 to 140 over the load range and one network cannot keep both stable. No DC or 100 Hz row sees a loop that rings.
      - high
      - Each variant carries its own compensation, and the locked rows ``loadstep_settle`` and ``loadstep_ripple`` measure the ringing.
-     - Not built yet: the load-step bench at every corner, with the phase margin of a loop-break run printed beside it, added in step 3 for ``sf`` and step 5 for ``ldo``.
+     - For ``sf``: the ``loadstep`` rows at every corner with 0 and 1 nF, and beside them in the same ``signoff run`` the project row ``loop_pm`` (Tian's method at n99's gate, six loads and capacitors at every corner, worst 51.5°). Not built yet: the same for ``ldo`` in step 5.
    * - D5 Supply current worst at fs_cold, not ff_hot
      - I_CTAT = VBE3 / R' is 1.45 times higher cold with bcs resistors than at ff_hot. A current budget checked at ff_hot reaches about 50 uA at fs_cold against the 40 uA limit.
      - high
@@ -95,7 +95,7 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - In ``ldo`` at ss_cold and 2.5 V with a 0 to 1 mA step, the slow opamp1 lets ``vref`` be pulled below ground. Its inputs fall below the nMOS threshold and Vref stays there, yet settling to the end-of-step value reads about 1 us and the tail 0 mV.
      - high
      - The load-step bench prints no figure when a step ends outside 1 % of the DC operating point of the working state at that load.
-     - Not built yet: the load-step bench, added with the output stages in step 3 for ``sf`` and step 5 for ``ldo``. Pending rows ``bandgap:spec:loadstep_settle`` and ``bandgap:spec:loadstep_ripple`` carry the rule.
+     - The ``loadstep`` bench of ``sf`` at every corner, and tests ``test_loadstep_prints_nothing_for_a_collapsed_reference`` (a recorded collapse, ``tests/cases/loadstep_collapsed.txt``), ``test_loadstep_with_a_step_that_misses_its_dc_value`` and ``test_loadstep_just_inside_the_band``. Not built yet: the ``ldo`` stage of step 5.
    * - S2 Startup never run loaded
      - At sf_hot with 300 Ω on VREF, the output device held off leaves ``vref`` at 0 V and V_b near 0.08 V. The opamp1 pair sits below its common-mode range after the startup has turned off, and Vref rises late or not at all.
      - high
@@ -105,7 +105,7 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - ``ldo`` at zero load has about 73° of phase margin with 5 pF on VREF but only about 7° with a 1 nF decoupling capacitor.
      - high
      - The port table permits 0 to 1 nF on VREF. Project rows ``startup_fast_cload``, ``loadstep_settle_cload`` and ``loadstep_ripple_cload`` run at 1 nF beside the locked rows at the bare node.
-     - Not built yet: ``startup_fast_cload`` with the startup benches in step 4, and the two load-step rows at 1 nF in step 5 (``ldo``). All three are on the pending list.
+     - For ``sf``: rows ``loadstep_settle_cload`` and ``loadstep_ripple_cload`` at every corner (settling at most 35.9 us), and ``loop_pm`` with 1 nF at every load (at least 51.5°). Not built yet: ``startup_fast_cload`` with the startup in step 4 and the ``ldo`` rows in step 5.
    * - S4 Startup current removal checked only at tt
      - The residue was a stretch row at tt only. At ff_hot a residual 0.2 uA into Q3 shifts Vref by about 0.55 mV and still fits every limit.
      - high
@@ -135,7 +135,7 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - The same offset follows the supply. The reviewer's ac run gave 41.3 dB at ss_cold against the 50 dB limit, and the analysis gives 2.4 to 3.9 mV/V of line, 49 dB at ss_cold.
      - high
      - The same opamp1 topology requirement as R1.
-     - The ``line`` row on the schematic gives 0.06 to 0.10 mV/V at every corner with the two-stage opamp1 (``signoff run``), and ``miss:opamp1_supply_coupling`` is closed. Not built yet: the ``psrr`` row, added with the dynamic rows of the ``sf`` stage.
+     - The ``line`` row on the schematic gives 0.06 to 0.10 mV/V at every corner with the two-stage opamp1 (``signoff run``), and ``miss:opamp1_supply_coupling`` is closed. The ``psrr`` row gives 53.1 to 60.5 dB (finding T5).
    * - R3 Diode leakage missing from the analysis decks
      - The decks simulated one unit of each diode and copied only its emitter current, so the collector-substrate leakage of the other units (85 pA a unit at 125 °C, 1 % of a Q1 unit) was lost. With it the worst corner moved by up to 7 ppm/°C for the earlier string.
      - medium
@@ -145,11 +145,11 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - With 1 nF on VREF the step from 1 mA to 10 uA settles in 50.3 to 56.2 us at tt and 52.3 us at ss_cold against 50 us. Only the 10 uA load, the string and the 0.63 uA sink pull Vref back, and opamp1 turns n99 off with at most its 1.25 uA tail.
      - medium
      - The reviewer's run reached 36 to 39 us with an opamp1 tail of 7 units and a sink of 8 units, which costs about 9.7 uA at fs_cold (about 31 uA in all). The sizes are chosen with the load-step bench.
-     - Pending row ``miss:loadstep_cload_slew``. Not built yet: the load-step benches with 1 nF, added with the dynamic rows of the ``sf`` stage.
+     - Rows ``loadstep_settle_cload`` and ``loadstep_settle`` on the schematic: 13.3 to 35.9 us with 1 nF and 9.9 to 21.9 us without, at every corner, with opamp1's tail of two copies and sixteen sink copies on ``vref``. ``miss:loadstep_cload_slew`` is closed.
    * - R5 Area goal
      - The device outlines of the generated values and the drawn ``bg_npn8`` add up to 16.5k of the 20k um² goal before dummies, rings, routing, n99, the startup and the compensation.
      - low
-     - The bank unit is halved to 8/10 um, which raises the spread budget only to 0.849 %. Compensation uses MOS capacitors where it can.
+     - The bank unit is halved to 8/10 um, which raises the spread budget only to 0.849 %. The compensation of step 3 uses cmim, because a MOS capacitor on opamp2's first stage (about 0.7 V) sits near its threshold at ss_cold, and adds 3.9k um² (output loop) and 21.6k um² (core loop) of capacitor, so the goal is exceeded.
      - Not built yet: the area of the whole layout, measured in step 8. The goal is not a binding row.
    * - T1 Opamp2 cannot reach the bank gate
      - A pMOS-pair opamp2 with an nMOS mirror keeps its output below its tail node, about 1.1 V, while the bank gate sits at VDD − VSG, 2.7 V at 3.6 V. The analysis checked only the nMOS side of that output.
@@ -160,9 +160,24 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - Without a startup, ``op`` with a ``.nodeset`` failed or ended away from the working state in trials at tt and at 3.3 to 3.6 V, each temperature of ``dc temp`` restarts the solution, and a start with Vref, e1 and e2 clamped let one mismatch sample slide into a state with Vref at 2.2 V.
      - high
      - Each bench starts at 1.5 V with q3 and the gate of n99 clamped, releases the clamps by 1.77 V and follows the working state by continuation. A bench prints nothing when I_PTAT or Vref leave their working range at any point, and ``reltol`` is 1e-5.
-     - Tests ``tests/test_bench_arithmetic.py`` (a stuck stand-in and one that leaves the working state at one temperature print nothing), 40 of 40 Monte Carlo samples and every corner and crossing in the working state. Pending row ``miss:zero_state_output_on`` keeps the case of the output device left on in the zero state for the startup of step 4.
+     - Tests ``tests/test_bench_arithmetic.py`` (a stuck stand-in and one that leaves the working state at one temperature print nothing), 40 of 40 Monte Carlo samples and every corner and crossing in the working state. Pending row ``miss:zero_state_output_on`` keeps the case of the output device left on in the zero state for the startup of step 4. The small-signal benches of step 3 also failed ``op`` from scratch (the npn's self-heating node ran away), and hold their loop nodes at the continuation's values through 1e12 H, with every self-heating node starting at zero, and check that the holds carry no current (block description, Benches).
    * - T3 Tempco of untrimmed parts
      - The tempco row holds at the nominal corners, but 40 mismatch samples at tt give 21.0 to 69.3 ppm/°C, and one of them exceeds 60 ppm/°C. The opamp1 offset and the diodes' saturation currents tilt Vref as they shift it.
      - medium
      - None in this step. The specification judges tempco at the corners, and a trim is planned for the next release. Larger opamp1 and diode devices would narrow the tilt at a cost in area.
      - Pending row ``miss:tempco_mismatch``, from a ``signoff sim`` run of 40 samples outside CI.
+   * - T4 Core loop unstable
+     - The loop of opamp2 and the bank has two high-impedance nodes and a gain of about 7 from ``pg`` to ``a``. Uncompensated it had −52° of phase margin at 792 kHz at tt, and a transient from the clamped start settled into a 100 kHz oscillation of ``q3`` and ``pg``. The analysis and the second review had not looked at this loop.
+     - high
+     - Eight cmim units of 52 × 52 um (32.5 pF) from opamp2's first stage to VSS.
+     - Project row ``core_loop_pm`` (Tian's method at the bank's gates, ``bandgap_sf_coreloop``) at every corner: 54.8° to 70.7°. The ``loadstep`` transients settle at every corner.
+   * - T5 PSRR set by the Miller capacitor
+     - With a Miller capacitor around opamp1's pMOS second stage, n99's gate follows VDD above the loop's dominant pole, so the PSRR at 100 Hz is the output loop's gain there plus about 2 dB. A 10.1 pF capacitor gave 48.4 dB at sf_hot, and a Miller network on opamp2 took another 6 dB, because the bank's gates follow VDD while its first stage follows ground.
+     - high
+     - Opamp1's capacitor is 5.84 pF, with sixteen sink copies on ``vref`` to keep the phase margin with 1 nF, and opamp2 is compensated to ground. An Ahuja network would remove the coupling, but by the node voltages of a dc run at ss_cold and 1.8 V its cascode would leave opamp1's pair about 50 mV of headroom.
+     - Row ``psrr`` at every corner: 53.1 dB at sf_hot, the least margin of any met row. Test ``test_psrr_at_100_hz_against_a_tone`` compares the ac figure with a 10 mV tone at tt.
+   * - T6 Load regulation against the output impedance
+     - The output impedance of the ``zout`` bench, integrated over the load at five loads, gives about twice the ``load`` bench's 2.49 uV at tt and 2.5 V. Both lie near a ten-thousandth of the 15 mV/mA row, and the cause is not found yet.
+     - low
+     - None yet. The ``load`` bench runs at reltol 1e-7, where it gives 2.49 uV; at 1e-5 it gave 2.50 uV.
+     - Test ``test_load_regulation_against_the_integrated_output_resistance``, a listed miss (``miss:load_vs_zout``).

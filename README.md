@@ -28,7 +28,7 @@ machine's tools.
 | `make test` | builds the netlists, layouts and bench decks that the tests read, then runs the unit tests with pytest |
 | `make schematics` | types out the generated schematics and symbols again, from the unit pattern of `bg_npn8` and from `values.toml` |
 | `make benches` | fills the bench decks of `blocks/bandgap/benches` for each variant into `build/benches/` |
-| `python3 blocks/bandgap/benches/standalone.py` | runs the `dc` and `tempco` benches at the corner crossings with ngspice alone and prints a table |
+| `python3 blocks/bandgap/benches/standalone.py` | runs the `dc` and `tempco` benches at the corner crossings with ngspice alone and prints a table; with `--dynamic`, the `loop` and `loadstep` benches with 1 mA and 1 nF |
 
 `bash .ci/run` does the same as CI: it installs the apt packages it uses, runs `make test`,
 `make analysis` and `make`, prints `signoff/pending` and the minutes of each part against the budget, and fails when
@@ -48,13 +48,18 @@ project until every row is met.
 | Cell | Contents | Ports | State |
 |---|---|---|---|
 | `bg_npn8` | Q1 (72 units) and Q2 (9 units) of npn13G2, Nx = 1, le = 0.9 um, we = 0.07 um, in a 9 × 9 common centroid with Q2 on every other site about the centre, a border of 40 dummy units and a ptap ring | `BC1`, `E1`, `BC2`, `E2`, `VSS` | DRC, LVS and extraction pass |
-| `bg_res`, `bg_q3`, `bg_pmirror`, `bg_ota1`, `bg_ota2`, `bandgap_sf` | the rest of the core and the `sf` output stage (see the block description) | | schematic, not laid out |
+| `bg_res`, `bg_q3`, `bg_pmirror`, `bg_ota1`, `bg_ota2`, `bandgap_sf` | the rest of the core, the `sf` output stage and the compensation of both loops (see the block description) | | schematic, not laid out; every row of the specification but the startup rows is met on the schematic |
 | `bg_start`, `bandgap_ldo` | the startup and the `ldo` variant | | not drawn yet |
 
 In `bg_npn8` each unit is diode-connected (base tied to collector). `BC1` and `BC2` are the
 base-collector nodes and `E1` and `E2` the emitters of Q1 and Q2. Every dummy has all its
-terminals on `VSS`, in the layout and in the schematic, because LVS keeps them. The ports are
-labelled on Metal4 (`BC1`, `BC2`, `E1`, `E2`) and on the Metal1 ring (`VSS`).
+terminals on `VSS`, in the layout and in the schematic. LVS extracts the dummies, but it merges
+devices whose terminals are all on one net, so it cannot tell how many there are. A `bg_npn8`
+with one edge dummy removed passed the kit's DRC and LVS in signoff, and so did one with a
+1.5 um gap cut through the left side of its ring. Neither LVS nor DRC catches a missing dummy
+or a broken ring, and the layout check of the order of work's step 6 must (pending rows
+`lib:check`, `fault:dummy` and `fault:guard_ring`). The ports are labelled on Metal4 (`BC1`,
+`BC2`, `E1`, `E2`) and on the Metal1 ring (`VSS`).
 
 ## Library
 

@@ -23,9 +23,10 @@ hand analysis in `analysis/` solves the core and writes the values that the sche
 | `bg_res` | R1, R2, Rb, Ra, Rc and Rd as chains of one rppd unit | schematic only |
 | `bg_q3` | Q3 (4 units) | schematic only |
 | `bg_pmirror` | the pMOS bank: p01, p02, p107, p100, p101, opamp2's tail, the gate diode and the feed of the nMOS reference | schematic only |
-| `bg_ota1` | opamp1 and the nMOS reference with its copies (opamp1's tails, the sink on `vref`) | schematic only |
-| `bg_ota2` | opamp2 | schematic only |
-| `bandgap_sf` | the core and n99 | schematic only |
+| `bg_ota1` | opamp1 and the nMOS reference with its copies (opamp1's tails, the sixteen sink copies on `vref`), with its first stage's output on port `COMP` | schematic only |
+| `bg_ota2` | opamp2, with eight cmim units of 52 × 52 um from its first stage's output to VSS | schematic only |
+| `bandgap_sf` | the core, n99 and the Miller network of the output loop | schematic only |
+| `bandgap_sf_loop`, `bandgap_sf_coreloop` | testbench copies of `bandgap_sf` with the output loop opened at n99's gate or the core loop opened at the bank's gates | testbench only |
 | `bg_start`, `bandgap_ldo` | startup, `ldo` variant | not drawn yet |
 
 `bg_npn8` measures 6387.5 um² with 877.8 fF of wiring (figures `bg_npn8.area_um2` and
@@ -62,6 +63,34 @@ unit, and the bank copies that current.
 Every size is in um (W/L). Opamp1's tail, its second stage and the sink on `vref` copy the nMOS
 reference, which one bank unit feeds, so all of them follow I_CTAT.
 
+## Compensation
+
+The core has two loops. The output loop runs from opamp1 through n99 and the string back to `e1`
+and `e2`; the core loop runs from opamp2 through the bank to `a` and `tap`. Both opamps have two
+high-impedance nodes, and neither loop is stable uncompensated. At tt the core loop had −52° of
+phase margin at 792 kHz, and a transient from the clamped start settled into a 100 kHz oscillation
+of `q3` and `pg`.
+
+| Loop | Network | Values (from `analysis/values.toml`) |
+|---|---|---|
+| output | Miller: n99's gate, eight cmim units, twenty rppd units in series, opamp1's first stage (`COMP`) | 8 × 22 × 22 um (5.84 pF), 20 × 0.5 × 40 um (about 446 kohm) |
+| output | sink on `vref` that keeps n99 biased at zero load | 16 nMOS copies of the reference (10.0 uA at tt, 13.0 uA at fs_cold) |
+| core | opamp2's first stage to VSS | 8 × 52 × 52 um cmim (32.5 pF) |
+
+With 1 nF on `vref` and no load, n99 forms a pole near 41 kHz at tt (hand analysis), so the sink is
+sized for that pole and the series resistor puts the network's zero next to it (61 kHz). The
+analysis prints both with the hand estimate of the unity-gain frequency, beta gm1 / 2 pi Cc, where
+beta = R1 / (R1 + R2 + Rb) = 0.224 is the fraction of a change of `vref` that reaches `e1` − `e2`.
+
+The Miller capacitor sets the PSRR. Above the dominant pole it makes opamp1's pMOS second stage
+act as a diode from VDD, so n99's gate follows VDD and the PSRR at 100 Hz is the output loop's gain
+there plus about 2 dB. A 10.1 pF capacitor with eight sink copies left 48.4 dB at sf_hot. The
+present values trade phase margin for loop gain: 5.84 pF with sixteen sink copies gives 53.1 dB at
+sf_hot and at least 51.5° of phase margin. Opamp2 is compensated to ground for the same reason. A
+Miller network of 10 pF and 300 kohm around its second stage also held 64° to 95° of margin, but
+it ties the bank's gates, which follow VDD, to its first stage, which follows ground, and took
+6 dB off the PSRR at every corner.
+
 ## Benches
 
 The benches in `benches/` are ngspice decks with `@name@` fields, which `render.py` fills for one
@@ -75,49 +104,106 @@ the corner, from which `dc` prints I_PTAT, I_CTAT and the zero-load bias.
 | `dc` | VDD from 1.5 V to 3.6 V in 10 mV steps, read at the corner's supply | `vref_v`, `iq_ua`, `iptat_ua`, `ictat_ua`, `bias_ua` |
 | `line` | VDD from 1.5 V to 3.6 V in 10 mV steps, judged from 1.8 V | `line_mv_per_v` |
 | `tempco` | −60 °C to 125 °C in 0.25 °C steps, VDD rising to the corner's supply by −40 °C, judged from −40 °C | `tc_ppm` (box method), `tilt_ppm`, `curvature_ppm` |
+| `load` | VDD to 2.5 V, then the load from 0 to 1 mA in 10 uA steps, reltol 1e-7 | `load_mv_per_ma`, `vref_noload_v`, `vref_1ma_v` |
+| `psrr` | ac from VDD at zero load, 10 Hz to 10 MHz | `psrr_db` (100 Hz), `psrr_1mhz_db` |
+| `noise` | output noise at zero load, 100 Hz to 1 MHz | `nv_1khz`, `nv_100khz` (nV/√Hz) |
+| `loop` | Tian's method at n99's gate in `bandgap_sf_loop`, at `iload` and `cload` | `pm_deg`, `ugf_khz`, `dc_gain_db`, `gain_100hz_db` |
+| `coreloop` | Tian's method at the bank's gates in `bandgap_sf_coreloop` | the same |
+| `loadstep` | transient: VDD ramps from 1.5 V in 50 us, idle to 100 us, load 0 to 1 mA at 100 us and to 10 uA at 210 us with 1 us edges, to 320 us, fixed 50 ns step | `settle_us`, `tail_mv` |
+| `zout`, `tone` | second measurements for the tests: the real part of the output impedance at 0.1 Hz, and a 10 mV, 100 Hz tone on VDD | `zout_ohm`, `tone_psrr_db` |
 
 The core has a zero and a negative state beside the working one, and no startup is drawn yet.
 Newton from a `.nodeset` alone failed or landed in a wrong state in trials at tt and at high
 supply, each temperature of a `dc temp` sweep restarts the solution, and at 3 V and above a
 clamped start fell out of the working state within a few steps of 0.25 V. Each bench therefore
 starts at 1.5 V with q3 and the gate of n99 clamped near their working values, and the clamps fade
-from 1 S at 1.5 V to 1e-16 S at 1.77 V (`benches/release.inc`). Every measured point lies above
+from 1 S at 1.5 V to 1e-16 S at 1.77 V (`benches/release.part`, which `render.py` writes into every
+bench). The bank's gates are clamped too, at VDD − 0.85 V, because with sixteen sink copies a start
+at ss_cold otherwise settled with the bank off. Every measured point lies above
 1.8 V, where the clamps carry at most 1e-16 S. From there ngspice follows the working state by
 continuation, in 10 mV steps of the supply or 0.25 °C steps of temperature. The tolerances are
 tightened to reltol = 1e-5, because the default of 1e-3 let two start paths of one sample end 62 uV
 apart. A bench prints no figure when I_PTAT falls below 0.5 uA or Vref leaves 0.4 V to 0.8 V at any
 point, so a core caught in a wrong state fails its rows.
 
+The small-signal benches need an operating point at one supply and load, and `op` from scratch
+there failed in trials. In its first Newton step the npn's self-heating node runs away (ngspice
+reports a NaN temperature), and without that the solution lands in another state. These benches
+therefore sweep one source that raises the supply from the clamped start and then the load, and
+read every loop node at the wanted point. The parameters of sixteen holds (1 mohm and 1e12 H to a
+source at the value read) take those values, `reset` rebuilds the circuit, and `op` then starts
+with every self-heating node at zero (`thermal.inc`, which `render.py` writes from the netlist). A
+hold is a short at dc and open above about 1 Hz. A bench prints nothing if the holds carry more
+than 10 nA in all, or more than a ten-thousandth of the load at `vref`, because the held point is
+then not a solution of the free circuit. The transient benches instead ramp the same source from
+the clamped start at 1.5 V, since a transient from the held point failed at its first step.
+
 `benches/standalone.py` runs the same decks on the simulation netlist without `signoff`. The
-one-point comparison with the hand analysis and the crossings below use it.
+one-point comparisons with the hand analysis and the crossings below use it.
 
 ## Results on the schematic
 
 From `signoff run signoff/bandgap.toml`, schematic of `bandgap_sf` (no layout yet), at the corner's
-temperature and supply. The spread is sigma over mean of 40 mismatch samples at tt.
+temperature and supply, and at 2.5 V for the load, load-step and loop rows. The spread is sigma over
+mean of 40 mismatch samples at tt.
 
 | Corner | Vref (V) | iq (uA) | I_PTAT (uA) | I_CTAT (uA) | Zero-load bias (uA) | Tempco (ppm/°C) | Tilt | Curvature | Line (mV/V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5897 | 17.13 | 2.073 | 5.014 | 1.447 | 22.2 | +2.5 | 23.5 | 0.074 |
-| ss_cold | 0.5901 | 17.62 | 1.464 | 5.384 | 0.793 | 29.9 | +25.4 | 23.3 | 0.061 |
-| ff_hot | 0.5849 | 15.09 | 3.062 | 3.996 | 2.569 | 30.6 | −12.8 | 23.6 | 0.096 |
-| sf_hot | 0.5816 | 12.38 | 2.549 | 3.274 | 2.147 | 40.0 | −26.2 | 24.7 | 0.099 |
-| fs_cold | 0.5922 | 21.24 | 1.756 | 6.487 | 0.946 | 38.9 | +38.5 | 22.2 | 0.058 |
+| tt | 0.5897 | 26.55 | 2.073 | 5.014 | 1.447 | 22.2 | +2.5 | 23.5 | 0.074 |
+| ss_cold | 0.5901 | 27.68 | 1.464 | 5.384 | 0.793 | 29.9 | +25.5 | 23.3 | 0.061 |
+| ff_hot | 0.5849 | 22.66 | 3.062 | 3.996 | 2.569 | 30.6 | −12.8 | 23.6 | 0.096 |
+| sf_hot | 0.5816 | 18.53 | 2.549 | 3.274 | 2.147 | 40.0 | −26.2 | 24.7 | 0.099 |
+| fs_cold | 0.5922 | 33.48 | 1.756 | 6.487 | 0.946 | 38.9 | +38.5 | 22.2 | 0.059 |
+
+| Corner | Load (mV/mA) | PSRR 100 Hz (dB) | PSRR 1 MHz (dB) | Load step settling, 0 / 1 nF (us) | Tail, 0 / 1 nF (mV) | Core loop margin (°) |
+|---|---|---|---|---|---|---|
+| tt | 0.0025 | 58.4 | −1.1 | 13.3 / 20.5 | 1.7e−6 / 4.7e−7 | 60.6 |
+| ss_cold | 0.0029 | 59.2 | −0.6 | 13.5 / 13.8 | 4.2e−5 / 1.1e−6 | 57.1 |
+| ff_hot | 0.0022 | 55.0 | 0.4 | 15.4 / 30.1 | 1.6e−5 / 3.8e−6 | 68.3 |
+| sf_hot | 0.0021 | 53.1 | 0.4 | 21.9 / 35.9 | 1.9e−5 / 7.9e−6 | 70.7 |
+| fs_cold | 0.0032 | 60.5 | 0.4 | 9.9 / 13.3 | 1.7e−5 / 1.3e−6 | 54.8 |
+
+Phase margin of the output loop (°), with its unity-gain frequency (kHz), at 2.5 V:
+
+| Corner | no load, 0 | no load, 1 nF | 10 uA, 0 | 10 uA, 1 nF | 1 mA, 0 | 1 mA, 1 nF |
+|---|---|---|---|---|---|---|
+| tt | 117.8 (94) | 63.0 (54) | 117.8 (94) | 63.1 (55) | 118.7 (98) | 112.1 (97) |
+| ss_cold | 127.9 (280) | 73.7 (69) | 127.8 (280) | 73.9 (70) | 126.2 (306) | 113.9 (262) |
+| ff_hot | 96.0 (52) | 51.5 (37) | 96.0 (52) | 51.7 (37) | 96.5 (54) | 92.4 (54) |
+| sf_hot | 99.2 (38) | 56.6 (29) | 99.2 (38) | 56.8 (29) | 99.8 (40) | 96.6 (40) |
+| fs_cold | 126.3 (263) | 67.9 (84) | 126.3 (263) | 68.0 (84) | 125.7 (286) | 112.7 (254) |
+
+Above the network's zero the output loop's gain flattens near 0 dB, so with no capacitor at the
+cold corners it crosses late (263 to 306 kHz) with the phase still near −55°.
 
 The worst corner of each row and its margin to the specification: tempco at sf_hot, 40.0 ppm/°C
-(margin 20.0), line at sf_hot, 0.099 mV/V (margin 4.90), iq at fs_cold, 21.24 uA (margin 18.76),
-and spread 0.889 % one sigma over 40 samples against 1 % (3 sigma 2.67 % against 3 %). The
-analysis budget for the spread is 0.849 %.
+(margin 20.0), line at sf_hot, 0.099 mV/V (margin 4.90), iq at fs_cold, 33.48 uA (margin 6.52),
+load at fs_cold, 0.0032 mV/mA (margin 15.0), PSRR at sf_hot, 53.07 dB (margin 3.07), load-step
+settling at sf_hot, 21.9 us (margin 28.1) and 35.9 us with 1 nF (margin 14.1), tail at ss_cold,
+4.2e−5 mV (margin 1.0) and 7.9e−6 mV with 1 nF, phase margin of the output loop at ff_hot with
+1 nF and no load, 51.5° (margin 6.5 to the project's 45°), and of the core loop at fs_cold, 54.8°
+(margin 9.8). The spread is 0.883 % one sigma over 40 samples against 1 % (3 sigma 2.65 % against
+3 %), and the analysis budget is 0.849 %.
 
-The zero-load bias is the current of R2, I_PTAT − I_CTAT/m. It is lowest at ss_cold and fs_cold,
-where the sink on `vref` (one nMOS copy, about 0.7 uA) adds to it in n99. The supply current does
-not include the startup, which is not drawn yet. The analysis budgets 2.6 uA for it at fs_cold.
+The stretch rows at tt give 431.9 nV/√Hz at 1 kHz (the paper's 300 is missed), 214.8 nV/√Hz at
+100 kHz (the paper's flat band of 220 is met) and −1.1 dB of PSRR at 1 MHz (the paper's 18 dB is
+missed, because with no capacitor on `vref` n99's gate follows VDD there). The load regulation is
+a few microvolts over the whole range, and the `load` bench runs at reltol 1e-7 to resolve it.
+
+The zero-load bias is the current of R2, I_PTAT − I_CTAT/m. With the sixteen sink copies n99
+carries 11 to 13 uA at zero load. The supply current does not include the startup, which is not
+drawn yet. The analysis budgets 2.6 uA for it, 36.0 uA in all at fs_cold.
 
 Against the hand analysis, the tempco of each corner is within 0.6 ppm/°C, and tilt and curvature
-within 0.9 ppm/°C. The line figure is about a fortieth of the five-transistor estimate of the
-analysis, because neither opamp's offset now follows the supply. `tests/test_operating_point.py`
-compares Vref, I_PTAT, I_CTAT and the zero-load bias at tt, 27 °C with the analysis (tolerances
-1 %, 2 %, 2 % and 5 %).
+within 0.9 ppm/°C. `tests/test_operating_point.py` compares Vref, I_PTAT, I_CTAT and the zero-load
+bias at tt, 27 °C with the analysis (tolerances 1 %, 2 %, 2 % and 5 %).
+`tests/test_dynamic_comparisons.py` compares the output loop's unity-gain frequency at tt with no
+load and no capacitor (93.9 kHz) with the hand estimate (85.7 kHz, within 0.7 to 1.4 times), and
+the PSRR at 100 Hz at tt with a transient of a 10 mV, 100 Hz tone on VDD (58.42 dB against 58.42 dB,
+within 2 dB). Its third comparison, the load regulation against the output impedance of the `zout`
+bench at 0, 10, 50, 250 and 1000 uA integrated over the load, is a listed miss: the integral gives
+4.4 to 6.0 uV at tt and the `load` bench 2.49 uV (`miss:load_vs_zout`).
+`tests/test_dynamic_benches.py` runs each new bench on stand-in cores with known answers.
 
 ## Mismatch probes
 
@@ -136,32 +222,69 @@ The `dc` bench was run once outside CI at the crossings (`python3 benches/standa
 
 | Crossing | MOS | res | hbt | Temperature | VDD | Vref (V) | iq (uA) | Zero-load bias (uA) | Tempco (ppm/°C) |
 |---|---|---|---|---|---|---|---|---|---|
-| slow and cold at 3.6 V | ss | wcs | wcs | −40 °C | 3.6 V | 0.5901 | 17.63 | 0.792 | not run |
-| fast and hot at 1.8 V | ff | bcs | bcs | 125 °C | 1.8 V | 0.5850 | 15.07 | 2.569 | not run |
-| ss with bcs resistors, cold | ss | bcs | typ | −40 °C | 1.8 V | 0.5888 | 21.05 | 0.953 | 24.7 |
-| ss with bcs resistors, hot | ss | bcs | typ | 125 °C | 1.8 V | 0.5898 | 15.30 | 2.559 | 24.7 |
-| ff with wcs resistors, cold | ff | wcs | typ | −40 °C | 3.6 V | 0.5867 | 17.50 | 0.798 | 26.6 |
-| ff with wcs resistors, hot | ff | wcs | typ | 125 °C | 3.6 V | 0.5863 | 12.59 | 2.139 | 26.6 |
+| slow and cold at 3.6 V | ss | wcs | wcs | −40 °C | 3.6 V | 0.5901 | 27.78 | 0.792 | not run |
+| fast and hot at 1.8 V | ff | bcs | bcs | 125 °C | 1.8 V | 0.5850 | 22.59 | 2.569 | not run |
+| ss with bcs resistors, cold | ss | bcs | typ | −40 °C | 1.8 V | 0.5888 | 33.07 | 0.953 | 24.7 |
+| ss with bcs resistors, hot | ss | bcs | typ | 125 °C | 1.8 V | 0.5898 | 22.94 | 2.559 | 24.7 |
+| ff with wcs resistors, cold | ff | wcs | typ | −40 °C | 3.6 V | 0.5867 | 27.58 | 0.798 | 26.6 |
+| ff with wcs resistors, hot | ff | wcs | typ | 125 °C | 3.6 V | 0.5863 | 18.91 | 2.139 | 26.6 |
 
 The tempco bench sweeps temperature, so each of its two runs serves the cold and the hot row.
 The lowest zero-load bias of the crossings (0.792 uA at ss, wcs, −40 °C and 3.6 V) is the string's
 share alone, as in the corner table.
+The highest supply current of the crossings, 33.07 uA at ss with bcs resistors, −40 °C and 1.8 V,
+is below fs_cold's 33.48 uA.
+
+The `loop` and `loadstep` benches were run once outside CI at the same crossings with 1 mA and
+1 nF (`python3 benches/standalone.py --dynamic`), at each crossing's supply and at the 2.5 V of the
+load rows.
+
+| Crossing | VDD | Phase margin, 1 mA, 1 nF (°) | Unity gain (kHz) | Load-step settling, 1 nF (us) | Tail (mV) |
+|---|---|---|---|---|---|
+| slow and cold | 2.5 V | 111.9 | 276 | 14.8 | 0.000 |
+| slow and cold | 3.6 V | 110.8 | 287 | 14.7 | 0.000 |
+| fast and hot | 1.8 V | no figure | | 59.4 | 1.083 |
+| fast and hot | 2.5 V | 94.4 | 49 | 30.7 | 0.000 |
+| ss with bcs resistors, cold | 1.8 V | no figure | | no figure | |
+| ss with bcs resistors, cold | 2.5 V | 115.8 | 217 | 14.2 | 0.000 |
+| ss with bcs resistors, hot | 1.8 V | no figure | | no figure | |
+| ss with bcs resistors, hot | 2.5 V | 93.6 | 47 | 31.9 | 0.000 |
+| ff with wcs resistors, cold | 2.5 V | 105.4 | 334 | no figure | |
+| ff with wcs resistors, cold | 3.6 V | 104.2 | 345 | no figure | |
+| ff with wcs resistors, hot | 2.5 V | 98.0 | 43 | no figure | |
+| ff with wcs resistors, hot | 3.6 V | 98.1 | 43 | no figure | |
+
+Two crossings break a bench, and both are listed in `signoff/pending`. At 1.8 V n99 cannot carry
+1 mA: its gate would have to sit about 1.2 V above Vref, where opamp1's second stage has no room
+left, so the loop bench finds no working state with that load and the load step leaves the band
+or, fast and hot, settles in 59.4 us with a 1.08 mV tail (`miss:load_1v8`). The load rows are
+specified at 2.5 V, but the port table promises 1 mA over the whole supply range. With ff MOS and
+wcs resistors the load-step transient, which starts clamped at 1.5 V and ramps the supply, ends in
+the latched state with Vref near 1.5 V, also with a 200 us and a 1 ms ramp, while the dc
+continuation reaches the working state, where the loop has 98° to 105° of margin
+(`miss:loadstep_start_ff_wcs`). The startup of step 4 must leave that state.
 
 ## Rules for the benches
+
+- The load-step bench prints no figure when Vref at the end of a step, or at the end of the idle
+  stretch before the first one, lies outside 1 % of the DC operating point of the working state at
+  that load, which a continuation in the same deck finds. A loop that collapses under the step (vref
+  pulled below ground and opamp1's inputs below the nMOS threshold) therefore fails both load-step
+  rows instead of reading a short settling time. `tests/test_dynamic_benches.py` plays a recorded
+  collapse (`tests/cases/loadstep_collapsed.txt`), a step that ends 1.2 % low, and one that ends
+  0.9 % low, which must read 0 us.
+- The loop benches print nothing unless the loop gain at dc is above 20 dB with a positive real
+  part, so positive feedback or a dead loop fails the phase-margin rows.
 
 These rules hold for benches that are not built yet, and each case is a row of
 `signoff/bandgap.toml` on the pending list.
 
-- The load-step bench prints no figure when Vref at the end of a step lies outside 1 % of the DC
-  operating point of the working state at that load. A loop that collapses under the step (vref
-  pulled below ground and opamp1's inputs below the nMOS threshold) therefore fails both
-  load-step rows instead of reading a short settling time.
 - Both startup ramps run unloaded and again with a resistor on VREF that draws 1 mA at the
   corner's Vref (rows `startup_fast_loaded` and `startup_slow_loaded`). Opamp1's common-mode range
   must hold from vref = 0 V, because the load keeps vref there while the output device is held off.
-- The startup and load-step benches run with no capacitor on VREF (the locked rows) and with
-  1 nF, the top of the permitted range (rows `startup_fast_cload`, `loadstep_settle_cload`,
-  `loadstep_ripple_cload`).
+- The startup benches run with no capacitor on VREF (the locked rows) and with 1 nF, the top of
+  the permitted range (row `startup_fast_cload`), as the load-step bench does (rows
+  `loadstep_settle_cload` and `loadstep_ripple_cload`).
 - The current that the startup still injects once Vref has settled is a binding row at every
   corner (`startup_residual`) and at 3.6 V and 125 °C at every process corner
   (`startup_residual_hot`), with a limit of 0.02 uA.
