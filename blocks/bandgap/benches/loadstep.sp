@@ -20,6 +20,9 @@ let working = 1
 if vecmin(v(xdut.q3)[base, length(v(vref)) - 1]) < 0.3 or vecmin(v(vref)[base, length(v(vref)) - 1]) < 0.4
   let working = 0
 end
+if vecmax(v(vref)[base, length(v(vref)) - 1]) > 0.8
+  let working = 0
+end
 set working = $&working
 let value = targets[0]
 set idle = $&value

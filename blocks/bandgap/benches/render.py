@@ -13,8 +13,6 @@ PARTS = ("release", "held_netlist", "held_control")
 HELD = ("vref", "@gate@", "xdut.q3", "@pg@", "xdut.e1", "xdut.e2", "xdut.x", "xdut.vb", "xdut.a", "xdut.tap",
         "xdut.tail2", "xdut.nref", "xdut.comp", "xdut.xota1.mirror", "xdut.xota1.common", "xdut.xota2.first",
         "xdut.xota2.mirror")
-GATES = {"loop.sp": "gate"}
-BANKS = {"coreloop.sp": "pg"}
 # loop.sp is written twice, once for each loop
 LOOPS = {"loop.sp": ("loop", "gate", "output loop", "the output device's gate"),
          "coreloop.sp": ("coreloop", "pg", "core loop", "the bank's gates")}
@@ -42,10 +40,11 @@ def fields(variant):
 
 def bench_table(name, table):
     """The fields of one bench, with the nets its holds and clamps sit on and its parts written out."""
-    local = dict(table, gate=GATES.get(name, "xdut.gate"), pg=BANKS.get(name, "xdut.pg"))
+    local = dict(table, gate="xdut.gate", pg="xdut.pg")
     if name in LOOPS:
         loop, far, what, where = LOOPS[name]
-        local.update(loop=loop, far=far, loop_name=what, loop_break=where, loop_subckt=table[f"{loop}_subckt"])
+        local.update({far: far}, loop=loop, far=far, loop_name=what, loop_break=where,
+                     loop_subckt=table[f"{loop}_subckt"])
     local.update(holds(local["gate"], local["pg"]))
     local.update({part: render((HERE / f"{part}.part").read_text(), local) for part in PARTS})
     return local
@@ -99,12 +98,11 @@ def main():
     parser = argparse.ArgumentParser(description="bench decks for one variant of the bandgap")
     parser.add_argument("variant")
     parser.add_argument("out")
-    parser.add_argument("--netlist", default=None, help="the top's netlist (default: build/netlist/bandgap_VARIANT.spice)")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     table = fields(args.variant)
-    netlist = Path(args.netlist) if args.netlist else ROOT / f"build/netlist/bandgap_{args.variant}.spice"
+    netlist = ROOT / f"build/netlist/bandgap_{args.variant}.spice"
     for loop in ("loop", "coreloop"):
         name = f"bandgap_{args.variant}_{loop}"
         table[f"{loop}_subckt"] = subckt((ROOT / f"build/netlist/sim/{name}.spice").read_text(), name)

@@ -61,8 +61,8 @@ def measure(bench, variant, point, folder, params=None):
 
 
 def dynamic(args):
-    """The loop and load-step benches at each crossing's supply and at 2.5 V; a run that prints no figure
-    is reported as such."""
+    """The loop and load-step benches at each crossing's supply and at 2.5 V. A run that prints no figure
+    is reported as such, and any other failure stops the table."""
     jobs = [(bench, (*point[:5], vdd)) for point in CROSSINGS for vdd in sorted({point[5], 2.5})
             for bench in DYNAMIC]
 
@@ -71,6 +71,8 @@ def dynamic(args):
         try:
             return measure(bench, args.variant, point, args.out, DYNAMIC[bench])
         except spice.SpiceError as error:
+            if "printed no figure" not in str(error):
+                raise
             return {"error": str(error)}
     with ThreadPoolExecutor(args.jobs) as pool:
         results = dict(zip(jobs, pool.map(one, jobs)))
