@@ -176,8 +176,8 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - high
      - Opamp1's capacitor is 5.84 pF, with sixteen sink copies on ``vref`` to keep the phase margin with 1 nF, and opamp2 is compensated to ground. An Ahuja network would remove the coupling, but by the node voltages of a dc run at ss_cold and 1.8 V its cascode would leave opamp1's pair about 50 mV of headroom.
      - Row ``psrr`` at every corner: 53.1 dB at sf_hot, the least margin of any met row. Test ``test_psrr_at_100_hz_against_a_tone`` compares the ac figure with a 10 mV tone at tt.
-   * - T6 Load regulation against the output impedance
-     - The output impedance of the ``zout`` bench, integrated over the load at five loads, gives about twice the ``load`` bench's 2.49 uV at tt and 2.5 V. Both lie near a ten-thousandth of the 15 mV/mA row, and the cause is not found yet.
-     - low
-     - None yet. The ``load`` bench runs at reltol 1e-7, where it gives 2.49 uV; at 1e-5 it gave 2.50 uV.
-     - Test ``test_load_regulation_against_the_integrated_output_resistance``, a listed miss (``miss:load_vs_zout``).
+   * - T6 Small-signal benches held at the wrong load
+     - The benches that hold a loaded point took the sweep's point at base + load / 10 uA, which is right only for the load bench's 1 mA ramp. With the ramp set to the load itself, the ``loop`` runs at 10 uA were held at 0.1 uA and the ``zout`` run at 250 uA at 62.5 uA. The output impedance then integrated to about twice the ``load`` bench's figure.
+     - high
+     - A loaded bench holds the last point of its sweep, where the ramp has reached the load.
+     - Test ``test_load_regulation_against_the_integrated_output_resistance`` (2.87 uV from five ``zout`` runs against 2.49 uV from ``load`` at tt), which found it, and ``test_zout_holds_the_load_it_is_given`` on a stand-in whose resistance tells the load. The ``loop_pm`` rows at 10 uA are from the corrected bench.

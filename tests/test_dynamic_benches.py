@@ -59,6 +59,15 @@ def test_load_of_a_known_output_resistance(tmp_path):
     assert spice.figures(output, ("load_mv_per_ma",))["load_mv_per_ma"] == pytest.approx(2.0, rel=1e-4)
 
 
+@pytest.mark.parametrize("load", ["250u", "1m"])
+def test_zout_holds_the_load_it_is_given(tmp_path, load):
+    # vref falls as the square of the load, 100 mV at 1 mA, so the resistance tells the load it ran at
+    core = stand_in("\n".join(["Bsource source VSS v=0.59 - 1e5 * i(Vsense) * i(Vsense)", "Vsense source VREF 0",
+                               "Rgate gate VSS 1k"]))
+    found = spice.figures(run_bench("zout", core, tmp_path, params={"iload": load}), ("zout_ohm",))
+    assert found["zout_ohm"] == pytest.approx(2e5 * {"250u": 250e-6, "1m": 1e-3}[load], rel=0.01)
+
+
 def test_load_prints_nothing_for_a_stuck_core(tmp_path):
     output = run_bench("load", follower_core("0.2"), tmp_path)
     with pytest.raises(spice.SpiceError):

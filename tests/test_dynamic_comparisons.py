@@ -25,8 +25,6 @@ def figures(bench, folder, names, vdd, params=None):
     return spice.figures(spice.run(deck, folder), names)
 
 
-@pytest.mark.xfail(reason="listed as miss:load_vs_zout in signoff/pending: the small-signal output resistance "
-                          "integrates to about twice the dc load regulation", strict=False)
 def test_load_regulation_against_the_integrated_output_resistance(tmp_path):
     def resistance(load):
         return figures("zout", tmp_path / f"zout_{load:g}", ("zout_ohm",), 2.5, {"iload": f"{load:g}"})["zout_ohm"]

@@ -134,7 +134,7 @@ read every loop node at the wanted point. The parameters of sixteen holds (1 moh
 source at the value read) take those values, `reset` rebuilds the circuit, and `op` then starts
 with every self-heating node at zero (`thermal.inc`, which `render.py` writes from the netlist). A
 hold is a short at dc and open above about 1 Hz. A bench prints nothing if the holds carry more
-than 10 nA in all, or more than a ten-thousandth of the load at `vref`, because the held point is
+than 10 nA in all, or more than a thousandth of the load at `vref`, because the held point is
 then not a solution of the free circuit. The transient benches instead ramp the same source from
 the clamped start at 1.5 V, since a transient from the held point failed at its first step.
 
@@ -167,11 +167,11 @@ Phase margin of the output loop (°), with its unity-gain frequency (kHz), at 2.
 
 | Corner | no load, 0 | no load, 1 nF | 10 uA, 0 | 10 uA, 1 nF | 1 mA, 0 | 1 mA, 1 nF |
 |---|---|---|---|---|---|---|
-| tt | 117.8 (94) | 63.0 (54) | 117.8 (94) | 63.1 (55) | 118.7 (98) | 112.1 (97) |
-| ss_cold | 127.9 (280) | 73.7 (69) | 127.8 (280) | 73.9 (70) | 126.2 (306) | 113.9 (262) |
-| ff_hot | 96.0 (52) | 51.5 (37) | 96.0 (52) | 51.7 (37) | 96.5 (54) | 92.4 (54) |
-| sf_hot | 99.2 (38) | 56.6 (29) | 99.2 (38) | 56.8 (29) | 99.8 (40) | 96.6 (40) |
-| fs_cold | 126.3 (263) | 67.9 (84) | 126.3 (263) | 68.0 (84) | 125.7 (286) | 112.7 (254) |
+| tt | 117.8 (94) | 63.0 (54) | 118.1 (96) | 73.8 (65) | 118.7 (98) | 112.1 (97) |
+| ss_cold | 127.9 (280) | 73.7 (69) | 127.1 (292) | 83.9 (87) | 126.2 (306) | 113.9 (262) |
+| ff_hot | 96.0 (52) | 51.5 (37) | 96.2 (53) | 62.1 (44) | 96.5 (54) | 92.4 (54) |
+| sf_hot | 99.2 (38) | 56.6 (29) | 99.5 (39) | 69.3 (34) | 99.8 (40) | 96.6 (40) |
+| fs_cold | 126.3 (263) | 67.9 (84) | 126.1 (272) | 76.5 (101) | 125.7 (286) | 112.7 (254) |
 
 Above the network's zero the output loop's gain flattens near 0 dB, so with no capacitor at the
 cold corners it crosses late (263 to 306 kHz) with the phase still near −55°.
@@ -200,9 +200,10 @@ bias at tt, 27 °C with the analysis (tolerances 1 %, 2 %, 2 % and 5 %).
 `tests/test_dynamic_comparisons.py` compares the output loop's unity-gain frequency at tt with no
 load and no capacitor (93.9 kHz) with the hand estimate (85.7 kHz, within 0.7 to 1.4 times), and
 the PSRR at 100 Hz at tt with a transient of a 10 mV, 100 Hz tone on VDD (58.42 dB against 58.42 dB,
-within 2 dB). Its third comparison, the load regulation against the output impedance of the `zout`
-bench at 0, 10, 50, 250 and 1000 uA integrated over the load, is a listed miss: the integral gives
-4.4 to 6.0 uV at tt and the `load` bench 2.49 uV (`miss:load_vs_zout`).
+within 2 dB). The third comparison integrates the output resistance of the `zout` bench at 0, 10,
+50, 250 and 1000 uA over the load (2.87 uV at tt and 2.5 V) and holds the `load` bench's 2.49 uV to
+it within 25 %. It found that the small-signal benches held a loaded point at the wrong load
+(design review T6).
 `tests/test_dynamic_benches.py` runs each new bench on stand-in cores with known answers.
 
 ## Mismatch probes
