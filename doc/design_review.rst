@@ -180,4 +180,4 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - The benches that hold a loaded point took the sweep's point at base + load / 10 uA, which is right only for the load bench's 1 mA ramp. With the ramp set to the load itself, the ``loop`` runs at 10 uA were held at 0.1 uA and the ``zout`` run at 250 uA at 62.5 uA. The output impedance then integrated to about twice the ``load`` bench's figure.
      - high
      - A loaded bench holds the last point of its sweep, where the ramp has reached the load.
-     - Test ``test_load_regulation_against_the_integrated_output_resistance`` (2.87 uV from five ``zout`` runs against 2.49 uV from ``load`` at tt), which found it, and ``test_zout_holds_the_load_it_is_given`` on a stand-in whose resistance tells the load. The ``loop_pm`` rows at 10 uA are from the corrected bench.
+     - Test ``test_load_regulation_against_the_integrated_output_resistance`` (2.89 uV from five ``zout`` runs against 2.49 uV from ``load`` at tt), which found it, and ``test_zout_holds_the_load_it_is_given`` on a stand-in whose resistance tells the load. The ``loop_pm`` rows at 10 uA are from the corrected bench.

@@ -36,7 +36,7 @@ class Design:
     # chain to its first stage; opamp2's first stage has cmim units to ground, because a Miller
     # capacitor there would tie the bank gates, which follow VDD, to a node that follows ground
     compensation: dict = field(default_factory=lambda: {"cc_units": 8, "cc_side_um": 22.0, "rz_units": 20,
-                                                         "rz_l_um": 40.0, "c2_units": 8, "c2_side_um": 52.0})
+                                                         "rz_l_um": 40.0, "ota2_cap_units": 8, "ota2_cap_side_um": 52.0})
     # (kind, width um, length um)
     sizes: dict = field(default_factory=lambda: {
         "bank_unit": ("p", 8.0, 10.0),

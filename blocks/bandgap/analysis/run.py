@@ -326,7 +326,7 @@ def values_text(design, k, states, loop):
     lines += device_values("in", design.sizes["ota2_in"], 2) + device_values("load", design.sizes["ota2_load"], 2)
     lines += device_values("drive", design.sizes["ota2_load"], matched_units(bank["ota2_out"], bank["ota2_tail"]))
     comp = design.compensation
-    lines += [f"c1_units = {comp['c2_units']}", f"c1_w_um = {comp['c2_side_um']:g}", f"c1_l_um = {comp['c2_side_um']:g}"]
+    lines += [f"c1_units = {comp['ota2_cap_units']}", f"c1_w_um = {comp['ota2_cap_side_um']:g}", f"c1_l_um = {comp['ota2_cap_side_um']:g}"]
     lines += ["", "[cells.bandgap_sf]"] + device_values("n99", design.sizes["n99"], 1)
     lines += [f"cc_units = {comp['cc_units']}", f"cc_w_um = {comp['cc_side_um']:g}", f"cc_l_um = {comp['cc_side_um']:g}",
               f"rz_units = {comp['rz_units']}", f"rz_w_um = {design.unit_w:g}", f"rz_l_um = {comp['rz_l_um']:g}"]

@@ -1,4 +1,4 @@
-bandgap @variant@ output resistance at 0.1 Hz under a dc load, the real part of vref for 1 A into it
+bandgap @variant@ output resistance at 10 Hz under a dc load, the real part of vref for 1 A into it
 xdut vdd 0 vref bandgap_@variant@
 Iprobe 0 vref dc 0 ac 1
 @release@
@@ -9,8 +9,8 @@ Iprobe 0 vref dc 0 ac 1
 
 .control
 @held_control@
-ac dec 10 0.1 10
-meas ac impedance find vr(vref) at=0.1
+ac dec 10 10 100
+meas ac impedance find vr(vref) at=10
 if $working = 1
   let zout_ohm = impedance
   print zout_ohm

@@ -110,7 +110,7 @@ the corner, from which `dc` prints I_PTAT, I_CTAT and the zero-load bias.
 | `loop` | Tian's method at n99's gate in `bandgap_sf_loop`, at `iload` and `cload` | `pm_deg`, `ugf_khz`, `dc_gain_db`, `gain_100hz_db` |
 | `coreloop` | Tian's method at the bank's gates in `bandgap_sf_coreloop` | the same |
 | `loadstep` | transient: VDD ramps from 1.5 V in 50 us, idle to 100 us, load 0 to 1 mA at 100 us and to 10 uA at 210 us with 1 us edges, to 320 us, fixed 50 ns step | `settle_us`, `tail_mv` |
-| `zout`, `tone` | second measurements for the tests: the real part of the output impedance at 0.1 Hz, and a 10 mV, 100 Hz tone on VDD | `zout_ohm`, `tone_psrr_db` |
+| `zout`, `tone` | second measurements for the tests: the real part of the output impedance at 10 Hz, and a 10 mV, 100 Hz tone on VDD | `zout_ohm`, `tone_psrr_db` |
 
 The core has a zero and a negative state beside the working one, and no startup is drawn yet.
 Newton from a `.nodeset` alone failed or landed in a wrong state in trials at tt and at high
@@ -201,7 +201,7 @@ bias at tt, 27 °C with the analysis (tolerances 1 %, 2 %, 2 % and 5 %).
 load and no capacitor (93.9 kHz) with the hand estimate (85.7 kHz, within 0.7 to 1.4 times), and
 the PSRR at 100 Hz at tt with a transient of a 10 mV, 100 Hz tone on VDD (58.42 dB against 58.42 dB,
 within 2 dB). The third comparison integrates the output resistance of the `zout` bench at 0, 10,
-50, 250 and 1000 uA over the load (2.87 uV at tt and 2.5 V) and holds the `load` bench's 2.49 uV to
+50, 250 and 1000 uA over the load (2.89 uV at tt and 2.5 V) and holds the `load` bench's 2.49 uV to
 it within 25 %. It found that the small-signal benches held a loaded point at the wrong load
 (design review T6).
 `tests/test_dynamic_benches.py` runs each new bench on stand-in cores with known answers.
