@@ -14,7 +14,7 @@ XSCHEM := $(XSCHEM_RUN) --tcl 'set undo_type memory; set top_subckt 1; set lvs_n
 XSCHEM_SIM := $(XSCHEM_RUN) --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 0'
 
 DRAWN := bg_npn8
-CELLS := $(DRAWN) bg_res bg_q3 bg_pmirror bg_ota1 bg_ota2 bandgap_sf
+CELLS := $(DRAWN) bg_res bg_q3 bg_pmirror bg_ota1 bg_ota2 bg_start bandgap_sf
 VARIANTS := sf
 LIBRARY := $(wildcard sg13prims/*.py)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice) \

@@ -12,7 +12,7 @@ The second review of the plan was made by reading the architecture, and nothing 
 For each of its cases the rule is in the bandgap's block description, and the case is held on the
 pending list as a project specification row in ``signoff/bandgap.toml``.
 
-The hand analysis of step 2 changed the plan (H1 to H3), and the schematic of step 3 changed it again (T1 to T6). Those changes and the design values were
+The hand analysis of step 2 changed the plan (H1 to H3), the schematic of step 3 changed it again (T1 to T6), and so did the startup of step 4 (T7 to T11). Those changes and the design values were
 put to one more reviewer, who had only the brief, the plan, the first review and the analysis,
 and who simulated its cases with the kit's models (R1 to R5). That reviewer did not check the
 startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the corner crossings.
@@ -35,12 +35,12 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - In ``ldo`` at ss_cold and 1.8 V the output device holds Vref up while the core is dead, so a startup that senses Vref never injects.
      - high
      - The startup senses a mirrored copy of I_CTAT in a resistor, and the output device is held off while current is injected.
-     - Not built yet: fault ``startup_injection`` (injection device removed), which must fail ``spec:startup_fast``, added in step 4 (startup).
+     - ``bg_start`` senses a bank copy of I_CTAT / 8 in eighteen rhigh units, and while it injects it holds n99's gate at VSS and opamp1's first stage at VDD. Fault ``startup_injection`` (``tests/faults/startup_injection.patch`` removes both injection devices) must fail ``spec:startup_fast`` in ``signoff run``, and test ``test_startup_fault_removes_both_injection_devices_and_nothing_else`` checks that the patch applies and removes exactly those two. Not built yet: the ``ldo`` stage of step 5.
    * - D3 Startup rows pass a stuck reference
      - Settling measured against the final value passes a reference stuck at a wrong level. On the 10 ms ramp it gives a negative time when Vref settles during the ramp.
      - high
      - The target is the DC operating point of the working state at the same corner. A run that ends outside the 1 % band prints no figure, and settling during the ramp counts as 0 us.
-     - Not built yet: the startup benches at every corner and a bench test on a recorded stuck waveform that must print no figure, added in step 4 (startup).
+     - The four startup benches at every corner in ``signoff run``, each taking its target from a dc continuation of the working state in the same deck. Tests in ``tests/test_startup_benches.py``: a recorded reference stuck at 0.35 V (``tests/cases/startup_stuck.txt``) prints no figure, one that settles 3 ms into the 10 ms ramp (``tests/cases/startup_slow_early.txt``) reads 0 us, ends 1.1 % and 0.9 % low fail and pass, and a known exponential reads 5 us ln 100.
    * - D4 One compensation for two output stages
      - p99 is a common-source stage and n99 a follower, so loop gain differs by 3 to 140 over the load range and one network cannot keep both stable. No DC or 100 Hz row sees a loop that rings.
      - high
@@ -50,7 +50,7 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - I_CTAT = VBE3 / R' is 1.45 times higher cold with bcs resistors than at ff_hot. A current budget checked at ff_hot reaches about 50 uA at fs_cold against the 40 uA limit.
      - high
      - The hand analysis sums every branch at every corner, p01 and p02 run at I_CTAT/4, and the startup diode is fed from the supply.
-     - The hand analysis sums every branch at every corner, the startup's budget included, and finds fs_cold worst at 23.85 uA with both opamps' second stages (``make analysis``). Tests ``test_iq_just_past_40_ua_fails`` and ``test_worst_supply_current_in_both_orders``. The ``iq`` row on the schematic is worst at fs_cold, 21.24 uA without the startup (``signoff run``).
+     - The hand analysis sums every branch at every corner, the startup's own run included, and finds fs_cold worst at 35.90 uA (``make analysis``). Tests ``test_iq_just_past_40_ua_fails`` and ``test_worst_supply_current_in_both_orders``. The ``iq`` row on the schematic, startup included, is worst at fs_cold (``signoff run``; the figure is in the block description).
    * - D6 V_T coefficient K from a fixed-current probe
      - Q3's current scales as VBE3/R and rppd has tc1 = +170 ppm/K, so K is about 16.4 to 16.6 rather than the 15.8 of a fixed 2 uA probe. A design at 15.8 leaves about 50 ppm/°C of tilt before the hbt corners (about ±20 ppm/°C) and the curvature (about 30 ppm/°C) are added.
      - high
@@ -100,17 +100,17 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - At sf_hot with 300 Ω on VREF, the output device held off leaves ``vref`` at 0 V and V_b near 0.08 V. The opamp1 pair sits below its common-mode range after the startup has turned off, and Vref rises late or not at all.
      - high
      - Binding project rows ``startup_fast_loaded`` and ``startup_slow_loaded`` run both ramps with a resistive 1 mA load against a 100 us limit. The common-mode limit of opamp1 is extended down to ``vref`` = 0 V.
-     - Not built yet: the startup benches, added in step 4 (startup). Pending rows ``bandgap:spec:startup_fast_loaded`` and ``bandgap:spec:startup_slow_loaded`` hold the case.
+     - Rows ``startup_fast_loaded`` and ``startup_slow_loaded`` at every corner in ``signoff run``, with the resistor set from the corner's unloaded Vref in the same deck. Opamp1's inputs sit one VBE above ``vb``, so they stay in range with ``vref`` at 0 V, and the loaded fast ramp settles at every corner (figures in the block description).
    * - S3 No VREF load capacitance defined
      - ``ldo`` at zero load has about 73° of phase margin with 5 pF on VREF but only about 7° with a 1 nF decoupling capacitor.
      - high
      - The port table permits 0 to 1 nF on VREF. Project rows ``startup_fast_cload``, ``loadstep_settle_cload`` and ``loadstep_ripple_cload`` run at 1 nF beside the locked rows at the bare node.
-     - For ``sf``: rows ``loadstep_settle_cload`` and ``loadstep_ripple_cload`` at every corner (settling at most 35.9 us), and ``loop_pm`` with 1 nF at every load (at least 51.5°). Not built yet: ``startup_fast_cload`` with the startup in step 4 and the ``ldo`` rows in step 5.
+     - For ``sf``: rows ``loadstep_settle_cload`` and ``loadstep_ripple_cload`` at every corner (settling at most 35.9 us), and ``loop_pm`` with 1 nF at every load (at least 51.5°). Row ``startup_fast_cload`` at every corner in ``signoff run``. Not built yet: the ``ldo`` rows in step 5.
    * - S4 Startup current removal checked only at tt
      - The residue was a stretch row at tt only. At ff_hot a residual 0.2 uA into Q3 shifts Vref by about 0.55 mV and still fits every limit.
      - high
      - Binding project rows ``startup_residual`` (every corner) and ``startup_residual_hot`` (3.6 V, 125 °C, every process corner) hold the residue to 0.02 uA.
-     - Not built yet: both rows, added with the startup in step 4. Pending rows ``bandgap:spec:startup_residual`` and ``bandgap:spec:startup_residual_hot`` hold the case.
+     - Rows ``startup_residual`` and ``startup_residual_hot`` in ``signoff run``, read by the slow ramp from copies of the four devices that touch the core. Test ``test_the_residual_sees_an_injection_gate_left_on`` on a stand-in, and ``test_residual_against_the_startup_alone``, which holds the figure at tt to the analysis's run of the startup alone within 0.7 to 1.4 times.
    * - H1 One Q2 unit spreads Vref by 2.2 %
      - The kit's mismatch model draws the saturation current of every npn13G2 instance with a 10 % sigma. With Q1 and Q2 as 8 and 1 single units the spread budget gives 2.171 % one sigma against the 1 % allowed.
      - high
@@ -160,7 +160,7 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - Without a startup, ``op`` with a ``.nodeset`` failed or ended away from the working state in trials at tt and at 3.3 to 3.6 V, each temperature of ``dc temp`` restarts the solution, and a start with Vref, e1 and e2 clamped let one mismatch sample slide into a state with Vref at 2.2 V.
      - high
      - Each bench starts at 1.5 V with q3 and the gate of n99 clamped, releases the clamps by 1.77 V and follows the working state by continuation. A bench prints nothing when I_PTAT or Vref leave their working range at any point, and ``reltol`` is 1e-5.
-     - Tests ``tests/test_bench_arithmetic.py`` (a stuck stand-in and one that leaves the working state at one temperature print nothing), 40 of 40 Monte Carlo samples and every corner and crossing in the working state. Pending row ``miss:zero_state_output_on`` keeps the case of the output device left on in the zero state for the startup of step 4. The small-signal benches of step 3 also failed ``op`` from scratch (the npn's self-heating node ran away), and hold their loop nodes at the continuation's values through 1e12 H, with every self-heating node starting at zero, and check that the holds carry no current (block description, Benches).
+     - Tests ``tests/test_bench_arithmetic.py`` (a stuck stand-in and one that leaves the working state at one temperature print nothing), 40 of 40 Monte Carlo samples and every corner and crossing in the working state. The case of the output device left on in the zero state, kept as ``miss:zero_state_output_on`` until step 4, is closed by the startup: while it injects, ``bg_start`` holds n99's gate at VSS and opamp1's ``COMP`` at VDD, and the four startup benches, which start from VDD = 0 with the clamps off, settle at every corner (``signoff run``). The dc benches keep the clamped start (block description, Benches). The small-signal benches of step 3 also failed ``op`` from scratch (the npn's self-heating node ran away), and hold their loop nodes at the continuation's values through 1e12 H, with every self-heating node starting at zero, and check that the holds carry no current (block description, Benches).
    * - T3 Tempco of untrimmed parts
      - The tempco row holds at the nominal corners, but 40 mismatch samples at tt give 21.0 to 69.3 ppm/°C, and one of them exceeds 60 ppm/°C. The opamp1 offset and the diodes' saturation currents tilt Vref as they shift it.
      - medium
@@ -181,3 +181,28 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - high
      - A loaded bench holds the last point of its sweep, where the ramp has reached the load.
      - Test ``test_load_regulation_against_the_integrated_output_resistance`` (2.89 uV from five ``zout`` runs against 2.49 uV from ``load`` at tt), which found it, and ``test_zout_holds_the_load_it_is_given`` on a stand-in whose resistance tells the load. The ``loop_pm`` rows at 10 uA are from the corrected bench.
+   * - T7 Trapezoidal integration reads a residual that is not there
+     - After the comparator turns the injection gate off, trapezoidal integration rings on that node. At ss_cold the fast ramp then read 1.5 uA of residual injection, against 3.0e-9 uA with gear on the same deck.
+     - high
+     - The startup benches run with gear. With the dc tolerances (reltol 1e-5) the fast ramp crawled at ss_cold, and with reltol 1e-4 it stopped at ff_hot with a time step too small in the startup's diode, so the transient runs at reltol 1e-3, a millivolt against the 5.9 mV band.
+     - The startup rows at every corner in ``signoff run``, and ``test_residual_against_the_startup_alone``, which holds the residue at tt to the analysis's dc run of the startup within 0.7 to 1.4 times.
+   * - T8 Long supply-fed devices drop the hold in a fast ramp
+     - The comparator's tail and the pull-up of ``hold`` are long pMOS with their gates on VSS. In a 1 us ramp their channel charge pulled ``hold`` below ground and the tail node to about −9 V, so the output was not held until the ramp ended. At ff_hot 1 nF on ``vref`` had charged to 1.7 V by then, and the run ended outside the band.
+     - high
+     - A cmim from VDD to ``hold`` (14 × 14 um) and one from VDD to the tail node (10 × 10 um) carry both up with the supply.
+     - Row ``startup_fast_cload`` at every corner in ``signoff run``, ff_hot included.
+   * - T9 Opamp1 winds up while its output is held
+     - With only n99's gate held, opamp1 drives its second stage fully on while ``vref`` sits at 0 V. When the hold let go, Vref rose to 2.16 V at tt, and with 1 nF the fast ramp settled in 123 us at tt and 111 us at fs_cold.
+     - high
+     - While it injects, the startup also pulls opamp1's first stage (``COMP``) to VDD, so the second stage starts from off and Vref rises without overshoot.
+     - Rows ``startup_fast`` and ``startup_fast_cload`` at every corner in ``signoff run``.
+   * - T10 Self-heating nodes of the extracted ``bg_npn8`` start unset
+     - The held benches start ``op`` with every npn's self-heating node at zero through nodesets named from the schematic. In ``signoff run`` the drawn ``bg_npn8`` comes from its extracted layout with its devices renumbered, so its 81 nodesets named nothing, and the ``coreloop`` bench at ff_hot found no working state there while it passed on the schematic.
+     - medium
+     - ``render.py`` also writes the renumbered names of each cell that the configuration takes from its layout, one for each device.
+     - Tests ``test_a_drawn_cell_adds_one_renumbered_name_for_each_of_its_devices`` and ``test_the_drawn_cells_of_the_configuration_are_in_the_rendered_thermal_nodes``; row ``core_loop_pm`` at ff_hot in ``signoff run``.
+   * - T11 The load-step transient stops on still stretches
+     - At the dc benches' reltol of 1e-5, ngspice stopped the load-step transient with a time step too small while the core sat still: with 1 mA and 1 nF at the crossings of ss MOS with bcs resistors at 1.8 V and of ff MOS with wcs resistors at 3.6 V, and at ff_hot with 1 nF after a 1 uV change of the supply source's end. Such a run gives no figure, so a row fails for the simulator's sake.
+     - medium
+     - The transient runs at reltol 1e-4, vntol 1e-7 and abstol 1e-12 after the dc continuation, which keeps 1e-5. A 1 % band and a 1 mV tail need no more.
+     - Rows ``loadstep_settle``, ``loadstep_ripple`` and their ``cload`` rows at every corner in ``signoff run``, with the same settling times as at 1e-5 within 0.02 us; every load-step crossing of ``standalone.py --dynamic`` runs to its end (block description, Corner crossings).

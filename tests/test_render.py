@@ -15,8 +15,9 @@ SPEC.loader.exec_module(render)
 def test_every_field_of_the_benches_has_a_value():
     table = dict(render.fields("sf"), loop_subckt="", coreloop_subckt="")
     for source in [*BENCHES.glob("*.sp"), *BENCHES.glob("*.inc")]:
-        text = render.render(source.read_text(), render.bench_table(source.name, table))
-        assert not re.search(r"@\w+@", text), source.name
+        for name in render.STARTS if source.name == "startup.sp" else [source.name]:
+            text = render.render(source.read_text(), render.bench_table(name, table))
+            assert not re.search(r"@\w+@", text), name
     core = render.render((BENCHES / "loop.sp").read_text(), render.bench_table("coreloop.sp", table))
     assert not re.search(r"@\w+@", core)
 
@@ -44,6 +45,24 @@ R1 A VSS 1k
 
 def test_thermal_nodes_follow_the_hierarchy_and_both_prefixes():
     assert sorted(render.thermal_nodes(NETLIST, "top")) == ["xdut.xa.xq1_1.t", "xdut.xqq3_1.t"]
+
+
+def test_a_drawn_cell_adds_one_renumbered_name_for_each_of_its_devices():
+    # signoff's extraction of a drawn cell renumbers its devices X0, X1, ...; pair holds two
+    assert sorted(render.thermal_nodes(NETLIST, "top", ["pair"])) == [
+        "xdut.xa.x0.t", "xdut.xa.x1.t", "xdut.xa.xq1_1.t", "xdut.xqq3_1.t"]
+    assert sorted(render.thermal_nodes(NETLIST, "top", ["PAIR"])) == sorted(render.thermal_nodes(NETLIST, "top", ["pair"]))
+
+
+def test_the_drawn_cells_of_the_configuration_are_in_the_rendered_thermal_nodes():
+    assert render.drawn_cells() == ["bg_npn8"]
+    text = render.thermal_text(NETLIST.replace("pair", "bg_npn8"), "top")
+    assert ".nodeset v(xdut.xa.x1.t)=0\n" in text and ".nodeset v(xdut.xa.x2.t)=0" not in text
+
+
+def test_a_drawn_cell_missing_from_the_netlist_fails():
+    with pytest.raises(ValueError):
+        render.thermal_nodes(NETLIST, "top", ["nokit_cell"])
 
 
 def test_thermal_nodes_of_a_missing_top_or_of_no_npn_fail():

@@ -1,5 +1,6 @@
 import importlib.util
 import re
+import subprocess
 from pathlib import Path
 
 from bg_npn8_pattern import NETS, PATTERN
@@ -44,3 +45,31 @@ def test_committed_cells_are_what_their_generator_types(tmp_path):
     assert written, "the generator wrote nothing"
     for name in written:
         assert (XSCHEM / name).read_text() == (tmp_path / name).read_text(), f"{name} differs from its generator's output"
+
+
+def device_names(text):
+    return re.findall(r"^C \{sg13g2_pr/[^}]*\} \S+ \S+ \S+ \S+ \{name=(\S+)", text, re.M)
+
+
+def test_startup_fault_removes_both_injection_devices_and_nothing_else(tmp_path):
+    patch = ROOT / "tests/faults/startup_injection.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0]
+    copy = tmp_path / "blocks/bandgap/xschem/bg_start.sch"
+    copy.parent.mkdir(parents=True)
+    copy.write_text((XSCHEM / "bg_start.sch").read_text())
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    before = device_names((XSCHEM / "bg_start.sch").read_text())
+    after = device_names(copy.read_text())
+    assert sorted(set(before) - set(after)) == ["INJECT_Q3_1", "INJECT_TAIL_1"]
+    assert set(after) < set(before)
+
+
+def test_startup_sits_on_the_core_nodes_it_drives():
+    netlist = (ROOT / "build/netlist/sim/bandgap_sf.spice").read_text()
+    assert re.search(r"^xstart VDD pg VSS q3 tail2 gate comp bg_start$", netlist, re.M)
+    cell = re.search(r"^\.subckt bg_start .*?^\.ends", netlist, re.M | re.S)[0]
+    assert re.search(r"^XINJECT_Q3_1 Q3 inject VDD VDD sg13_hv_pmos", cell, re.M)
+    assert re.search(r"^XINJECT_TAIL_1 TAIL inject VDD VDD sg13_hv_pmos", cell, re.M)
+    assert re.search(r"^XHOLD_1 GATE hold VSS VSS sg13_hv_nmos", cell, re.M)
+    assert re.search(r"^XCOMP_CLAMP_1 COMP inject VDD VDD sg13_hv_pmos", cell, re.M)

@@ -10,7 +10,6 @@ ICTAT_TARGET = 5.0e-6
 SPREAD_TARGET = 0.9
 # opamp1's pair sits about this far above ground, so its VGS carries that body effect
 OTA1_SOURCE = 0.4
-STARTUP_DIVIDER_UA = 1.0
 MIN_UNITS = {"Rb": 20, "Ra": 20}
 # strings are searched within this much of the ideal K, and chosen by their worst corner
 K_SPAN = 0.05
@@ -28,7 +27,7 @@ class Design:
     # pMOS bank in units of I_CTAT / p107
     bank: dict = field(default_factory=lambda: {
         "p107": 8, "p02": 2, "p01": 4, "p100": 1, "p101": 1,
-        "ota2_tail": 2, "ota2_out": 1, "nref": 1, "start_sense": 1, "start_bias": 1})
+        "ota2_tail": 2, "ota2_out": 1, "nref": 1, "start_sense": 1})
     # nMOS copies of the nref diode; sixteen on vref put the follower's pole with 1 nF at zero load near
     # the loop's unity-gain frequency, where the compensation zero sits
     sinks: dict = field(default_factory=lambda: {"ota1_tail": 2, "ota1_out": 2, "vref_sink": 16})
@@ -46,6 +45,16 @@ class Design:
         "ota2_in": ("p", 10.0, 8.0),
         "ota2_load": ("n", 8.0, 20.0),
         "n99": ("n", 40.0, 0.5)})
+    # the startup: rhigh units of 0.5 x 25 um, and its devices as (kind, width um, length um); the tail and
+    # the pull-up are supply-fed pMOS with their gates on ground, long so that they stay below a microamp,
+    # and a cmim from VDD lifts the hold node with a fast supply ramp, before the weak pull-up can
+    startup: dict = field(default_factory=lambda: {
+        "rhigh_w_um": 0.5, "rhigh_l_um": 25.0, "rs_units": 18, "rf_units": 40, "rt_units": 10,
+        "rb_units": 5,
+        "tail": ("p", 0.3, 120.0), "pair": ("p", 4.0, 2.0), "mirror": ("n", 2.0, 2.0), "pullup": ("p", 0.3, 120.0),
+        "turn": ("n", 0.5, 4.0), "inverter_p": ("p", 1.0, 1.0), "inverter_n": ("n", 1.0, 1.0),
+        "hold": ("n", 2.0, 1.0), "comp_clamp": ("p", 1.0, 1.0), "inject_q3": ("p", 1.0, 10.0),
+        "inject_tail": ("p", 2.0, 10.0), "kick": ("cmim", 14.0, 14.0), "lift": ("cmim", 10.0, 10.0)})
 
     @property
     def q1_units(self):
@@ -92,8 +101,8 @@ def state(design, ctat, index, offset=0.0):
             "iunit": ictat / design.bank["p107"], "ip02_deck": ctat["ip02"][index]}
 
 
-def supply_current(design, point, vdd):
-    """Zero-load supply current by branch, in A."""
+def supply_current(design, point, startup):
+    """Zero-load supply current by branch, in A; startup holds the supply-fed startup branches at this corner."""
     unit = point["iunit"]
     bank = design.bank
     branches = {
@@ -104,8 +113,10 @@ def supply_current(design, point, vdd):
         "opamp2 tail": bank["ota2_tail"] * unit,
         "opamp2 second stage": bank["ota2_out"] * unit,
         "vref sink": design.sinks["vref_sink"] * unit,
-        "startup sense and comparator": (bank["start_sense"] + bank["start_bias"]) * unit,
-        "startup divider (budget)": STARTUP_DIVIDER_UA * 1e-6 * max(vdd - 0.8, 0.0) / 2.8,
+        "startup sense": bank["start_sense"] * unit,
+        "startup feed and divider": startup["feed"],
+        "startup comparator tail": startup["tail"],
+        "startup pull-up": startup["pullup"],
     }
     return branches
 

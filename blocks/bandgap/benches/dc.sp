@@ -2,6 +2,7 @@ bandgap @variant@ operating point at zero load
 Vdd vdd 0 {vdd}
 xdut vdd 0 vref bandgap_@variant@
 @release@
+* no .nodeset: with the startup the clamped start reaches the working state at every corner
 .csparam supply={vdd}
 
 .control

@@ -2,6 +2,7 @@ bandgap @variant@ reference voltage from 1.8 to 3.6 V
 Vdd vdd 0 {vdd}
 xdut vdd 0 vref bandgap_@variant@
 @release@
+* no .nodeset: with the startup the clamped start reaches the working state at every corner
 
 .control
 dc vdd 1.5 3.6 0.01

@@ -1,6 +1,7 @@
 bandgap @variant@ load regulation from 0 to 1 mA
 xdut vdd 0 vref bandgap_@variant@
 @release@
+@nodeset@
 @held_netlist@
 
 .param iramp=1m

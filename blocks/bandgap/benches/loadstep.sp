@@ -3,6 +3,7 @@ xdut vdd 0 vref bandgap_@variant@
 Istep vref 0 pwl(0 0 100u 0 101u 1m 210u 1m 211u 10u)
 Cload vref 0 {cload}
 @release@
+* no .nodeset: with the startup the clamped start reaches the working state at every corner
 @held_netlist@
 .param cload=0 iramp=1m
 .csparam supply={vdd}
@@ -32,7 +33,11 @@ let value = targets[2]
 set low = $&value
 
 * the transient starts clamped at 1.5 V and ramps the supply up in 50 us; a fixed step bounds its
-* count
+* count; the continuation above needs microvolts, but the transient is judged on a 1 % band and a 1 mV
+* tail, and at the dc tolerances ngspice stopped it with a time step too small on still stretches (with
+* 1 mA and 1 nF: ss MOS with bcs resistors at 1.8 V, ff MOS with wcs resistors at 3.6 V; and ff_hot with
+* 1 nF once the supply source ended 1 uV rather than 1 nV under the supply)
+option reltol=1e-4 vntol=1e-7 abstol=1e-12
 tran 50n 320u 0 50n
 
 * each step: its edge, its end and the dc value it must reach, after the idle stretch before the first

@@ -5,6 +5,7 @@ Vi @far@ drive dc 0 ac 0
 Ii 0 @far@ dc 0 ac 0
 Cload vref 0 {cload}
 @release@
+* no .nodeset: with the startup the clamped start reaches the working state at every corner, in both loops
 @held_netlist@
 .param iload=0 cload=0 iramp={iload}
 .csparam supply={vdd}

@@ -1,6 +1,7 @@
 bandgap @variant@ supply rejection at zero load
 xdut vdd 0 vref bandgap_@variant@
 @release@
+* no .nodeset: with the startup the clamped start reaches the working state at every corner
 @held_netlist@
 .param iramp=0
 .csparam supply={vdd}

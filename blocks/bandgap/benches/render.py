@@ -7,7 +7,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 VALUES = HERE.parent / "analysis/values.toml"
 TOKEN = re.compile(r"@(\w+)@")
-PARTS = ("release", "held_netlist", "held_control")
+PARTS = ("release", "nodeset", "held_netlist", "held_control")
 # nodes held after the continuation, vref first; the loop benches hold the far side of their breaks,
 # which is a net of the bench
 HELD = ("vref", "@gate@", "xdut.q3", "@pg@", "xdut.e1", "xdut.e2", "xdut.x", "xdut.vb", "xdut.a", "xdut.tap",
@@ -16,6 +16,11 @@ HELD = ("vref", "@gate@", "xdut.q3", "@pg@", "xdut.e1", "xdut.e2", "xdut.x", "xd
 # loop.sp is written twice, once for each loop
 LOOPS = {"loop.sp": ("loop", "gate", "output loop", "the output device's gate"),
          "coreloop.sp": ("coreloop", "pg", "core loop", "the bank's gates")}
+# startup.sp is written four times: (ramp, its end, its length in s, stop, step, loaded)
+STARTS = {"startup_fast.sp": ("1 us", "1u", "1e-6", "120u", "40n", 0),
+          "startup_fast_loaded.sp": ("1 us", "1u", "1e-6", "120u", "40n", 1),
+          "startup_slow.sp": ("10 ms", "10m", "10e-3", "10.2m", "5u", 0),
+          "startup_slow_loaded.sp": ("10 ms", "10m", "10e-3", "10.2m", "5u", 1)}
 
 
 def holds(gate, bank):
@@ -35,6 +40,7 @@ def fields(variant):
     table = {"variant": variant, "unit_w": f"{resistor['w_um']:g}", "unit_l": f"{resistor['l_um']:g}",
              "m": f"{values['core']['m']:g}"}
     table.update({name: str(count) for name, count in resistor.items() if name.endswith("_units")})
+    table.update({name: f"{size:g}" for name, size in values["cells"]["bg_start"].items() if name.endswith("_um")})
     return table
 
 
@@ -45,6 +51,10 @@ def bench_table(name, table):
         loop, far, what, where = LOOPS[name]
         local.update({far: far}, loop=loop, far=far, loop_name=what, loop_break=where,
                      loop_subckt=table[f"{loop}_subckt"])
+    if name in STARTS:
+        what, ramp, seconds, stop, step, loaded = STARTS[name]
+        local.update(ramp_name=what, ramp=ramp, ramp_s=seconds, stop=stop, step=step, loaded=str(loaded),
+                     load_name=", loaded with 1 mA" if loaded else "")
     local.update(holds(local["gate"], local["pg"]))
     local.update({part: render((HERE / f"{part}.part").read_text(), local) for part in PARTS})
     return local
@@ -58,13 +68,22 @@ def render(text, table):
     return TOKEN.sub(swap, text)
 
 
-def thermal_nodes(netlist, top):
-    """The self-heating node of every npn under the top cell, as ngspice names it below the instance xdut."""
-    cells = {}
+def thermal_nodes(netlist, top, drawn=()):
+    """The self-heating node of every npn under the top cell, as ngspice names it below the instance xdut.
+    Under a cell in drawn, which signoff takes from its extracted layout with the devices renumbered X0,
+    X1, ..., the renumbered names are listed too, one for each device of the cell; in each run the names
+    of the other form are not there, and ngspice ignores their nodesets with a warning."""
+    cells, devices = {}, {}
     for block in re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", netlist, re.M | re.S | re.I):
-        cells[block[0].lower()] = [line for line in block[1].splitlines() if line[:1].upper() in ("X", "Q")]
+        lines = block[1].splitlines()
+        cells[block[0].lower()] = [line for line in lines if line[:1].upper() in ("X", "Q")]
+        devices[block[0].lower()] = sum(1 for line in lines if line.strip() and line[:1] not in "*.+")
     if top.lower() not in cells:
-        raise ValueError(f"the netlist holds no subcircuit {top}")
+        raise ValueError(f"no subcircuit {top} in the netlist")
+    drawn = {cell.lower() for cell in drawn}
+    missing = drawn - set(cells)
+    if missing:
+        raise ValueError(f"no subcircuit {', '.join(sorted(missing))} in the netlist")
     nodes = []
 
     def walk(cell, path):
@@ -76,6 +95,8 @@ def thermal_nodes(netlist, top):
                 nodes.append(f"{path}.{name if name.startswith('x') else 'x' + name}.t")
             elif model in cells:
                 walk(model, f"{path}.{name}")
+                if model in drawn:
+                    nodes.extend(f"{path}.{name}.x{index}.t" for index in range(devices[model]))
     walk(top.lower(), "xdut")
     if not nodes:
         raise ValueError(f"no npn13G2 under {top}")
@@ -90,8 +111,14 @@ def subckt(netlist, name):
     return "\n".join(line for line in found[0].splitlines() if not line.startswith("*"))
 
 
-def thermal_text(netlist, top):
-    return "".join(f".nodeset v({node})=0\n" for node in thermal_nodes(netlist, top))
+def drawn_cells():
+    """The cells that signoff's configuration takes from their layouts."""
+    return tomllib.loads((ROOT / "signoff/bandgap.toml").read_text())["library"]["cells"]
+
+
+def thermal_text(netlist, top, drawn=None):
+    drawn = drawn_cells() if drawn is None else drawn
+    return "".join(f".nodeset v({node})=0\n" for node in thermal_nodes(netlist, top, drawn))
 
 
 def main():
@@ -107,7 +134,9 @@ def main():
         name = f"bandgap_{args.variant}_{loop}"
         table[f"{loop}_subckt"] = subckt((ROOT / f"build/netlist/sim/{name}.spice").read_text(), name)
     sources = {source.name: source for source in [*HERE.glob("*.sp"), *HERE.glob("*.inc")]}
+    del sources["startup.sp"]
     sources.update({name: HERE / "loop.sp" for name in LOOPS})
+    sources.update({name: HERE / "startup.sp" for name in STARTS})
     for name, source in sorted(sources.items()):
         text = render(source.read_text(), bench_table(name, table))
         (out / name).write_text(f"{text.splitlines()[0]}\n* rendered by render.py from {source.name}\n"

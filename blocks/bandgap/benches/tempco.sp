@@ -5,6 +5,7 @@ Vsupply supply 0 {vdd}
 Bsupply vdd 0 v=min(v(supply), 1.5 + 0.105 * (temper + 60))
 xdut vdd 0 vref bandgap_@variant@
 @release@
+@nodeset@
 
 .control
 dc temp -60 125 0.25

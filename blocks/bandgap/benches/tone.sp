@@ -1,6 +1,7 @@
 bandgap @variant@ supply rejection from a 10 mV, 100 Hz tone on VDD
 xdut vdd 0 vref bandgap_@variant@
 @release@
+* no .nodeset: with the startup the clamped start reaches the working state at tt, where the tests run this bench
 @held_netlist@
 .param iramp=0 tone=10m
 .csparam supply={vdd}

@@ -2,6 +2,7 @@ bandgap @variant@ output resistance at 10 Hz under a dc load, the real part of v
 xdut vdd 0 vref bandgap_@variant@
 Iprobe 0 vref dc 0 ac 1
 @release@
+* no .nodeset: with the startup the clamped start reaches the working state at tt, where the tests run this bench
 @held_netlist@
 .param iload=0 iramp={iload}
 .csparam supply={vdd}

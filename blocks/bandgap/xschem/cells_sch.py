@@ -88,6 +88,46 @@ def opamp2(cell):
     return sheet
 
 
+def startup(cell):
+    # a copy of the bank's current into a resistor against a supply-fed diode divided down; below it the
+    # injection gate is pulled to ground, and the hold devices clamp the output device's gate low and
+    # opamp1's first stage high, so that opamp1 does not wind up while the output is held
+    sheet = Sheet("bg_start", NOTE)
+    for port in ("VDD", "VSS", "PG", "Q3", "TAIL", "GATE", "COMP"):
+        sheet.port(port)
+    group(sheet, cell, "sense", "p", "sense", "PG", "VDD", "VDD")
+    chains = {"RS": ("sense", "VSS", "rs_units"), "RF": ("VDD", "diode", "rf_units"),
+              "RT": ("diode", "vrs", "rt_units"), "RB": ("vrs", "VSS", "rb_units")}
+    for name, (top, bottom, key) in chains.items():
+        count = cell[key]
+        nodes = [top] + [f"{name.lower()}_{index}" for index in range(1, count)] + [bottom]
+        for index in range(count):
+            sheet.rhigh(f"{name}_{index + 1}", cell[f"{name.lower()}_w_um"], cell[f"{name.lower()}_l_um"], nodes[index],
+                        nodes[index + 1], "VSS")
+    sheet.npn("QD", "diode", "diode", "VSS", "VSS")
+    sheet.cmim("KICK_1", cell["kick_w_um"], cell["kick_l_um"], "VDD", "hold")
+    sheet.cmim("LIFT_1", cell["lift_w_um"], cell["lift_l_um"], "VDD", "common")
+    single = {
+        "tail": ("p", "common", "VSS", "VDD", "VDD"),
+        "pair_sense": ("p", "left", "sense", "common", "VDD", "pair"),
+        "pair_level": ("p", "out", "vrs", "common", "VDD", "pair"),
+        "mirror_in": ("n", "left", "left", "VSS", "VSS", "mirror"),
+        "mirror_out": ("n", "out", "left", "VSS", "VSS", "mirror"),
+        "pullup": ("p", "hold", "VSS", "VDD", "VDD"),
+        "turn": ("n", "hold", "out", "VSS", "VSS"),
+        "inverter_p": ("p", "inject", "hold", "VDD", "VDD"),
+        "inverter_n": ("n", "inject", "hold", "VSS", "VSS"),
+        "hold": ("n", "GATE", "hold", "VSS", "VSS"),
+        "comp_clamp": ("p", "COMP", "inject", "VDD", "VDD"),
+        "inject_q3": ("p", "Q3", "inject", "VDD", "VDD"),
+        "inject_tail": ("p", "TAIL", "inject", "VDD", "VDD")}
+    for name, (kind, drain, gate, source, body, *size) in single.items():
+        key = size[0] if size else name
+        label = name.upper() if size else f"{name.upper()}_1"
+        sheet.mos(label, kind, cell[f"{key}_w_um"], cell[f"{key}_l_um"], drain, gate, source, body)
+    return sheet
+
+
 def top(cell, variant="sf", broken=None):
     # the loop benches' copies open the output loop between opamp1's output and the output device's
     # gate, or the core loop between opamp2's output and the bank's gates
@@ -109,6 +149,8 @@ def top(cell, variant="sf", broken=None):
                                   "VSS": "VSS"})
     sheet.cell("bg_npn8", "xnpn", {"BC1": "e1", "E1": "x", "BC2": "e2", "E2": "vb", "VSS": "VSS"})
     group(sheet, cell, "n99", "n", "VDD", gate, "VREF", "VSS")
+    sheet.cell("bg_start", "xstart", {"VDD": "VDD", "VSS": "VSS", "PG": bank, "Q3": "q3", "TAIL": "tail2",
+                                      "GATE": gate, "COMP": "comp"})
 
     miller(sheet, cell, drive, "comp")
     return sheet
@@ -130,6 +172,7 @@ SYMBOLS = {
     "bg_pmirror": (["VDD", "PG"], ["Q3", "A", "VB", "E1", "E2", "TAIL", "NREF"], "pMOS bank"),
     "bg_ota1": (["INP", "INN", "NREF"], ["VDD", "VSS", "OUT", "SINK", "COMP"], "opamp1"),
     "bg_ota2": (["INP", "INN", "TAIL"], ["VSS", "OUT"], "opamp2"),
+    "bg_start": (["VDD", "PG"], ["VSS", "Q3", "TAIL", "GATE", "COMP"], "startup"),
     "bandgap_sf": (["VDD", "VSS"], ["VREF"], "bandgap, sf output"),
     "bandgap_sf_loop": (["VDD", "VSS"], ["VREF", "DRIVE", "GATE"], "bandgap, sf output, loop opened"),
     "bandgap_sf_coreloop": (["VDD", "VSS"], ["VREF", "DRIVE", "PG"], "bandgap, sf output, core loop opened"),
@@ -141,7 +184,7 @@ def main(folder=HERE):
     for name, (left, right, note) in SYMBOLS.items():
         write_symbol(name, left, right, note, folder)
     sheets = [resistors(values["bg_res"]), q3(values["bg_q3"]), mirror(values["bg_pmirror"]),
-              opamp1(values["bg_ota1"]), opamp2(values["bg_ota2"]), top(values["bandgap_sf"]),
+              opamp1(values["bg_ota1"]), opamp2(values["bg_ota2"]), startup(values["bg_start"]), top(values["bandgap_sf"]),
               top(values["bandgap_sf"], broken="gate"), top(values["bandgap_sf"], broken="pg")]
     for sheet in sheets:
         left, right, _ = SYMBOLS[sheet.name]

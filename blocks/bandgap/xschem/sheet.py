@@ -74,6 +74,10 @@ class Sheet:
         attributes = f"w={number(w)}e-6\nl={number(l)}e-6\nmodel=rppd\nbody={body}\nspiceprefix=X\nb=0\nm=1"
         self.place("sg13g2_pr/rppd.sym", name, {"P": plus, "M": minus}, attributes)
 
+    def rhigh(self, name, w, l, plus, minus, body):
+        attributes = f"w={number(w)}e-6\nl={number(l)}e-6\nmodel=rhigh\nbody={body}\nspiceprefix=X\nb=0\nm=1"
+        self.place("sg13g2_pr/rhigh.sym", name, {"P": plus, "M": minus}, attributes)
+
     def cmim(self, name, w, l, plus, minus):
         attributes = f"model=cap_cmim\nw={number(w)}e-6\nl={number(l)}e-6\nm=1\nspiceprefix=X"
         self.place("sg13g2_pr/cap_cmim.sym", name, {"c0": plus, "c1": minus}, attributes)

@@ -1,0 +1,81 @@
+bandgap @variant@ startup on a @ramp_name@ supply ramp@load_name@
+Vdd vdd 0 pwl(0 0 @ramp@ {vdd})
+xdut vdd 0 vref bandgap_@variant@
+Rload vref 0 {rload}
+Cload vref 0 {cload}
+@release@
+* no .nodeset: with the startup the clamped start reaches the working state at every corner
+.include thermal.inc
+.param cload=0 rload=1e12
+* trapezoidal integration rings on the injection gate after it switches
+.options method=gear
+.csparam supply={vdd}
+.csparam loaded=@loaded@
+
+* OSDI devices give ngspice no terminal currents, so copies of the two injection devices and the two hold
+* devices, driven to the same terminal voltages, carry the startup's current into the core
+Einject inject 0 xdut.xstart.inject 0 1
+Ehold hold 0 xdut.xstart.hold 0 1
+Eq3 copyq3 0 xdut.q3 0 1
+Etail copytail 0 xdut.tail2 0 1
+Egate copygate 0 @gate@ 0 1
+Vcopyq3 vdd sourceq3 0
+Xcopyq3 copyq3 inject sourceq3 vdd sg13_hv_pmos w=@inject_q3_w_um@e-6 l=@inject_q3_l_um@e-6 ng=1 m=1
+Vcopytail vdd sourcetail 0
+Xcopytail copytail inject sourcetail vdd sg13_hv_pmos w=@inject_tail_w_um@e-6 l=@inject_tail_l_um@e-6 ng=1 m=1
+Vcopyhold sourcehold 0 0
+Xcopyhold copygate hold sourcehold 0 sg13_hv_nmos w=@hold_w_um@e-6 l=@hold_l_um@e-6 ng=1 m=1
+Ecomp copycomp 0 xdut.comp 0 1
+Vcopycomp vdd sourcecomp 0
+Xcopycomp copycomp inject sourcecomp vdd sg13_hv_pmos w=@comp_clamp_w_um@e-6 l=@comp_clamp_l_um@e-6 ng=1 m=1
+
+.control
+* the working state's dc value from the clamped start, with the load set to 1 mA at the unloaded value;
+* each dc run is a new plot, so its results pass on as variables
+set working = 1
+dc vdd 1.5 $&supply 0.01
+let last = length(v(vref)) - 1
+let value = v(vref)[last]
+set target = $&value
+if v(xdut.q3)[last] < 0.3 or value < 0.4 or value > 0.8
+  set working = 0
+end
+if loaded = 1
+  let value = $target / 1e-3
+  alterparam rload = $&value
+  reset
+  dc vdd 1.5 $&supply 0.01
+  let last = length(v(vref)) - 1
+  let value = v(vref)[last]
+  set target = $&value
+  if v(xdut.q3)[last] < 0.3 or value < 0.4 or value > 0.8
+    set working = 0
+  end
+end
+
+* the ramp from zero with the clamps off, and a fixed step bounds the count; the dc runs' tolerances
+* make the fast ramp crawl at 1.8 V and -40 C and stall at ff, 125 C; a millivolt is enough against the band
+alterparam clamp = 0
+reset
+option reltol=1e-3 abstol=1e-12 vntol=1e-6
+tran @step@ @stop@ 0 @step@
+
+* the last time outside 1 % of the dc value, after the ramp; a run that ends outside prints nothing
+let target = $target
+let final = v(vref)[length(time) - 1]
+let away = abs(v(vref) - target) gt (0.01 * target)
+let late = vecmax(away * time) - @ramp_s@
+if late < 0
+  let late = 0
+end
+if $working = 1 and abs(final - target) le 0.01 * target
+  let settle_us = late * 1e6
+  let n = length(time) - 1
+  let injected = abs(i(vcopyq3)[n]) + abs(i(vcopytail)[n]) + abs(i(vcopyhold)[n]) + abs(i(vcopycomp)[n])
+  let residual_ua = injected * 1e6
+  print settle_us residual_ua
+else
+  echo "startup: the run ended outside 1 % of the working state's dc value"
+end
+.endc
+.end

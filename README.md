@@ -11,8 +11,9 @@ source-follower (`sf`) or an LDO-style (`ldo`) output stage, after the low-outpu
 bandgap paper. A single-slope ADC fed by the reference follows. The bandgap is built in steps. At
 present its hand analysis is code (`blocks/bandgap/analysis`), its 1:8 npn13G2 array `bg_npn8`
 is drawn and passes DRC, LVS and extraction, and the `sf` variant exists as a transistor-level
-schematic whose tempco, line, supply current and spread rows are measured at every corner. Everything still open is listed in
-`signoff/pending`, which CI prints on every run.
+schematic with its startup, whose DC, load, PSRR, load-step, loop, noise and startup rows are
+measured at every corner. Everything still open is listed in `signoff/pending`, which CI prints
+on every run.
 
 ## Commands
 
@@ -28,7 +29,7 @@ machine's tools.
 | `make test` | builds the netlists, layouts and bench decks that the tests read, then runs the unit tests with pytest |
 | `make schematics` | types out the generated schematics and symbols again, from the unit pattern of `bg_npn8` and from `values.toml` |
 | `make benches` | fills the bench decks of `blocks/bandgap/benches` for each variant into `build/benches/` |
-| `python3 blocks/bandgap/benches/standalone.py` | runs the `dc` and `tempco` benches at the corner crossings with ngspice alone and prints a table; with `--dynamic`, the `loop` and `loadstep` benches with 1 mA and 1 nF |
+| `python3 blocks/bandgap/benches/standalone.py` | runs the `dc` and `tempco` benches at the corner crossings with ngspice alone and prints a table; with `--dynamic`, the `loop` and `loadstep` benches with 1 mA and 1 nF; with `--startup`, both startup ramps, unloaded and loaded |
 
 `bash .ci/run` does the same as CI: it installs the apt packages it uses, runs `make test`,
 `make analysis` and `make`, prints `signoff/pending` and the minutes of each part against the budget, and fails when
@@ -48,8 +49,8 @@ project until every row is met.
 | Cell | Contents | Ports | State |
 |---|---|---|---|
 | `bg_npn8` | Q1 (72 units) and Q2 (9 units) of npn13G2, Nx = 1, le = 0.9 um, we = 0.07 um, in a 9 × 9 common centroid with Q2 on every other site about the centre, a border of 40 dummy units and a ptap ring | `BC1`, `E1`, `BC2`, `E2`, `VSS` | DRC, LVS and extraction pass |
-| `bg_res`, `bg_q3`, `bg_pmirror`, `bg_ota1`, `bg_ota2`, `bandgap_sf` | the rest of the core, the `sf` output stage and the compensation of both loops (see the block description) | | schematic, not laid out; every row of the specification but the startup rows is met on the schematic |
-| `bg_start`, `bandgap_ldo` | the startup and the `ldo` variant | | not drawn yet |
+| `bg_res`, `bg_q3`, `bg_pmirror`, `bg_ota1`, `bg_ota2`, `bg_start`, `bandgap_sf` | the rest of the core, the startup, the `sf` output stage and the compensation of both loops (see the block description) | | schematic, not laid out; every row of the specification is met on the schematic |
+| `bandgap_ldo` | the `ldo` variant | | not drawn yet |
 
 In `bg_npn8` each unit is diode-connected (base tied to collector). `BC1` and `BC2` are the
 base-collector nodes and `E1` and `E2` the emitters of Q1 and Q2. Every dummy has all its

@@ -25,9 +25,10 @@ hand analysis in `analysis/` solves the core and writes the values that the sche
 | `bg_pmirror` | the pMOS bank: p01, p02, p107, p100, p101, opamp2's tail, the gate diode and the feed of the nMOS reference | schematic only |
 | `bg_ota1` | opamp1 and the nMOS reference with its copies (opamp1's tails, the sixteen sink copies on `vref`), with its first stage's output on port `COMP` | schematic only |
 | `bg_ota2` | opamp2, with eight cmim units of 52 × 52 um from its first stage's output to VSS | schematic only |
-| `bandgap_sf` | the core, n99 and the Miller network of the output loop | schematic only |
+| `bandgap_sf` | the core, n99, the Miller network of the output loop and the startup | schematic only |
 | `bandgap_sf_loop`, `bandgap_sf_coreloop` | testbench copies of `bandgap_sf` with the output loop opened at n99's gate or the core loop opened at the bank's gates | testbench only |
-| `bg_start`, `bandgap_ldo` | startup, `ldo` variant | not drawn yet |
+| `bg_start` | the startup: a bank unit into eighteen rhigh units, the supply-fed diode with its divider, the comparator, the hold devices on n99's gate and opamp1's `COMP`, and the injection devices into `q3` and opamp2's tail | schematic only |
+| `bandgap_ldo` | `ldo` variant | not drawn yet |
 
 `bg_npn8` measures 6387.5 um² with 877.8 fF of wiring (figures `bg_npn8.area_um2` and
 `bg_npn8.wiring_fF` of `signoff run signoff/bandgap.toml`). It holds 72 and 9 units rather than
@@ -91,6 +92,53 @@ Miller network of 10 pF and 300 kohm around its second stage also held 64° to 9
 it ties the bank's gates, which follow VDD, to its first stage, which follows ground, and took
 6 dB off the PSRR at every corner.
 
+## Startup
+
+The startup follows circuit (III) of the bandgap startup paper (Section III-B), with the sensed
+voltage taken from the core instead of from Vref, which n99 can hold up while the core is dead. One
+bank unit copies I_CTAT / 8 into eighteen rhigh units (`sense`, about 0.9 V at tt). A supply-fed
+npn13G2 diode behind forty rhigh units, divided by three, gives the rough level V_RS (about 0.2 V).
+A pMOS pair compares the two. While `sense` is below V_RS its output turns the node `hold` high,
+and then
+
+- the injection devices pull current from VDD into `q3` (1/10 um) and into opamp2's tail (2/10 um),
+- the hold device pulls n99's gate to VSS (2/1 um), and
+- a pMOS (1/1 um) pulls opamp1's first stage (`COMP`) to VDD, so that opamp1's second stage is off.
+
+With `q3` raised and `a` left at ground, opamp2 sees `tap` above `a` and pulls the bank's gates
+down, so the core starts. No current is injected at `a`. There it would raise `a` linearly while
+`tap` rises only with VBE3, and an injector sized to start the core at 1.8 V carries several
+times as much at 3.6 V (1.8 to 12.1 uA into `q3` in the analysis), so it could lift `a` above
+`tap` and turn opamp2 the wrong way. Once the core runs, `sense` rises far above V_RS (0.27 V at ff_hot, the least, to 1.27 V at
+ss_cold, in the analysis), the comparator turns `hold` low, and an inverter takes the injection
+gate (`inject`) to VDD. The devices that touch the core then sit at zero VGS, so what is left is
+their leakage.
+
+Clamping `COMP` matters for the release. With only n99's gate held, opamp1 winds up while Vref is
+at 0 V. In the design runs (`standalone.py` decks, before the clamp) Vref rose to 2.16 V at tt when
+the hold let go, and with 1 nF the fast ramp settled in 123 us at tt and 111 us at fs_cold and not
+within the run at ff_hot. With `COMP` clamped, opamp1 starts from its off state and its tail slews the Miller
+capacitor, so Vref rises without overshoot.
+
+The comparator's tail and the pull-up of `hold` are supply-fed pMOS 0.3/120 um with their gates on
+VSS (0.2 to 0.4 uA at 3.6 V). During a 1 us ramp the channel charge of such long devices pulled
+`hold` and the tail node below ground, so the hold did not act until the ramp had ended and 1 nF on
+`vref` had charged to 1.7 V. A cmim from VDD to `hold` (14 × 14 um) and one from VDD to the tail
+node (10 × 10 um) carry both nodes up with the supply, and the output stays held through the ramp.
+
+| Branch | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| sense (bank unit) | 0.63 | 0.67 | 0.50 | 0.41 | 0.81 |
+| feed and divider | 0.82 | 0.28 | 1.59 | 0.43 | 1.01 |
+| comparator tail | 0.22 | 0.00 | 0.24 | 0.04 | 0.32 |
+| pull-up of `hold` | 0.25 | 0.06 | 0.24 | 0.04 | 0.37 |
+
+Supply current of the startup in uA, from the analysis at each corner's temperature and supply
+(`make analysis`, which counts it in the supply-current sum: 35.90 uA at fs_cold, the worst). The
+analysis also runs the startup alone with the core's nodes as sources, running and in the zero
+state, and stops when the running sense voltage is less than 0.1 V above V_RS or the zero state
+leaves the injection gate above 0.2 V at any corner.
+
 ## Benches
 
 The benches in `benches/` are ngspice decks with `@name@` fields, which `render.py` fills for one
@@ -109,10 +157,12 @@ the corner, from which `dc` prints I_PTAT, I_CTAT and the zero-load bias.
 | `noise` | output noise at zero load, 100 Hz to 1 MHz | `nv_1khz`, `nv_100khz` (nV/√Hz) |
 | `loop` | Tian's method at n99's gate in `bandgap_sf_loop`, at `iload` and `cload` | `pm_deg`, `ugf_khz`, `dc_gain_db`, `gain_100hz_db` |
 | `coreloop` | Tian's method at the bank's gates in `bandgap_sf_coreloop` | the same |
-| `loadstep` | transient: VDD ramps from 1.5 V in 50 us, idle to 100 us, load 0 to 1 mA at 100 us and to 10 uA at 210 us with 1 us edges, to 320 us, fixed 50 ns step | `settle_us`, `tail_mv` |
+| `loadstep` | dc continuation for the targets, then a transient: VDD ramps from 1.5 V in 50 us, idle to 100 us, load 0 to 1 mA at 100 us and to 10 uA at 210 us with 1 us edges, to 320 us, fixed 50 ns step, reltol 1e-4 | `settle_us`, `tail_mv` |
+| `startup_fast`, `startup_fast_loaded` | dc continuation for the target, then a transient: VDD from 0 V in 1 us, to 120 us, fixed 40 ns step, gear, reltol 1e-3; loaded with the resistor that draws 1 mA at the unloaded target | `settle_us`, `residual_ua` |
+| `startup_slow`, `startup_slow_loaded` | the same with VDD from 0 V in 10 ms, to 10.2 ms, fixed 5 us step | `settle_us`, `residual_ua` |
 | `zout`, `tone` | second measurements for the tests: the real part of the output impedance at 10 Hz, and a 10 mV, 100 Hz tone on VDD | `zout_ohm`, `tone_psrr_db` |
 
-The core has a zero and a negative state beside the working one, and no startup is drawn yet.
+Before the startup existed, the core had a zero and a negative state beside the working one.
 Newton from a `.nodeset` alone failed or landed in a wrong state in trials at tt and at high
 supply, each temperature of a `dc temp` sweep restarts the solution, and at 3 V and above a
 clamped start fell out of the working state within a few steps of 0.25 V. Each bench therefore
@@ -123,7 +173,19 @@ at ss_cold otherwise settled with the bank off. Every measured point lies above
 1.8 V, where the clamps carry at most 1e-16 S. From there ngspice follows the working state by
 continuation, in 10 mV steps of the supply or 0.25 °C steps of temperature. The tolerances are
 tightened to reltol = 1e-5, because the default of 1e-3 let two start paths of one sample end 62 uV
-apart. A bench prints no figure when I_PTAT falls below 0.5 uA or Vref leaves 0.4 V to 0.8 V at any
+apart.
+
+With the startup in the core, every bench was run once at the five corners without its
+`.nodeset`, and once more without the `.nodeset` and with the clamps off (design runs with
+`standalone.py` decks). `dc`, `line`, `psrr`, `noise`, `loop`, `coreloop` and `loadstep` reached
+the working state both ways with the same figures, and `zout` and `tone` did at tt, so they carry no
+`.nodeset` now. `tempco` and `load` stopped at ss_cold with a time step too small in Q3 (at −40 °C
+and at 1.59 V of the continuation), so they keep theirs (`benches/nodeset.part`) as a starting
+guess. Even with it, their first operating point at ss_cold needs more Newton steps than ngspice's
+defaults (itl1 = 1000, itl2 = 500, itl6 = 200 in the same part). These limits stay out of the
+other benches, where they made the runs three to five times slower (`psrr` at tt took 12 s with
+the defaults and 54 s with itl1 = 1000 alone, `signoff sim ... --schematic` runs).
+The clamps stay in every bench, because the runs without them covered the five corners only, not the mismatch samples or the crossings. A bench prints no figure when I_PTAT falls below 0.5 uA or Vref leaves 0.4 V to 0.8 V at any
 point, so a core caught in a wrong state fails its rows.
 
 The small-signal benches need an operating point at one supply and load, and `op` from scratch
@@ -132,7 +194,12 @@ reports a NaN temperature), and without that the solution lands in another state
 therefore sweep one source that raises the supply from the clamped start and then the load, and
 read every loop node at the wanted point. The parameters of sixteen holds (1 mohm and 1e12 H to a
 source at the value read) take those values, `reset` rebuilds the circuit, and `op` then starts
-with every self-heating node at zero (`thermal.inc`, which `render.py` writes from the netlist). A
+with every self-heating node at zero (`thermal.inc`, which `render.py` writes from the netlist).
+In `signoff run` the drawn `bg_npn8` comes from its extracted layout, whose devices signoff renumbers
+X0 to X120, so `thermal.inc` lists those names as well, and in each run ngspice ignores the names of
+the other form with a warning. Before it did, the `coreloop` bench at ff_hot found no working state
+in the full run, where 81 self-heating nodes started unset, while the same bench on the schematic
+(`signoff sim`) passed (design review T10). A
 hold is a short at dc and open above about 1 Hz. A bench prints nothing if the holds carry more
 than 10 nA in all, or more than a thousandth of the load at `vref`, because the held point is
 then not a solution of the free circuit. The transient benches instead ramp the same source from
@@ -149,50 +216,66 @@ mean of 40 mismatch samples at tt.
 
 | Corner | Vref (V) | iq (uA) | I_PTAT (uA) | I_CTAT (uA) | Zero-load bias (uA) | Tempco (ppm/°C) | Tilt | Curvature | Line (mV/V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5897 | 26.55 | 2.073 | 5.014 | 1.447 | 22.2 | +2.5 | 23.5 | 0.074 |
-| ss_cold | 0.5901 | 27.68 | 1.464 | 5.384 | 0.793 | 29.9 | +25.5 | 23.3 | 0.061 |
-| ff_hot | 0.5849 | 22.66 | 3.062 | 3.996 | 2.569 | 30.6 | −12.8 | 23.6 | 0.096 |
-| sf_hot | 0.5816 | 18.53 | 2.549 | 3.274 | 2.147 | 40.0 | −26.2 | 24.7 | 0.099 |
-| fs_cold | 0.5922 | 33.48 | 1.756 | 6.487 | 0.946 | 38.9 | +38.5 | 22.2 | 0.059 |
+| tt | 0.5897 | 28.47 | 2.073 | 5.014 | 1.447 | 22.2 | +2.5 | 23.5 | 0.074 |
+| ss_cold | 0.5901 | 28.68 | 1.464 | 5.384 | 0.793 | 29.9 | +25.4 | 23.3 | 0.061 |
+| ff_hot | 0.5849 | 25.23 | 3.062 | 3.996 | 2.569 | 30.7 | −12.9 | 23.6 | 0.096 |
+| sf_hot | 0.5816 | 19.45 | 2.549 | 3.274 | 2.146 | 40.0 | −26.3 | 24.7 | 0.099 |
+| fs_cold | 0.5922 | 35.98 | 1.756 | 6.487 | 0.946 | 38.9 | +38.4 | 22.2 | 0.059 |
 
 | Corner | Load (mV/mA) | PSRR 100 Hz (dB) | PSRR 1 MHz (dB) | Load step settling, 0 / 1 nF (us) | Tail, 0 / 1 nF (mV) | Core loop margin (°) |
 |---|---|---|---|---|---|---|
-| tt | 0.0025 | 58.4 | −1.1 | 13.3 / 20.5 | 1.7e−6 / 4.7e−7 | 60.6 |
-| ss_cold | 0.0029 | 59.2 | −0.6 | 13.5 / 13.8 | 4.2e−5 / 1.1e−6 | 57.1 |
-| ff_hot | 0.0022 | 55.0 | 0.4 | 15.4 / 30.1 | 1.6e−5 / 3.8e−6 | 68.3 |
-| sf_hot | 0.0021 | 53.1 | 0.4 | 21.9 / 35.9 | 1.9e−5 / 7.9e−6 | 70.7 |
-| fs_cold | 0.0032 | 60.5 | 0.4 | 9.9 / 13.3 | 1.7e−5 / 1.3e−6 | 54.8 |
+| tt | 0.0025 | 58.4 | −1.1 | 13.3 / 20.5 | 1.7e−5 / 5.5e−7 | 59.7 |
+| ss_cold | 0.0029 | 59.2 | −0.6 | 13.5 / 13.8 | 1.0e−5 / 2.1e−6 | 56.1 |
+| ff_hot | 0.0022 | 55.0 | 0.4 | 15.4 / 30.1 | 1.2e−5 / 3.2e−6 | 67.6 |
+| sf_hot | 0.0021 | 53.1 | 0.4 | 21.9 / 35.9 | 1.1e−5 / 7.7e−6 | 70.0 |
+| fs_cold | 0.0032 | 60.5 | 0.4 | 9.9 / 13.3 | 5.3e−6 / 1.1e−6 | 53.9 |
 
 Phase margin of the output loop (°), with its unity-gain frequency (kHz), at 2.5 V:
 
 | Corner | no load, 0 | no load, 1 nF | 10 uA, 0 | 10 uA, 1 nF | 1 mA, 0 | 1 mA, 1 nF |
 |---|---|---|---|---|---|---|
-| tt | 117.8 (94) | 63.0 (54) | 118.1 (96) | 73.8 (65) | 118.7 (98) | 112.1 (97) |
-| ss_cold | 127.9 (280) | 73.7 (69) | 127.1 (292) | 83.9 (87) | 126.2 (306) | 113.9 (262) |
-| ff_hot | 96.0 (52) | 51.5 (37) | 96.2 (53) | 62.1 (44) | 96.5 (54) | 92.4 (54) |
+| tt | 117.7 (94) | 63.0 (54) | 118.1 (96) | 73.8 (65) | 118.7 (98) | 112.1 (97) |
+| ss_cold | 127.8 (280) | 73.7 (69) | 127.0 (292) | 83.9 (87) | 126.2 (306) | 113.8 (262) |
+| ff_hot | 96.0 (52) | 51.5 (37) | 96.2 (53) | 62.1 (44) | 96.5 (54) | 92.3 (54) |
 | sf_hot | 99.2 (38) | 56.6 (29) | 99.5 (39) | 69.3 (34) | 99.8 (40) | 96.6 (40) |
-| fs_cold | 126.3 (263) | 67.9 (84) | 126.1 (272) | 76.5 (101) | 125.7 (286) | 112.7 (254) |
+| fs_cold | 126.3 (263) | 67.9 (84) | 126.0 (272) | 76.5 (101) | 125.7 (286) | 112.7 (254) |
 
 Above the network's zero the output loop's gain flattens near 0 dB, so with no capacitor at the
 cold corners it crosses late (263 to 306 kHz) with the phase still near −55°.
 
-The worst corner of each row and its margin to the specification: tempco at sf_hot, 40.0 ppm/°C
-(margin 20.0), line at sf_hot, 0.099 mV/V (margin 4.90), iq at fs_cold, 33.48 uA (margin 6.52),
-load at fs_cold, 0.0032 mV/mA (margin 15.0), PSRR at sf_hot, 53.07 dB (margin 3.07), load-step
-settling at sf_hot, 21.9 us (margin 28.1) and 35.9 us with 1 nF (margin 14.1), tail at ss_cold,
-4.2e−5 mV (margin 1.0) and 7.9e−6 mV with 1 nF, phase margin of the output loop at ff_hot with
-1 nF and no load, 51.5° (margin 6.5 to the project's 45°), and of the core loop at fs_cold, 54.8°
-(margin 9.8). The spread is 0.883 % one sigma over 40 samples against 1 % (3 sigma 2.65 % against
-3 %), and the analysis budget is 0.849 %.
+The startup benches, at the corner's temperature and supply, settling time after the ramp, and the
+residual injected current read at the end of the slow ramp (`startup_residual`, and `startup_residual_hot` at
+3.6 V and 125 °C at each process corner):
 
-The stretch rows at tt give 431.9 nV/√Hz at 1 kHz (the paper's 300 is missed), 214.8 nV/√Hz at
+| Corner | 1 us ramp (us) | 1 us, 1 mA (us) | 1 us, 1 nF (us) | 10 ms ramp (us) | 10 ms, 1 mA (us) | Residual (uA) | Residual at 3.6 V, 125 °C (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 25.0 | 29.2 | 20.5 | 0.0 | 0.0 | 4.2e−8 | 2.8e−5 |
+| ss_cold | 39.0 | 37.6 | 35.8 | 0.0 | 0.0 | 4.1e−9 | 1.2e−5 |
+| ff_hot | 28.1 | 32.8 | 24.8 | 0.0 | 0.0 | 6.7e−5 | 6.7e−5 |
+| sf_hot | 53.7 | 77.1 | 55.1 | 0.0 | 0.0 | 2.7e−5 | 2.9e−5 |
+| fs_cold | 18.4 | 20.6 | 16.3 | 0.0 | 0.0 | 7.6e−9 | 3.2e−5 |
+
+The worst corner of each row and its margin to the specification: tempco at sf_hot, 40.0 ppm/°C
+(margin 20.0), line at sf_hot, 0.099 mV/V (margin 4.90), iq at fs_cold with the startup, 35.98 uA
+(margin 4.02), load at fs_cold, 0.0032 mV/mA (margin 15.0), PSRR at sf_hot, 53.07 dB (margin 3.07),
+load-step settling at sf_hot, 21.9 us (margin 28.1) and 35.9 us with 1 nF (margin 14.1), tail at
+tt, 1.7e−5 mV (margin 1.0) and at sf_hot with 1 nF, 7.7e−6 mV, phase margin of the output loop
+at ff_hot with 1 nF and no load, 51.5° (margin 6.5 to the project's 45°), and of the core loop at
+fs_cold, 53.9° (margin 8.9). The startup rows are all worst at sf_hot, 1.8 V and 125 °C: the fast
+ramp settles in 53.7 us (margin 46.3), loaded in 77.1 us (margin 22.9) and with 1 nF in 55.1 us
+(margin 44.9), and both slow ramps settle before they end (0 us, margin 100). The residual injection
+is largest at ff_hot, 6.7e−5 uA, against 0.02 uA (300 times below, at 3.6 V and 125 °C as well, where
+the other process corners give 1.2e−5 to 3.2e−5 uA). The spread is 0.883 % one sigma over 40 samples
+against 1 % (3 sigma 2.65 % against 3 %), and the analysis budget is 0.849 %.
+
+The stretch rows at tt give 431.9 nV/√Hz at 1 kHz (the paper's 300 is missed), 214.9 nV/√Hz at
 100 kHz (the paper's flat band of 220 is met) and −1.1 dB of PSRR at 1 MHz (the paper's 18 dB is
 missed, because with no capacitor on `vref` n99's gate follows VDD there). The load regulation is
 a few microvolts over the whole range, and the `load` bench runs at reltol 1e-7 to resolve it.
 
 The zero-load bias is the current of R2, I_PTAT − I_CTAT/m. With the sixteen sink copies n99
-carries 11 to 13 uA at zero load. The supply current does not include the startup, which is not
-drawn yet. The analysis budgets 2.6 uA for it, 36.0 uA in all at fs_cold.
+carries 11 to 13 uA at zero load. The supply current includes the startup, 35.98 uA at fs_cold
+against 35.90 uA in the analysis's sum.
 
 Against the hand analysis, the tempco of each corner is within 0.6 ppm/°C, and tilt and curvature
 within 0.9 ppm/°C. `tests/test_operating_point.py` compares Vref, I_PTAT, I_CTAT and the zero-load
@@ -205,6 +288,10 @@ within 2 dB). The third comparison integrates the output resistance of the `zout
 it within 25 %. It found that the small-signal benches held a loaded point at the wrong load
 (design review T6).
 `tests/test_dynamic_benches.py` runs each new bench on stand-in cores with known answers.
+`tests/test_startup_comparisons.py` runs `startup_fast` at tt and 3.3 V and holds its residual
+(42.4 fA) to the analysis's run of the startup alone (43.15 fA) within 0.7 to 1.4 times, and its
+settling (25.02 us) to a lower-bound estimate from opamp2's capacitor, opamp1's Miller capacitor and
+the slower loop's unity-gain frequency (17.43 us, `analysis/README.md`) within 1 to 2 times.
 
 ## Mismatch probes
 
@@ -218,52 +305,78 @@ this is listed as `miss:tempco_mismatch` rather than as a failed row.
 
 ## Corner crossings
 
-The `dc` bench was run once outside CI at the crossings (`python3 benches/standalone.py`), and
-`tempco` where the process and resistor corners cross. No crossing leaves the working state.
+The `dc` bench was run once outside CI at the crossings (`python3 benches/standalone.py`, with the
+startup in the core), and `tempco` where the process and resistor corners cross. No crossing leaves
+the working state.
 
 | Crossing | MOS | res | hbt | Temperature | VDD | Vref (V) | iq (uA) | Zero-load bias (uA) | Tempco (ppm/°C) |
 |---|---|---|---|---|---|---|---|---|---|
-| slow and cold at 3.6 V | ss | wcs | wcs | −40 °C | 3.6 V | 0.5901 | 27.78 | 0.792 | not run |
-| fast and hot at 1.8 V | ff | bcs | bcs | 125 °C | 1.8 V | 0.5850 | 22.59 | 2.569 | not run |
-| ss with bcs resistors, cold | ss | bcs | typ | −40 °C | 1.8 V | 0.5888 | 33.07 | 0.953 | 24.7 |
-| ss with bcs resistors, hot | ss | bcs | typ | 125 °C | 1.8 V | 0.5898 | 22.94 | 2.559 | 24.7 |
-| ff with wcs resistors, cold | ff | wcs | typ | −40 °C | 3.6 V | 0.5867 | 27.58 | 0.798 | 26.6 |
-| ff with wcs resistors, hot | ff | wcs | typ | 125 °C | 3.6 V | 0.5863 | 18.91 | 2.139 | 26.6 |
+| slow and cold at 3.6 V | ss | wcs | wcs | −40 °C | 3.6 V | 0.5901 | 29.67 | 0.792 | not run |
+| fast and hot at 1.8 V | ff | bcs | bcs | 125 °C | 1.8 V | 0.5850 | 23.88 | 2.569 | not run |
+| ss with bcs resistors, cold | ss | bcs | typ | −40 °C | 1.8 V | 0.5888 | 34.40 | 0.953 | 24.7 |
+| ss with bcs resistors, hot | ss | bcs | typ | 125 °C | 1.8 V | 0.5898 | 24.23 | 2.559 | 24.7 |
+| ff with wcs resistors, cold | ff | wcs | typ | −40 °C | 3.6 V | 0.5867 | 29.56 | 0.798 | 26.7 |
+| ff with wcs resistors, hot | ff | wcs | typ | 125 °C | 3.6 V | 0.5862 | 20.76 | 2.139 | 26.7 |
 
 The tempco bench sweeps temperature, so each of its two runs serves the cold and the hot row.
 The lowest zero-load bias of the crossings (0.792 uA at ss, wcs, −40 °C and 3.6 V) is the string's
 share alone, as in the corner table.
-The highest supply current of the crossings, 33.07 uA at ss with bcs resistors, −40 °C and 1.8 V,
-is below fs_cold's 33.48 uA.
+The highest supply current of the crossings, startup included, 34.40 uA at ss with bcs resistors,
+−40 °C and 1.8 V, is below fs_cold's 35.98 uA.
 
 The `loop` and `loadstep` benches were run once outside CI at the same crossings with 1 mA and
-1 nF (`python3 benches/standalone.py --dynamic`), at each crossing's supply and at the 2.5 V of the
-load rows.
+1 nF (`python3 benches/standalone.py --dynamic`, with the startup in the core), at each crossing's
+supply and at the 2.5 V of the load rows.
 
 | Crossing | VDD | Phase margin, 1 mA, 1 nF (°) | Unity gain (kHz) | Load-step settling, 1 nF (us) | Tail (mV) |
 |---|---|---|---|---|---|
-| slow and cold | 2.5 V | 111.9 | 276 | 14.8 | 0.000 |
-| slow and cold | 3.6 V | 110.8 | 287 | 14.7 | 0.000 |
-| fast and hot | 1.8 V | no figure | | 59.4 | 1.083 |
+| slow and cold | 2.5 V | 111.8 | 276 | 14.8 | 0.000 |
+| slow and cold | 3.6 V | 110.7 | 287 | 14.7 | 0.000 |
+| fast and hot | 1.8 V | no figure | | 59.4 | 1.085 |
 | fast and hot | 2.5 V | 94.4 | 49 | 30.7 | 0.000 |
-| ss with bcs resistors, cold | 1.8 V | no figure | | no figure | |
+| ss with bcs resistors, cold | 1.8 V | no figure | | 17.3 | 0.000 |
 | ss with bcs resistors, cold | 2.5 V | 115.8 | 217 | 14.2 | 0.000 |
-| ss with bcs resistors, hot | 1.8 V | no figure | | no figure | |
+| ss with bcs resistors, hot | 1.8 V | no figure | | 36.0 | 0.000 |
 | ss with bcs resistors, hot | 2.5 V | 93.6 | 47 | 31.9 | 0.000 |
-| ff with wcs resistors, cold | 2.5 V | 105.4 | 334 | no figure | |
-| ff with wcs resistors, cold | 3.6 V | 104.2 | 345 | no figure | |
-| ff with wcs resistors, hot | 2.5 V | 98.0 | 43 | no figure | |
-| ff with wcs resistors, hot | 3.6 V | 98.1 | 43 | no figure | |
+| ff with wcs resistors, cold | 2.5 V | 105.4 | 334 | 13.5 | 0.000 |
+| ff with wcs resistors, cold | 3.6 V | 104.1 | 345 | 13.4 | 0.000 |
+| ff with wcs resistors, hot | 2.5 V | 98.0 | 43 | 34.2 | 0.000 |
+| ff with wcs resistors, hot | 3.6 V | 98.1 | 43 | 34.1 | 0.000 |
 
-Two crossings break a bench, and both are listed in `signoff/pending`. At 1.8 V n99 cannot carry
-1 mA: its gate would have to sit about 1.2 V above Vref, where opamp1's second stage has no room
-left, so the loop bench finds no working state with that load and the load step leaves the band
-or, fast and hot, settles in 59.4 us with a 1.08 mV tail (`miss:load_1v8`). The load rows are
-specified at 2.5 V, but the port table promises 1 mA over the whole supply range. With ff MOS and
-wcs resistors the load-step transient, which starts clamped at 1.5 V and ramps the supply, ends in
-the latched state with Vref near 1.5 V, also with a 200 us and a 1 ms ramp, while the dc
-continuation reaches the working state, where the loop has 98° to 105° of margin
-(`miss:loadstep_start_ff_wcs`). The startup of step 4 must leave that state.
+At 1.8 V n99 cannot carry 1 mA: its gate would have to sit about 1.2 V above Vref, where opamp1's
+second stage has no room left. With that load the output loop has no gain left (−9 to −29 dB at
+100 Hz), so the loop bench prints no figure, and fast and hot the load step settles in 59.4 us with
+a 1.09 mV tail (`miss:load_1v8`). The load rows are specified at 2.5 V, but the port table promises
+1 mA over the whole supply range. Before the startup, the load step with ff MOS and wcs resistors
+ended in the latched state with Vref near 1.5 V. With the startup it settles at both temperatures
+and supplies (13.4 to 34.2 us).
+
+The transient of the load step runs at reltol 1e-4 (`benches/loadstep.sp`). At the dc benches'
+reltol of 1e-5, ngspice stopped it with a time step too small on still stretches, with ss MOS and
+bcs resistors at 1.8 V (at 56.9 us, before the load, and at 275.3 us), with ff MOS and wcs resistors
+at −40 °C and 3.6 V (at its last point), and at ff_hot with 1 nF once the supply source was made to
+end 1 uV rather than 1 nV under the supply. A run of the first deck to 64.2 us showed every core
+node still, and gear integration crawled past 71 us. At reltol 1e-4 the signoff corners give the
+same settling times as at 1e-5 within 0.02 us at every corner, with and without 1 nF (`signoff run`),
+and a 1 % band and a 1 mV tail need no more.
+
+Both startup ramps were run once outside CI at the same crossings, unloaded and with the 1 mA
+resistor, at each crossing's own supply (`python3 benches/standalone.py --startup`, with the benches
+as committed). The residual is the largest of the four runs.
+
+| Crossing | VDD | 1 us ramp (us) | 1 us, 1 mA (us) | 10 ms ramp (us) | 10 ms, 1 mA (us) | Residual (uA) |
+|---|---|---|---|---|---|---|
+| slow and cold | 3.6 V | 21.5 | 24.5 | 0.0 | 0.0 | 8.1e−9 |
+| fast and hot | 1.8 V | 42.3 | 100.3 | 0.0 | 0.0 | 6.1e−5 |
+| ss with bcs resistors, cold | 1.8 V | 32.4 | 31.5 | 0.0 | 0.0 | 4.6e−9 |
+| ss with bcs resistors, hot | 1.8 V | 52.1 | 61.9 | 0.0 | 0.0 | 1.1e−5 |
+| ff with wcs resistors, cold | 3.6 V | 18.9 | 21.3 | 0.0 | 0.0 | 8.0e−9 |
+| ff with wcs resistors, hot | 3.6 V | 32.8 | 39.5 | 0.0 | 0.0 | 6.8e−5 |
+
+No crossing leaves the core stuck, and every slow ramp settles before it ends. Fast and hot at
+1.8 V, the loaded fast ramp settles in 100.3 us, just past the 100 us of the rows. That is the
+output device near its headroom with 1 mA at 1.8 V, the case of `miss:load_1v8`, which now also
+lists this figure.
 
 ## Rules for the benches
 
@@ -277,15 +390,21 @@ continuation reaches the working state, where the loop has 98° to 105° of marg
 - The loop benches print nothing unless the loop gain at dc is above 20 dB with a positive real
   part, so positive feedback or a dead loop fails the phase-margin rows.
 
-These rules hold for benches that are not built yet, and each case is a row of
-`signoff/bandgap.toml` on the pending list.
-
+- The startup benches take the expected Vref from a dc continuation of the working state at the
+  same corner in the same deck, and print no figure when the run ends outside 1 % of it, so a
+  reference stuck at a wrong level fails. Settling that ends during the ramp reads 0 us.
+  `tests/test_startup_benches.py` plays a recorded stuck reference
+  (`tests/cases/startup_stuck.txt`), one that settles during the slow ramp
+  (`tests/cases/startup_slow_early.txt`), ends 1.1 % and 0.9 % low, and a known exponential.
 - Both startup ramps run unloaded and again with a resistor on VREF that draws 1 mA at the
-  corner's Vref (rows `startup_fast_loaded` and `startup_slow_loaded`). Opamp1's common-mode range
-  must hold from vref = 0 V, because the load keeps vref there while the output device is held off.
+  corner's Vref (rows `startup_fast_loaded` and `startup_slow_loaded`). Opamp1's inputs sit one VBE
+  above `vb`, so its common-mode range holds with vref at 0 V while the output device is held off.
 - The startup benches run with no capacitor on VREF (the locked rows) and with 1 nF, the top of
   the permitted range (row `startup_fast_cload`), as the load-step bench does (rows
   `loadstep_settle_cload` and `loadstep_ripple_cload`).
 - The current that the startup still injects once Vref has settled is a binding row at every
   corner (`startup_residual`) and at 3.6 V and 125 °C at every process corner
-  (`startup_residual_hot`), with a limit of 0.02 uA.
+  (`startup_residual_hot`), with a limit of 0.02 uA. OSDI devices give ngspice no terminal
+  currents, so the slow ramp drives copies of the four devices that touch the core (both injection
+  devices and both hold devices) to the same terminal voltages and sums their currents at its
+  last point.

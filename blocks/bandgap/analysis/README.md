@@ -70,7 +70,7 @@ no figure here depends on it.
 | rppd unit | w 0.5 um, l 2.8 um, 1562 Ω at tt, 27 °C |
 | R1, R2, Rb | 17, 18 and 41 units (26.6, 28.1 and 64.0 kΩ) |
 | Ra, Rc, Rd | 162 units each (253.1 kΩ), so R' / Ra = 2 |
-| mirror bank units | p107 8, p02 2, p01 4, p100 1, p101 1, opamp2 tail 2, nMOS reference 1, startup 2 |
+| mirror bank units | p107 8, p02 2, p01 4, p100 1, p101 1, opamp2 tail 2, nMOS reference 1, startup sense 1 |
 | nMOS copies of the reference | opamp1 tail 2, sink on `vref` 16 |
 | Vref, V_b | 0.5898 V, 0.4941 V at tt, 27 °C |
 | I_PTAT, I_CTAT | 2.073 uA, 5.016 uA at tt, 27 °C |
@@ -147,14 +147,18 @@ Zero-load current by branch at each corner's own temperature and supply, in uA.
 | opamp2 tail | 1.25 | 1.35 | 1.00 | 0.82 | 1.62 |
 | opamp2 second stage | 0.63 | 0.67 | 0.50 | 0.41 | 0.81 |
 | sink on `vref` | 10.03 | 10.77 | 8.00 | 6.55 | 12.98 |
-| startup sense and comparator | 1.25 | 1.35 | 1.00 | 0.82 | 1.62 |
-| startup divider (budget, 1 uA at 3.6 V) | 0.89 | 0.36 | 1.00 | 0.36 | 1.00 |
-| total | 28.67 | 29.43 | 24.57 | 19.69 | 36.02 |
+| startup sense | 0.63 | 0.67 | 0.50 | 0.41 | 0.81 |
+| startup feed and divider | 0.82 | 0.28 | 1.59 | 0.43 | 1.01 |
+| startup comparator tail | 0.22 | 0.00 | 0.24 | 0.04 | 0.32 |
+| startup pull-up | 0.25 | 0.06 | 0.24 | 0.04 | 0.37 |
+| total | 28.44 | 28.73 | 25.13 | 19.44 | 35.90 |
 
-The worst corner is fs_cold at 36.02 uA, 3.98 uA inside the 40 uA limit. The startup is
-counted as two bank units and a divider budget of 1 uA at 3.6 V, which the startup step must
-keep. Without the startup's two rows the sum is 26.53 uA at tt and 33.40 uA at fs_cold, and the
-`dc` bench on the schematic measures 26.55 uA and 33.48 uA. Sixteen sink copies, chosen for the
+The worst corner is fs_cold at 35.90 uA, 4.10 uA inside the 40 uA limit. The startup's sense
+is one bank unit. Its other three rows come from an ngspice run of the startup alone at each
+corner's temperature and supply (`startup.py`), with a current source for the sense and the
+core's nodes as voltage sources, so the supply-fed feed, the comparator's tail and the pull-up of
+`hold` are simulated rather than budgeted. The same run checks the startup's thresholds and
+writes the figures of its one-point comparisons (below). Sixteen sink copies, chosen for the
 output loop's phase margin with 1 nF on `vref` (block description, Compensation), take most of
 the margin that the step before left.
 
@@ -262,3 +266,30 @@ here. Opamp2's own systematic offset is left out. The opamp sizes are first valu
 five-transistor stages. Sigma estimates
 from 64 draws carry about 9 % of their own. The diodes of each device in the decks are one unit
 and a controlled copy of its current, which is the same operating point without mismatch.
+
+## Startup
+
+`startup.py` runs `bg_start`'s devices at each corner, once running (the sense current of one bank
+unit, Q3 at its VBE) and once in the zero state (no sense current, Q3 at ground). The analysis
+stops when the running sense voltage is less than 0.1 V above V_RS, or the zero state leaves the
+injection gate above 0.2 V, at any corner.
+
+| Corner | sense (V) | V_RS (V) | overdrive (V) | residual (nA) | zero state: into Q3 (uA) | into opamp2's tail (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0.917 | 0.211 | 0.706 | 4.3e−5 | 8.64 | 16.58 |
+| ss_cold | 1.431 | 0.164 | 1.268 | 4.0e−6 | 1.84 | 3.42 |
+| ff_hot | 0.437 | 0.170 | 0.267 | 0.068 | 8.77 | 16.98 |
+| sf_hot | 0.595 | 0.141 | 0.454 | 0.027 | 1.63 | 2.87 |
+| fs_cold | 1.037 | 0.246 | 0.791 | 7.6e−6 | 12.11 | 23.02 |
+
+The residual is the sum of the currents of both injection devices and both hold devices while the
+core runs. With the injection gate at VDD it is their leakage, and the `startup_slow` bench of the
+schematic reads it at each corner from copies of the same devices.
+
+`[startup]` of `values.toml` holds what the tests compare at tt: the residual (compared with the
+`startup_fast` bench within 0.7 to 1.4 times), and the capacitors, currents and gate voltages from
+which the fast ramp's settling is estimated. That estimate is C1 · VGS(opamp2's second stage) /
+I(injected into opamp2's tail), plus Cc · VSG(opamp1's second stage) / I(opamp1's tail), plus
+ln 100 over 2π times the slower loop's unity-gain frequency. It leaves out the overshoot and the part of the
+injected current that opamp2's pair does not steer into C1, so it is a lower bound, and the test
+holds the bench's figure between 1 and 2 times it.
