@@ -129,6 +129,43 @@ def test_worst_tempco_in_both_orders(order):
     assert core.check_tempco({name: values[name] for name in order})["corner"] == "sf_hot"
 
 
+def startup_row(overdrive=0.5, gate=0.05, dead_sense=0.0):
+    return {"run": {"sense": 0.2 + overdrive, "vrs": 0.2}, "dead": {"sense": dead_sense, "vrs": 0.2, "g": gate}}
+
+
+def test_startup_overdrive_just_below_the_limit_fails():
+    with pytest.raises(core.AnalysisError, match="ff_hot"):
+        analysis.check_startup({"tt": startup_row(), "ff_hot": startup_row(overdrive=0.099)})
+    analysis.check_startup({"tt": startup_row(), "ff_hot": startup_row(overdrive=0.101)})
+
+
+def test_startup_gate_just_above_the_limit_fails():
+    with pytest.raises(core.AnalysisError, match="fs_cold"):
+        analysis.check_startup({"tt": startup_row(), "fs_cold": startup_row(gate=0.201)})
+    analysis.check_startup({"tt": startup_row(), "fs_cold": startup_row(gate=0.199)})
+
+
+def test_startup_zero_state_above_v_rs_fails():
+    with pytest.raises(core.AnalysisError):
+        analysis.check_startup({"tt": startup_row(dead_sense=0.201)})
+
+
+@pytest.mark.parametrize("order", [("tt", "sf_hot"), ("sf_hot", "tt")])
+def test_startup_failing_corner_is_named_in_both_orders(order):
+    rows = {"tt": startup_row(), "sf_hot": startup_row(overdrive=0.05)}
+    with pytest.raises(core.AnalysisError, match="sf_hot"):
+        analysis.check_startup({name: rows[name] for name in order})
+
+
+@pytest.mark.parametrize("rows", [{}, {"tt": {"run": {"sense": 0.9}, "dead": startup_row()["dead"]}},
+                                  {"tt": startup_row(overdrive=float("nan"))},
+                                  {"tt": startup_row(gate=float("nan"))},
+                                  {"tt": {"run": {"sense": "x", "vrs": 0.2}, "dead": startup_row()["dead"]}}])
+def test_startup_of_nothing_or_garbage_fails(rows):
+    with pytest.raises(core.AnalysisError):
+        analysis.check_startup(rows)
+
+
 @pytest.mark.parametrize("figures", [{}, {"tt": None}, {"tt": float("nan")}, {"tt": "12"}])
 def test_worst_of_nothing_or_garbage_fails(figures):
     with pytest.raises(core.AnalysisError):

@@ -223,14 +223,28 @@ def startup_rows(design, states, points, folder):
         point = states[corner.name][TEMPS.index(corner.temp)]
         return corner.name, startups.run(design, corner, point, folder / f"startup_{corner.name}")
     rows = dict(parallel(one, points))
-    for name, row in rows.items():
-        if row["run"]["sense"] - row["run"]["vrs"] < STARTUP_OVERDRIVE:
-            raise core.AnalysisError(f"startup at {name}: the running core's sense voltage {row['run']['sense']:.3f} V "
-                                     f"is less than {STARTUP_OVERDRIVE} V above V_RS {row['run']['vrs']:.3f} V")
-        if row["dead"]["sense"] > row["dead"]["vrs"] or row["dead"]["g"] > STARTUP_GATE_ON:
-            raise core.AnalysisError(f"startup at {name}: the zero state leaves the injection gate at "
-                                     f"{row['dead']['g']:.3f} V")
+    check_startup(rows)
     return rows
+
+
+def check_startup(rows):
+    """Fails unless, at every corner, the running core's sense voltage is at least STARTUP_OVERDRIVE above V_RS
+    and the zero state leaves sense at or below V_RS and the injection gate at or below STARTUP_GATE_ON; a
+    missing or non-numeric value fails too."""
+    if not rows:
+        raise core.AnalysisError("startup: no corner was run")
+    for name, row in rows.items():
+        try:
+            sense, vrs = float(row["run"]["sense"]), float(row["run"]["vrs"])
+            dead_sense, dead_vrs, gate = (float(row["dead"][key]) for key in ("sense", "vrs", "g"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise core.AnalysisError(f"startup at {name}: unreadable result ({error})") from error
+        # written so that a NaN fails
+        if not sense - vrs >= STARTUP_OVERDRIVE:
+            raise core.AnalysisError(f"startup at {name}: the running core's sense voltage {sense:.3f} V "
+                                     f"is less than {STARTUP_OVERDRIVE} V above V_RS {vrs:.3f} V")
+        if not (dead_sense <= dead_vrs and gate <= STARTUP_GATE_ON):
+            raise core.AnalysisError(f"startup at {name}: the zero state leaves the injection gate at {gate:.3f} V")
 
 
 def startup_timing(design, typical, devices):
@@ -508,7 +522,7 @@ def main(argv=None):
          "into Q3 uA", "into opamp2 tail uA"],
         [[name, f"{row['run']['sense']:.3f}", f"{row['run']['vrs']:.3f}", f"{row['run']['sense'] - row['run']['vrs']:.3f}",
           f"{(corner.vdd - row['run']['g']) * 1e3:.3g}", f"{row['residual'] * 1e9:.3g}", f"{row['dead']['g']:.3f}",
-          f"{-row['dead']['inject_q3'] * 1e6:.2f}" if False else f"{row['dead']['inject_q3'] * 1e6:.2f}",
+          f"{row['dead']['inject_q3'] * 1e6:.2f}",
           f"{row['dead']['inject_tail'] * 1e6:.2f}"]
          for corner in points for name, row in [(corner.name, startup[corner.name])]]))
     report.append("(each corner at its own temperature and supply; the residual is the current of both injection "
