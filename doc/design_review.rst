@@ -17,6 +17,10 @@ put to one more reviewer, who had only the brief, the plan, the first review and
 and who simulated its cases with the kit's models (R1 to R5). That reviewer did not check the
 startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the corner crossings.
 
+The repair of the benches added B1 to B3, the cases that runs of the ``sf`` schematic at further
+crossings and mismatch samples showed, and N1 of the review of the repairs, which concerns how those
+cases are tested once the samples are drawn anew.
+
 .. list-table::
    :header-rows: 1
    :widths: 14 30 8 26 22
@@ -206,3 +210,23 @@ startup, noise, opamp2 and the bank as transistors, the ``ldo`` variant or the c
      - medium
      - The transient runs at reltol 1e-4, vntol 1e-7 and abstol 1e-12 after the dc continuation, which keeps 1e-5. A 1 % band and a 1 mV tail need no more.
      - Rows ``loadstep_settle``, ``loadstep_ripple`` and their ``cload`` rows at every corner in ``signoff run``, with the same settling times as at 1e-5 within 0.02 us; every load-step crossing of ``standalone.py --dynamic`` runs to its end (block description, Corner crossings).
+   * - B1 A wrong state read in one mismatch sample
+     - At the crossing of ff MOS, bcs resistors, wcs HBT, −40 °C and 3.6 V, the ``dc`` sweep of sample 10 of CI's draw hopped between two solutions on every step from 1.59 V up, and the bench read 0.6924 V and 40.03 uA at 3.6 V. A transient from that point settles at 0.5943 V and 36.14 uA. The sample failed ``iq`` and raised the spread of the 40 samples to 2.77 %, though the bounds of 0.4 to 0.8 V and 0.5 uA let it through.
+     - high
+     - Each bench checks that the points it reads bend by less than 50 uV between neighbours in Vref and n99's gate (``benches/branch.part``). Off one branch, ``dc``, the startup targets and the held benches read the state that a 60 us transient from that point settles in (``benches/settle.part``), and ``line``, ``tempco``, ``load`` and ``loadstep`` print no figure.
+     - Tests ``tests/test_branch.py`` on the recorded sweep of sample 10 and a working sweep, bends just past and just inside the bound on each node, and a missing and a garbled recording. ``live.py`` reads sample 10 at 0.59429 V and 36.142 uA against 0.59430 V and 36.141 uA from the operating point after a ramp (block description, Wrong states and stopped runs). The crossing's 40 samples give 0.764 %.
+   * - B2 No operating point at two cold crossings and in two samples
+     - The clamped start found no solution with tt and with ff MOS at −40 °C and 3.6 V (``startup_fast``, ``startup_slow``, ``psrr``, ``loadstep``), and in samples 20260001 and 20260025 of ``dc`` at fs_cold. ngspice stopped the sweep after a NaN temperature in an npn's self-heating node, the bench printed nothing, and a row failed for the simulator's sake.
+     - high
+     - Every bench in ``signoff run`` is a command, ``benches/attempts.py``, that runs the deck again where ngspice stops it: with the self-heating nodes started at zero, with a finer transient, and with 1 pS from every node to ground, in that order, and prints the way that gave the figure. The retries cost time only where a run stops.
+     - Tests ``tests/test_attempts.py`` on the recorded logs of three stopped sweeps, a stalled ramp and a run that ended, in both orders of two stops, with every way stopped, and with a log that is empty, cut short or reports another error. ``live.py`` gives every case a figure.
+   * - B3 Slow ramps that stall
+     - With 20 samples each at sf_hot, ss_cold, fs_cold and ff_hot (``--seed 7070``), ``startup_slow`` stopped with a time step too small in 5 of 80 runs, while the supply passed 0.78 to 1.04 V, and so did the residue run at 125 °C and 3.6 V of the ff, bcs, wcs crossing. The same deck passed with a 1 us step or at reltol 1e-4, so the stall is the step control at the startup's kick.
+     - medium
+     - Way 2 of ``attempts.py`` runs the transients at reltol 1e-4 with a fifth of their step.
+     - ``test_a_stalled_ramp_is_tried_with_a_finer_step_before_the_shunt``, and ``live.py`` on the six stalled runs.
+   * - N1 Tests tied to a mismatch seed
+     - The kit draws mismatch once for each instance in netlist order, so any added unit redraws every later sample. A test that runs sample 10 would soon test an ordinary sample and pass with the repair reverted.
+     - medium
+     - The sweeps and the stopped runs are recorded in ``tests/cases/``, and the bench's own branch and retry code is tested on the recordings without a circuit. The live cases run outside CI through ``live.py``, which first checks that the old benches still misbehave at each named sample and fails loudly where one no longer does.
+     - ``tests/test_branch.py``, ``tests/test_attempts.py`` and ``tests/test_crossings.py`` in ``make test``; ``live.py`` outside CI.

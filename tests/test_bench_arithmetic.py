@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 import spice
+from test_dynamic_benches import HELD_CELLS, held_nodes
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("standalone", ROOT / "blocks/bandgap/benches/standalone.py")
@@ -14,11 +15,11 @@ SPEC.loader.exec_module(standalone)
 def fake_core(vref):
     """A stand-in for bandgap_sf whose Vref is the given expression of temper and v(VDD)."""
     return "\n".join([
-        ".subckt bandgap_sf VDD VSS VREF",
+        HELD_CELLS, ".subckt bandgap_sf VDD VSS VREF", held_nodes(skip=("x", "vb")),
         f"Bref VREF VSS v={vref}",
         "Bx x VSS v=v(VREF) - 0.05",
         "Bvb vb VSS v=v(x) - 0.0531",
-        "Rq3 q3 VSS 1k", "Rgate gate VSS 1k", "Rload VDD VSS 100k",
+        "Rgate gate VSS 1k", "Rload VDD VSS 100k",
         ".ends bandgap_sf"])
 
 

@@ -15,22 +15,23 @@ SPEC.loader.exec_module(standalone)
 
 BOLTZMANN = 1.380649e-23
 
-# every node that the benches hold after their continuation, as plain resistors to ground
+# every node that the benches hold after their continuation, as plain resistors to ground; the opamps' nodes
+# are inside their instances, as in the core, because a transient's starting values name them there
 HELD_CELLS = """
-.subckt stand_in_ota1 MIRROR COMMON
-Rmirror MIRROR 0 1k
-Rcommon COMMON 0 1k
+.subckt stand_in_ota1 VSS
+Rmirror mirror VSS 1k
+Rcommon common VSS 1k
 .ends stand_in_ota1
-.subckt stand_in_ota2 FIRST MIRROR
-Rfirst FIRST 0 1k
-Rmirror MIRROR 0 1k
+.subckt stand_in_ota2 VSS
+Rfirst first VSS 1k
+Rmirror mirror VSS 1k
 .ends stand_in_ota2
 """
 INNER = ("pg", "e1", "e2", "x", "vb", "a", "tap", "tail2", "nref", "comp")
 
 
 def held_nodes(skip=()):
-    return "\n".join(["Vq3 q3s VSS 0.63", "Rq3 q3s q3 1k", "xota1 o1m o1c stand_in_ota1", "xota2 o2f o2m stand_in_ota2",
+    return "\n".join(["Vq3 q3s VSS 0.63", "Rq3 q3s q3 1k", "xota1 VSS stand_in_ota1", "xota2 VSS stand_in_ota2",
                       *[f"R{node} {node} VSS 1k" for node in INNER if node not in skip]])
 
 

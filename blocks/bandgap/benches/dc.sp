@@ -2,12 +2,18 @@ bandgap @variant@ operating point at zero load
 Vdd vdd 0 {vdd}
 xdut vdd 0 vref bandgap_@variant@
 @release@
+@settle_netlist@
 * no .nodeset: with the startup the clamped start reaches the working state at every corner
 .csparam supply={vdd}
 
 .control
 dc vdd 1.5 3.6 0.01
-let last = (supply - 1.5) / 0.01
+let branch_end = (supply - 1.5) / 0.01
+let branch_start = branch_end - 4
+let gate_checked = 1
+@branch@
+@settle@
+let last = branch_end
 let unit = 1 / abs(i(vunit)[last])
 let iptat = (v(xdut.x)[last] - v(xdut.vb)[last]) / (@r1_units@ * unit)
 let irb = v(xdut.vb)[last] / (@rb_units@ * unit)
@@ -15,7 +21,7 @@ let ictat = (irb - iptat) / (1 + 1 / @m@)
 let bias = (v(vref)[last] - v(xdut.x)[last]) / (@r2_units@ * unit)
 
 * a core caught in its zero or negative state prints nothing, so the rows fail
-if abs(v(vdd)[last] - supply) < 1e-6 and ictat > 1e-6 and iptat > 0.5e-6
+if $reading = 1 and abs(v(vdd)[last] - supply) < 1e-6 and ictat > 1e-6 and iptat > 0.5e-6
   let vref_v = v(vref)[last]
   let iq_ua = -i(vdd)[last] * 1e6
   let iptat_ua = iptat * 1e6

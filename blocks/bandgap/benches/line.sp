@@ -27,7 +27,11 @@ while k < points
   end
   let k = k + 1
 end
-if working > 0 and abs(v(vdd)[first] - 1.8) < 1e-6 and abs(v(vdd)[points - 1] - 3.6) < 1e-6
+let branch_start = first
+let branch_end = points - 1
+let gate_checked = 1
+@branch@
+if $branch = 1 and working > 0 and abs(v(vdd)[first] - 1.8) < 1e-6 and abs(v(vdd)[points - 1] - 3.6) < 1e-6
   let line_mv_per_v = (vmax - vmin) / 1.8 * 1e3
   print line_mv_per_v
 else

@@ -24,6 +24,13 @@ end
 if vecmax(v(vref)[base, length(v(vref)) - 1]) > 0.8
   let working = 0
 end
+let branch_start = base - 4
+let branch_end = length(v(vref)) - 1
+let gate_checked = 0
+@branch@
+if $branch = 0
+  let working = 0
+end
 set working = $&working
 let value = targets[0]
 set idle = $&value

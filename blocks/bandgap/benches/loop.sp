@@ -7,6 +7,7 @@ Cload vref 0 {cload}
 @release@
 * no .nodeset: with the startup the clamped start reaches the working state at every corner, in both loops
 @held_netlist@
+@settle_netlist@
 .param iload=0 cload=0 iramp={iload}
 .csparam supply={vdd}
 .csparam load={iload}

@@ -3,6 +3,7 @@ xdut vdd 0 vref bandgap_@variant@
 @release@
 * no .nodeset: with the startup the clamped start reaches the working state at every corner
 @held_netlist@
+@settle_netlist@
 .param iramp=0
 .csparam supply={vdd}
 .csparam load=0

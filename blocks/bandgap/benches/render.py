@@ -7,7 +7,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 VALUES = HERE.parent / "analysis/values.toml"
 TOKEN = re.compile(r"@(\w+)@")
-PARTS = ("release", "nodeset", "held_netlist", "held_control")
+PARTS = ("release", "nodeset", "settle_netlist", "held_netlist", "branch", "settle", "held_control")
 # nodes held after the continuation, vref first; the loop benches hold the far side of their breaks,
 # which is a net of the bench
 HELD = ("vref", "@gate@", "xdut.q3", "@pg@", "xdut.e1", "xdut.e2", "xdut.x", "xdut.vb", "xdut.a", "xdut.tap",
@@ -25,13 +25,18 @@ STARTS = {"startup_fast.sp": ("1 us", "1u", "1e-6", "120u", "40n", 0),
 
 def holds(gate, bank):
     nodes = [node.replace("@gate@", gate).replace("@pg@", bank) for node in HELD]
+    settle = " ".join(f"v({node})={{settled{index}}}" for index, node in enumerate(nodes))
+    settled = "\n".join(f"  let value = v({node})[branch_end]\n  alterparam settled{index} = $&value"
+                        for index, node in enumerate(nodes))
     netlist = "\n".join(f"Rhold{index} {node} mhold{index} {{rhold}}\nLhold{index} mhold{index} nhold{index} 1e12\n"
                         f"Vhold{index} nhold{index} 0 {{hold{index}}}" for index, node in enumerate(nodes))
     values = "\n".join(f"let value = v({node})[held]\nalterparam hold{index} = $&value"
                        for index, node in enumerate(nodes))
     total = " + ".join(f"abs(i(vhold{index}))" for index in range(1, len(nodes)))
     return {"holds": netlist, "hold_params": " ".join(f"hold{index}=0" for index in range(len(nodes))),
-            "hold_values": values, "hold_sum": total}
+            "hold_values": values, "hold_sum": total, "settle_ic": settle,
+            "settle_params": " ".join(f"settled{index}=0" for index in range(len(nodes))), "settle_values": settled,
+            "settle_clear": "\n".join(f"alterparam settled{index} = 0" for index in range(len(nodes)))}
 
 
 def fields(variant):
@@ -44,9 +49,10 @@ def fields(variant):
     return table
 
 
-def bench_table(name, table):
-    """The fields of one bench, with the nets its holds and clamps sit on and its parts written out."""
-    local = dict(table, gate="xdut.gate", pg="xdut.pg")
+def bench_table(name, table, folder=HERE):
+    """The fields of one bench, with the nets its holds and clamps sit on and its parts written out, from the
+    parts in folder."""
+    local = dict(table, gate="xdut.gate", pg="xdut.pg", settle_source="")
     if name in LOOPS:
         loop, far, what, where = LOOPS[name]
         local.update({far: far}, loop=loop, far=far, loop_name=what, loop_break=where,
@@ -55,8 +61,15 @@ def bench_table(name, table):
         what, ramp, seconds, stop, step, loaded = STARTS[name]
         local.update(ramp_name=what, ramp=ramp, ramp_s=seconds, stop=stop, step=step, loaded=str(loaded),
                      load_name=", loaded with 1 mA" if loaded else "")
+        local["settle_source"] = "  let value = v(vdd)[branch_end]\n  alterparam vpin = $&value"
+    elif name not in ("dc.sp", "line.sp", "tempco.sp"):
+        local["settle_source"] = "  let value = v(vs)[branch_end]\n  alterparam vpin = $&value"
     local.update(holds(local["gate"], local["pg"]))
-    local.update({part: render((HERE / f"{part}.part").read_text(), local) for part in PARTS})
+    # a part that the folder lacks is left out, so a bench that asks for it fails to render
+    for part in PARTS:
+        source = Path(folder) / f"{part}.part"
+        if source.is_file():
+            local[part] = render(source.read_text(), local)
     return local
 
 

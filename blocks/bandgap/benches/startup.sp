@@ -1,12 +1,13 @@
 bandgap @variant@ startup on a @ramp_name@ supply ramp@load_name@
-Vdd vdd 0 pwl(0 0 @ramp@ {vdd})
+Vdd vdd 0 pwl(0 {vpin} @ramp@ {vdd})
 xdut vdd 0 vref bandgap_@variant@
 Rload vref 0 {rload}
 Cload vref 0 {cload}
 @release@
+@settle_netlist@
 * no .nodeset: with the startup the clamped start reaches the working state at every corner
 .include thermal.inc
-.param cload=0 rload=1e12
+.param cload=0 rload=1e12 vpin=0
 * trapezoidal integration rings on the injection gate after it switches
 .options method=gear
 .csparam supply={vdd}
@@ -34,7 +35,15 @@ Xcopycomp copycomp inject sourcecomp vdd sg13_hv_pmos w=@comp_clamp_w_um@e-6 l=@
 * each dc run is a new plot, so its results pass on as variables
 set working = 1
 dc vdd 1.5 $&supply 0.01
-let last = length(v(vref)) - 1
+let branch_end = length(v(vref)) - 1
+let branch_start = branch_end - 4
+let gate_checked = 1
+@branch@
+@settle@
+let last = branch_end
+if $reading = 0
+  set working = 0
+end
 let value = v(vref)[last]
 set target = $&value
 if v(xdut.q3)[last] < 0.3 or value < 0.4 or value > 0.8
@@ -45,7 +54,15 @@ if loaded = 1
   alterparam rload = $&value
   reset
   dc vdd 1.5 $&supply 0.01
-  let last = length(v(vref)) - 1
+  let branch_end = length(v(vref)) - 1
+  let branch_start = branch_end - 4
+  let gate_checked = 1
+@branch@
+@settle@
+  let last = branch_end
+  if $reading = 0
+    set working = 0
+  end
   let value = v(vref)[last]
   set target = $&value
   if v(xdut.q3)[last] < 0.3 or value < 0.4 or value > 0.8
@@ -56,6 +73,8 @@ end
 * the ramp from zero with the clamps off, and a fixed step bounds the count; the dc runs' tolerances
 * make the fast ramp crawl at 1.8 V and -40 C and stall at ff, 125 C; a millivolt is enough against the band
 alterparam clamp = 0
+alterparam vpin = 0
+@settle_clear@
 reset
 option reltol=1e-3 abstol=1e-12 vntol=1e-6
 tran @step@ @stop@ 0 @step@

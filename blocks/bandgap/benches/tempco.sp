@@ -46,7 +46,11 @@ while k < points
   let k = k + 1
 end
 let mean = total / points
-if working > 0
+let branch_start = first
+let branch_end = length(v(vref)) - 1
+let gate_checked = 1
+@branch@
+if $branch = 1 and working > 0
   let tc_ppm = (vmax - vmin) / (mean * span) * 1e6
   let tilt_ppm = (high - low) / (mean * span) * 1e6
   let curvature_ppm = (rmax - rmin) / (mean * span) * 1e6

@@ -4,6 +4,7 @@ Iprobe 0 vref dc 0 ac 1
 @release@
 * no .nodeset: with the startup the clamped start reaches the working state at tt, where the tests run this bench
 @held_netlist@
+@settle_netlist@
 .param iload=0 iramp={iload}
 .csparam supply={vdd}
 .csparam load={iload}

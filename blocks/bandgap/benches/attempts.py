@@ -1,0 +1,158 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[2]
+OSDI = ("psp103.osdi", "r3_cmc.osdi")
+
+# tried in turn while ngspice stops a run without a solution; each way starts again from the deck as
+# rendered, and a way that cannot help the run is passed over
+WAYS = ("as written", "self-heating nodes from zero", "transients at reltol 1e-4 with a fifth of their step",
+        "1 pS from every node to ground")
+ANALYSES = {"dc": "sweep", "tran": "transient", "op": "point", "ac": "point", "noise": "point"}
+ABORTED = re.compile(r"^\s*(\w+) simulation\(s\) aborted", re.I)
+# what ngspice prints after a stop, and the bench's own failed measures, which leave a figure out
+FOLLOW_ON = re.compile(r"^\s*error: (the operating point could not be simulated|transient op failed|"
+                       r"incomplete or empty netlist|measure\b)|^\s*error: .*\bmeasure\b", re.I)
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|\berror:|timestep too small|could not be simulated", re.I)
+ENDED = "Simulation executed from .control section"
+FIGURE = re.compile(r"^(\w+)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ECHO = re.compile(r"^(branch|settle|dc|line|tempco|load|psrr|noise|loop|coreloop|loadstep|startup|zout|tone): ")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+TRAN = re.compile(r"(?m)^(\s*)tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def number(word):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", word.lower())
+    if not found:
+        raise BenchError(f"{word!r} is not a number")
+    return float(found[1]) * SUFFIXES.get(found[2], 1)
+
+
+def stopped(log):
+    """The kind of analysis that ngspice stopped without a solution (sweep, transient or point), or None for
+    a run that went to its end. Any other error, or a log that does not end, raises."""
+    if not log.strip():
+        raise BenchError("the log is empty")
+    kinds = [ANALYSES.get(found[1].lower(), found[1].lower()) for found in map(ABORTED.match, log.splitlines())
+             if found]
+    if kinds:
+        return kinds[0]
+    others = [line.strip() for line in log.splitlines() if ERROR.search(line) and not FOLLOW_ON.search(line)]
+    if others:
+        raise BenchError(f"ngspice reported: {others[0]}")
+    if ENDED not in log:
+        raise BenchError("the log ends before the control section did")
+    return None
+
+
+def applies(way, text, stops, thermal):
+    """Whether a way can help a run of this deck after the stops seen so far."""
+    if way == 1:
+        return "thermal.inc" not in text and thermal.strip() not in text
+    if way == 2:
+        return "transient" in stops and bool(TRAN.search(text))
+    return True
+
+
+def with_way(text, way, thermal):
+    """The rendered bench with one way applied."""
+    if ".control" not in text:
+        raise BenchError("the bench has no control section")
+    head, control = text.split(".control", 1)
+    if way == 1:
+        head += thermal
+    elif way == 2:
+        def fifth(found):
+            indent, step, stop, largest = found.groups()
+            return (f"{indent}option reltol=1e-4\n"
+                    f"{indent}tran {number(step) / 5:g} {stop} 0 {number(largest) / 5:g}")
+        control = TRAN.sub(fifth, control)
+    elif way == 3:
+        head += ".options rshunt=1e12\n"
+    elif way != 0:
+        raise BenchError(f"no way {way}")
+    return head + ".control" + control
+
+
+def deck(bench, header, netlist, thermal):
+    """One run of a rendered bench: the cells, the bench, then the corner's models and parameters, so that
+    the corner's values of vdd, cload and iload come last and win."""
+    text = Path(bench).read_text()
+    title, body = text.split("\n", 1)
+    body = re.sub(r"(?m)^\.end\s*$", "", body.replace(".include thermal.inc", f".include {thermal}"))
+    return "\n".join([title, f".include {netlist}", body.rstrip(), f".include {header}", ".end", ""])
+
+
+def ngspice(text, folder):
+    """Run one deck in its own folder on one thread and return its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in environment:
+        kit = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/osdi")
+        if not kit.is_dir():
+            raise BenchError(f"{kit} does not exist: PDK_ROOT must point at the folder that holds ihp-sg13g2")
+        init = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {kit / name}" for name in OSDI)]
+        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 and not any(map(ABORTED.match, log.splitlines())):
+        raise BenchError(f"ngspice exited with {done.returncode} in {folder}")
+    return log
+
+
+def attempt(text, thermal, folder, simulate=ngspice):
+    """Run the deck in each way in turn until one goes to its end. Returns the way's number and its log."""
+    stops = []
+    for way, name in enumerate(WAYS):
+        if way and not applies(way, text, stops, thermal):
+            continue
+        log = simulate(with_way(text, way, thermal), Path(folder) / f"way{way}")
+        kind = stopped(log)
+        if kind is None:
+            return way, log
+        stops.append(kind)
+    raise BenchError(f"ngspice stopped every way without a solution ({', '.join(stops)})")
+
+
+def report(bench, way, log):
+    """The lines that the run's figures and the bench's own messages stand on, and the way that gave them."""
+    lines = [line.strip() for line in log.splitlines() if FIGURE.match(line.strip()) or ECHO.match(line.strip())]
+    lines = [f"{FIGURE.match(line)[1]} = {FIGURE.match(line)[2]}" if FIGURE.match(line) else line for line in lines]
+    return lines + [f"{bench}: run in way {way} ({WAYS[way]})", f"way = {way}"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="one run of a rendered bench for signoff, tried again in the "
+                                                 "ways of WAYS while ngspice stops it without a solution")
+    parser.add_argument("bench", help="the rendered deck, such as build/benches/sf/dc.sp")
+    args = parser.parse_args()
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"attempts: {', '.join(missing)} unset; signoff sets them for a bench's command")
+    bench = Path(args.bench).resolve()
+    thermal = bench.parent / "thermal.inc"
+    for path in (bench, thermal):
+        if not path.is_file():
+            sys.exit(f"attempts: {path} is not built: run make benches first")
+    text = deck(bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], thermal)
+    try:
+        way, log = attempt(text, thermal.read_text(), Path(os.environ["SIGNOFF_DIR"]))
+    except BenchError as error:
+        sys.exit(f"attempts: {bench.stem}: {error}")
+    print("\n".join(report(bench.stem, way, log)))
+
+
+if __name__ == "__main__":
+    main()

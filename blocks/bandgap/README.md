@@ -161,6 +161,7 @@ the corner, from which `dc` prints I_PTAT, I_CTAT and the zero-load bias.
 | `startup_fast`, `startup_fast_loaded` | dc continuation for the target, then a transient: VDD from 0 V in 1 us, to 120 us, fixed 40 ns step, gear, reltol 1e-3; loaded with the resistor that draws 1 mA at the unloaded target | `settle_us`, `residual_ua` |
 | `startup_slow`, `startup_slow_loaded` | the same with VDD from 0 V in 10 ms, to 10.2 ms, fixed 5 us step | `settle_us`, `residual_ua` |
 | `zout`, `tone` | second measurements for the tests: the real part of the output impedance at 10 Hz, and a 10 mV, 100 Hz tone on VDD | `zout_ohm`, `tone_psrr_db` |
+| `rampop` | second reading of `dc` for `live.py`: VDD from 0 V in 1 us with the clamps off, 100 us of transient, then an operating point with the loop nodes held at the values reached | `vref_v`, `iq_ua` |
 
 Before the startup existed, the core had a zero and a negative state beside the working one.
 Newton from a `.nodeset` alone failed or landed in a wrong state in trials at tt and at high
@@ -185,8 +186,11 @@ guess. Even with it, their first operating point at ss_cold needs more Newton st
 defaults (itl1 = 1000, itl2 = 500, itl6 = 200 in the same part). These limits stay out of the
 other benches, where they made the runs three to five times slower (`psrr` at tt took 12 s with
 the defaults and 54 s with itl1 = 1000 alone, `signoff sim ... --schematic` runs).
-The clamps stay in every bench, because the runs without them covered the five corners only, not the mismatch samples or the crossings. A bench prints no figure when I_PTAT falls below 0.5 uA or Vref leaves 0.4 V to 0.8 V at any
-point, so a core caught in a wrong state fails its rows.
+The clamps stay in every bench, because the runs without them covered the five corners only, not
+the mismatch samples or the crossings. A bench prints no figure when I_PTAT falls below 0.5 uA or
+Vref leaves 0.4 V to 0.8 V at any point. These bounds catch a core stuck in its zero or latched
+state, but not a sweep that reads a wrong state inside them, nor a sweep that ngspice stops. Both
+are handled as described under "Wrong states and stopped runs" below.
 
 The small-signal benches need an operating point at one supply and load, and `op` from scratch
 there failed in trials. In its first Newton step the npn's self-heating node runs away (ngspice
@@ -205,8 +209,8 @@ than 10 nA in all, or more than a thousandth of the load at `vref`, because the 
 then not a solution of the free circuit. The transient benches instead ramp the same source from
 the clamped start at 1.5 V, since a transient from the held point failed at its first step.
 
-`benches/standalone.py` runs the same decks on the simulation netlist without `signoff`. The
-one-point comparisons with the hand analysis and the crossings below use it.
+`benches/standalone.py` runs the same decks on the simulation netlist without `signoff`, once and
+without the retries below. The one-point comparisons with the hand analysis use it.
 
 ## Results on the schematic
 

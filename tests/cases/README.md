@@ -1,0 +1,21 @@
+# Test cases
+
+The project's own test inputs. The text files with a `#` header say what they hold. The recordings
+below come from runs of the project's benches on the `bandgap_sf` schematic, and the tests replay
+them without a circuit, because any later change to the netlist draws every mismatch sample anew.
+
+| File | Recorded from | Used by |
+|---|---|---|
+| `sweep_alternating.txt` | the `dc` sweep of sample 10 of CI's draw at the crossing of ff MOS, bcs resistors, wcs HBT, −40 °C and 3.6 V, with Vref, supply current and every loop node at each step | `test_branch.py` |
+| `sweep_working.txt` | the same sweep of sample 1 at that crossing | `test_branch.py` |
+| `abort_dc_sweep.out` | the `dc` bench of sample 20260001 at fs_cold (`--seed 2026`), stopped in its sweep at 1.64 V | `test_attempts.py` |
+| `abort_startup_sweep.out` | `startup_fast` at tt, −40 °C and 3.6 V, stopped in its sweep at 1.51 V | `test_attempts.py` |
+| `abort_held_sweep.out` | `psrr` at ff, −40 °C and 3.6 V, stopped in its sweep at 1.59 V | `test_attempts.py` |
+| `abort_slow_ramp.out` | `startup_slow` of sample 70700010 at ss_cold (`--seed 7070`), stopped at 5.68 ms with a time step too small | `test_attempts.py`, `test_crossings.py` |
+| `ended_dc.out` | the `dc` bench at tt, run to its end | `test_attempts.py` |
+
+The two sweeps and the four stopped runs were recorded with the benches as they were at 908dcb9,
+and `ended_dc.out` with the repaired `dc` bench. The logs were shortened by taking out the kit's
+OSDI debug lines, the model and nodeset warnings, blank lines and the node listings that ngspice prints after a failed operating point. The sweeps
+are the vectors of ngspice's ASCII raw output typed out as a table, one line a step, which
+`test_branch.py` writes back as a raw file for ngspice to load.
