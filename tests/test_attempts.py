@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +11,7 @@ sys.path.insert(0, str(ROOT / "blocks/bandgap/benches"))
 import attempts  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-# a bench with a sweep and a ramp, and one that sets its self-heating nodes itself
+# a bench with a sweep and a ramp
 DECK = """bench
 xdut vdd 0 vref bandgap_sf
 .control
@@ -18,8 +20,6 @@ option reltol=1e-3
 tran 5u 10.2m 0 5u
 .endc
 """
-HELD = DECK.replace("xdut vdd", ".include thermal.inc\nxdut vdd")
-THERMAL = ".nodeset v(xdut.xq3.xqq3_1.t)=0\n"
 
 
 def recorded(name):
@@ -61,46 +61,57 @@ def test_an_error_of_the_deck_itself_fails_without_a_retry():
 
 def test_a_run_that_ends_is_not_tried_again():
     simulate, decks = played(recorded("ended_dc.out"))
-    way, _ = attempts.attempt(DECK, THERMAL, Path("unused"), simulate)
+    way, _ = attempts.attempt(DECK, Path("unused"), simulate)
     assert (way, len(decks)) == (0, 1)
 
 
-def test_a_stopped_sweep_starts_the_self_heating_nodes_from_zero_next():
+def test_a_stopped_sweep_goes_on_to_the_shunt():
     simulate, decks = played(recorded("abort_dc_sweep.out"), recorded("ended_dc.out"))
-    way, _ = attempts.attempt(DECK, THERMAL, Path("unused"), simulate)
-    assert way == 1 and THERMAL in decks[1] and THERMAL not in decks[0]
-
-
-def test_a_bench_with_its_own_self_heating_nodes_goes_on_to_the_shunt():
-    simulate, decks = played(recorded("abort_startup_sweep.out"), recorded("ended_dc.out"))
-    way, _ = attempts.attempt(HELD, THERMAL, Path("unused"), simulate)
-    assert way == 3 and ".options rshunt=1e12" in decks[1]
+    way, _ = attempts.attempt(DECK, Path("unused"), simulate)
+    assert way == 2 and ".options rshunt=1e12" in decks[1] and "rshunt" not in decks[0]
 
 
 def test_a_stalled_ramp_is_tried_with_a_finer_step_before_the_shunt():
     simulate, decks = played(recorded("abort_slow_ramp.out"), recorded("ended_dc.out"))
-    way, _ = attempts.attempt(HELD, THERMAL, Path("unused"), simulate)
-    assert way == 2 and "tran 1e-06 10.2m 0 1e-06" in decks[1] and "option reltol=1e-4" in decks[1]
+    way, _ = attempts.attempt(DECK, Path("unused"), simulate)
+    assert way == 1 and "tran 1e-06 10.2m 0 1e-06" in decks[1] and "option reltol=1e-4" in decks[1]
+    assert "tran 5u 10.2m 0 5u" in decks[0] and "rshunt" not in decks[1]
+
+
+def test_a_deck_without_a_transient_skips_the_finer_step():
+    simulate, decks = played(recorded("abort_slow_ramp.out"), recorded("ended_dc.out"))
+    way, _ = attempts.attempt(DECK.replace("tran 5u 10.2m 0 5u\n", ""), Path("unused"), simulate)
+    assert way == 2 and len(decks) == 2
 
 
 def test_the_stops_seen_decide_the_ways_whatever_their_order():
     logs = (recorded("abort_dc_sweep.out"), recorded("abort_slow_ramp.out"), recorded("ended_dc.out"))
-    simulate, decks = played(*logs)
-    assert attempts.attempt(DECK, THERMAL, Path("unused"), simulate)[0] == 2
+    simulate, decks = played(logs[0], logs[2])
+    assert attempts.attempt(DECK, Path("unused"), simulate)[0] == 2
     simulate, decks = played(logs[1], logs[0], logs[2])
-    assert attempts.attempt(DECK, THERMAL, Path("unused"), simulate)[0] == 2
+    assert attempts.attempt(DECK, Path("unused"), simulate)[0] == 2
+    simulate, decks = played(logs[1], logs[2])
+    assert attempts.attempt(DECK, Path("unused"), simulate)[0] == 1
+
+
+def test_a_deck_at_reltol_1e_7_is_tried_at_1e_6_last():
+    tight = DECK.replace("dc vdd", "option reltol=1e-7 vntol=1e-10\ndc vdd")
+    simulate, decks = played(recorded("abort_dc_sweep.out"), recorded("abort_dc_sweep.out"), recorded("ended_dc.out"))
+    way, _ = attempts.attempt(tight, Path("unused"), simulate)
+    assert way == 3 and "option reltol=1e-6 vntol=1e-10" in decks[2] and "rshunt" not in decks[2]
+    assert "option reltol=1e-3" in decks[2]
 
 
 def test_every_way_stopped_fails():
-    simulate, decks = played(*[recorded("abort_slow_ramp.out")] * 4)
+    simulate, decks = played(*[recorded("abort_slow_ramp.out")] * 3)
     with pytest.raises(attempts.BenchError, match="every way"):
-        attempts.attempt(DECK, THERMAL, Path("unused"), simulate)
-    assert len(decks) == 4
+        attempts.attempt(DECK, Path("unused"), simulate)
+    assert len(decks) == 3
 
 
 def test_the_report_names_the_way_and_keeps_the_figures():
-    lines = attempts.report("dc", 3, recorded("ended_dc.out"))
-    assert "way = 3" in lines and "dc: run in way 3 (1 pS from every node to ground)" in lines
+    lines = attempts.report("dc", 2, recorded("ended_dc.out"))
+    assert "way = 2" in lines and "dc: run in way 2 (1 pS from every node to ground)" in lines
     assert any(line.startswith("vref_v = ") for line in lines)
     assert not any("Error" in line for line in lines)
 
@@ -123,3 +134,19 @@ def test_the_deck_puts_the_corner_last(tmp_path):
     assert lines[0] == "dc title" and lines[-1] == ".end" and lines.count(".end") == 1
     assert lines.index(".param cload=0") < lines.index(".include /run/header.spice")
     assert f".include {tmp_path / 'thermal.inc'}" in lines
+
+
+def command(*words, **environment):
+    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(ROOT / "blocks/bandgap/benches/attempts.py"), *words],
+                          env=clean | environment, capture_output=True, text=True)
+
+
+def test_the_command_fails_outside_signoff():
+    done = command(str(ROOT / "build/benches/sf/dc.sp"))
+    assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
+
+
+def test_the_command_fails_on_a_bench_that_is_not_built(tmp_path):
+    done = command(str(tmp_path / "dc.sp"), SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_DIR=str(tmp_path))
+    assert done.returncode != 0 and "not built" in done.stderr

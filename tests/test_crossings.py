@@ -101,3 +101,12 @@ def test_a_recorded_stall_of_the_old_bench_and_a_figure_of_the_new(tmp_path):
 def test_missing_runs_fail(tmp_path):
     failures = live.judge(STALL, tmp_path)[1]
     assert len(failures) == 2 and "left no log" in failures[0] and "no figure" in failures[1]
+
+
+def test_a_later_run_takes_the_place_of_the_first(tmp_path):
+    (tmp_path / "run/spec/load/ff_wcs_cold_vdd_2.5").mkdir(parents=True)
+    command_log(tmp_path / "run-load/spec/load/ff_wcs_cold_vdd_2.5", load_mv_per_ma=0.0026)
+    first = crossings.collect(tmp_path / "run", NAMES)
+    both = crossings.collect([tmp_path / "run", tmp_path / "run-load"], NAMES)
+    assert crossings.pick(first, "load", "ff_wcs_cold", "load_mv_per_ma") == "no figure"
+    assert crossings.pick(both, "load", "ff_wcs_cold", "load_mv_per_ma") == 0.0026

@@ -11,8 +11,8 @@ OSDI = ("psp103.osdi", "r3_cmc.osdi")
 
 # tried in turn while ngspice stops a run without a solution; each way starts again from the deck as
 # rendered, and a way that cannot help the run is passed over
-WAYS = ("as written", "self-heating nodes from zero", "transients at reltol 1e-4 with a fifth of their step",
-        "1 pS from every node to ground")
+WAYS = ("as written", "transients at reltol 1e-4 with a fifth of their step", "1 pS from every node to ground",
+        "no tolerance tighter than reltol 1e-6")
 ANALYSES = {"dc": "sweep", "tran": "transient", "op": "point", "ac": "point", "noise": "point"}
 ABORTED = re.compile(r"^\s*(\w+) simulation\(s\) aborted", re.I)
 # what ngspice prints after a stop, and the bench's own failed measures, which leave a figure out
@@ -24,6 +24,7 @@ FIGURE = re.compile(r"^(\w+)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s
 ECHO = re.compile(r"^(branch|settle|dc|line|tempco|load|psrr|noise|loop|coreloop|loadstep|startup|zout|tone): ")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 TRAN = re.compile(r"(?m)^(\s*)tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$")
+RELTOL = re.compile(r"(?i)\breltol=(\S+)")
 
 
 class BenchError(Exception):
@@ -54,30 +55,31 @@ def stopped(log):
     return None
 
 
-def applies(way, text, stops, thermal):
+def applies(way, text, stops):
     """Whether a way can help a run of this deck after the stops seen so far."""
     if way == 1:
-        return "thermal.inc" not in text and thermal.strip() not in text
-    if way == 2:
         return "transient" in stops and bool(TRAN.search(text))
+    if way == 3:
+        return any(number(value) < 1e-6 for value in RELTOL.findall(text))
     return True
 
 
-def with_way(text, way, thermal):
+def with_way(text, way):
     """The rendered bench with one way applied."""
     if ".control" not in text:
         raise BenchError("the bench has no control section")
     head, control = text.split(".control", 1)
     if way == 1:
-        head += thermal
-    elif way == 2:
         def fifth(found):
             indent, step, stop, largest = found.groups()
             return (f"{indent}option reltol=1e-4\n"
                     f"{indent}tran {number(step) / 5:g} {stop} 0 {number(largest) / 5:g}")
         control = TRAN.sub(fifth, control)
-    elif way == 3:
+    elif way == 2:
         head += ".options rshunt=1e12\n"
+    elif way == 3:
+        head, control = (RELTOL.sub(lambda found: found[0] if number(found[1]) >= 1e-6 else "reltol=1e-6", part)
+                         for part in (head, control))
     elif way != 0:
         raise BenchError(f"no way {way}")
     return head + ".control" + control
@@ -112,13 +114,13 @@ def ngspice(text, folder):
     return log
 
 
-def attempt(text, thermal, folder, simulate=ngspice):
+def attempt(text, folder, simulate=ngspice):
     """Run the deck in each way in turn until one goes to its end. Returns the way's number and its log."""
     stops = []
     for way, name in enumerate(WAYS):
-        if way and not applies(way, text, stops, thermal):
+        if way and not applies(way, text, stops):
             continue
-        log = simulate(with_way(text, way, thermal), Path(folder) / f"way{way}")
+        log = simulate(with_way(text, way), Path(folder) / f"way{way}")
         kind = stopped(log)
         if kind is None:
             return way, log
@@ -148,7 +150,7 @@ def main():
             sys.exit(f"attempts: {path} is not built: run make benches first")
     text = deck(bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], thermal)
     try:
-        way, log = attempt(text, thermal.read_text(), Path(os.environ["SIGNOFF_DIR"]))
+        way, log = attempt(text, Path(os.environ["SIGNOFF_DIR"]))
     except BenchError as error:
         sys.exit(f"attempts: {bench.stem}: {error}")
     print("\n".join(report(bench.stem, way, log)))

@@ -71,14 +71,16 @@ def outcome(folder):
     return figures or None
 
 
-def collect(run, corners):
-    """{bench: {(corner, settings): figures or None}} from the run folders of signoff sim."""
+def collect(runs, corners):
+    """{bench: {(corner, settings): figures or None}} from the run folders of signoff sim, where a later
+    folder's run of a bench at a point takes the place of an earlier one."""
     found = {}
-    for bench in BENCHES:
-        for folder in sorted((run / "spec" / bench).glob("*")):
-            if folder.is_dir():
-                corner, settings = point_of(folder.name, corners)
-                found.setdefault(bench, {})[(corner, tuple(sorted(settings.items())))] = outcome(folder)
+    for run in [runs] if isinstance(runs, Path) else runs:
+        for bench in BENCHES:
+            for folder in sorted((run / "spec" / bench).glob("*")):
+                if folder.is_dir():
+                    corner, settings = point_of(folder.name, corners)
+                    found.setdefault(bench, {})[(corner, tuple(sorted(settings.items())))] = outcome(folder)
     return found
 
 
@@ -156,19 +158,22 @@ def main():
                                                  "40 mismatch samples there, through signoff sim on the schematic")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--read", action="store_true", help="print the tables of an earlier run only")
+    parser.add_argument("--read", action="store_true", help="print the tables of earlier runs only")
+    parser.add_argument("--again", nargs="+", choices=BENCHES, metavar="BENCH",
+                        help="run these benches again into a later folder, whose runs take the place of the first")
     args = parser.parse_args()
     folder = ROOT / args.out
-    run = folder / "run"
+    run = folder / ("run-" + "-".join(args.again) if args.again else "run")
     if not args.read:
         config = configuration(folder)
         corners = ",".join(name for name, *_ in CROSSINGS)
-        done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--schematic", "--corner",
-                               corners, "--samples", "40", "-j", str(args.jobs), "--out", str(run.relative_to(ROOT))],
-                              cwd=ROOT)
+        done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), *(args.again or BENCHES), "--schematic",
+                               "--corner", corners, "--samples", "40", "-j", str(args.jobs),
+                               "--out", str(run.relative_to(ROOT))], cwd=ROOT)
         if done.returncode not in (0, 1):
             sys.exit(f"crossings: signoff sim exited with {done.returncode}")
-    print(tables(collect(run, [name for name, *_ in CROSSINGS])))
+    runs = [folder / "run", *sorted(path for path in folder.glob("run-*") if path.is_dir())]
+    print(tables(collect(runs, [name for name, *_ in CROSSINGS])))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,11 @@ Vdd vdd 0 {vdd}
 xdut vdd 0 vref bandgap_@variant@
 @release@
 @settle_netlist@
-* no .nodeset: with the startup the clamped start reaches the working state at every corner
+* the npn's self-heating node runs away in the first Newton step unless it starts with no rise; without
+* this, three samples at 125 C fell back to ngspice's transient operating point at 1.5 V and crawled
+* there for over ten minutes
+.include thermal.inc
+* no .nodeset on the loop nodes: with the startup the clamped start reaches the working state at every corner
 .csparam supply={vdd}
 
 .control

@@ -2,7 +2,9 @@ bandgap @variant@ reference voltage from 1.8 to 3.6 V
 Vdd vdd 0 {vdd}
 xdut vdd 0 vref bandgap_@variant@
 @release@
-* no .nodeset: with the startup the clamped start reaches the working state at every corner
+* the npn's self-heating node runs away in the first Newton step unless it starts with no rise
+.include thermal.inc
+* no .nodeset on the loop nodes: with the startup the clamped start reaches the working state at every corner
 
 .control
 dc vdd 1.5 3.6 0.01

@@ -45,14 +45,27 @@ stretch = true
 name = "live_old_loadstep"
 figure = "old_loadstep.settle_us"
 max = 1e9
-at = {vdd = 2.5, cload = ["0", "1n"]}
+at = {vdd = 2.5}
+stretch = true
+
+[[spec]]
+name = "live_old_loadstep_cload"
+figure = "old_loadstep.settle_us"
+max = 1e9
+at = {vdd = 2.5, cload = "1n"}
 stretch = true
 
 [[spec]]
 name = "live_old_fast"
 figure = "old_startup_fast.settle_us"
 max = 1e9
-at = {cload = ["0", "1n"]}
+stretch = true
+
+[[spec]]
+name = "live_old_fast_cload"
+figure = "old_startup_fast.settle_us"
+max = 1e9
+at = {cload = "1n"}
 stretch = true
 
 [[spec]]
@@ -105,7 +118,7 @@ CASES = (
     ("slow ramps that stall at ss_cold", ("startup_slow",), "ss_cold", 20, 7070,
      (("startup_slow", "ss_cold_sample_70700010"), ("startup_slow", "ss_cold_sample_70700013"),
       ("startup_slow", "ss_cold_sample_70700020"))),
-    ("a slow ramp that stalls at fs_cold", ("startup_slow",), "fs_cold", 1, 7070,
+    ("a slow ramp that stalls at fs_cold", ("startup_slow",), "fs_cold", 2, 7070,
      (("startup_slow", "fs_cold_sample_70700001"),)),
     ("a slow ramp that stalls at ff_hot", ("startup_slow",), "ff_hot", 13, 7070,
      (("startup_slow", "ff_hot_sample_70700013"),)),
@@ -167,8 +180,12 @@ def run_case(case, folder, jobs):
                "--corner", corner, "--samples", str(samples), "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
     if seed:
         command += ["--seed", str(seed)]
-    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return judge(case, out / "spec")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    rows, failures = judge(case, out / "spec")
+    if done.returncode not in (0, 1):
+        lines = (done.stdout + done.stderr).strip().splitlines() or ["no output"]
+        failures.insert(0, f"{case[0]}: signoff sim exited with {done.returncode}: {lines[-1]}")
+    return rows, failures
 
 
 def judge(case, spec):
@@ -219,12 +236,15 @@ def main():
                                                  "CI with the old and the repaired benches through signoff sim")
     parser.add_argument("--out", default="build/live")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--case", type=int, action="append", help="run only these cases, counted from 1")
     args = parser.parse_args()
+    if any(number not in range(1, len(CASES) + 1) for number in args.case or []):
+        sys.exit(f"live: the cases are numbered 1 to {len(CASES)}")
     folder = ROOT / args.out
     old_decks(folder)
     crossings.configuration(folder, ROWS.replace("{folder}", str(folder.relative_to(ROOT))))
     rows, failures = [], []
-    for case in CASES:
+    for case in [CASES[number - 1] for number in args.case] if args.case else CASES:
         found, failed = run_case(case, folder, args.jobs)
         rows += found
         failures += failed

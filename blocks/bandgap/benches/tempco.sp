@@ -6,6 +6,8 @@ Bsupply vdd 0 v=min(v(supply), 1.5 + 0.105 * (temper + 60))
 xdut vdd 0 vref bandgap_@variant@
 @release@
 @nodeset@
+* the npn's self-heating node runs away in the first Newton step unless it starts with no rise
+.include thermal.inc
 
 .control
 dc temp -60 125 0.25

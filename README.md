@@ -45,6 +45,10 @@ the locked `signoff/bandgap.limits.toml`. Only its last line `SIGNOFF PASS` mean
 `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of the
 project until every row is met.
 
+Each bench is a command of `signoff/bandgap.toml`, `blocks/bandgap/benches/attempts.py`, which runs
+the rendered deck once, and again in named ways only where ngspice stops it without a solution (see
+the block description).
+
 ## Cells
 
 | Cell | Contents | Ports | State |

@@ -212,6 +212,67 @@ the clamped start at 1.5 V, since a transient from the held point failed at its 
 `benches/standalone.py` runs the same decks on the simulation netlist without `signoff`, once and
 without the retries below. The one-point comparisons with the hand analysis use it.
 
+## Wrong states and stopped runs
+
+Two faults of the continuation belong to the simulator, not to the core. In one mismatch sample the
+sweep hopped between two solutions on every step and read a state that the core leaves, and in
+other runs ngspice stopped a sweep or a transient without a solution, so the bench printed nothing
+and a row failed for the simulator's sake. The benches handle both.
+
+Each bench checks that the points it reads lie on one smooth branch of its sweep
+(`benches/branch.part`). The bend between neighbouring points, v[k] − 2 v[k−1] + v[k−2], must
+stay below 50 uV in Vref and in n99's gate. Above 1.8 V a working sweep bends by about 0.5 uV at
+most (the recorded sweep of sample 1 at the ff, bcs, wcs crossing), while the sample that hopped
+bent Vref by 0.36 V. The gate is left out where the load changes from point to point, because it
+then follows the square root of the load.
+
+| Bench | Points checked | Off one branch |
+|---|---|---|
+| `dc`, the targets of the startup benches, the held benches (`psrr`, `noise`, `loop`, `coreloop`, `zout`) | the last five up to the point read | the settled state is read |
+| `line`, `tempco` | the judged range, from 1.8 V or −40 °C | no figure |
+| `load`, `loadstep` | from four points before the load to the end of the load ramp | no figure |
+
+The settled state (`benches/settle.part`) comes from a 60 us transient at the point's supply and
+load, started with every loop node at its value there through `.ic`, which ngspice lets go when
+the transient starts. It is read once Vref has stayed within 50 uV for the last 20 us, and
+otherwise the bench prints no figure. These benches print `settled` (1 where the state was
+settled). The `.ic` values are 0 in every other transient, which starts from VDD = 0 V, so they
+change nothing there.
+
+In `signoff run` every bench is a command, `benches/attempts.py`, that runs the rendered deck with
+the corner's header and the netlist that `signoff` gives it. Where ngspice stops the run without a
+solution, the deck is run again in the next way that can help.
+
+| Way | Change to the deck | Tried |
+|---|---|---|
+| 0 | none | first |
+| 1 | every transient at reltol 1e-4 with a fifth of its time step | after a stop in a transient |
+| 2 | 1 pS from every node to ground (`.options rshunt=1e12`) | after any stop |
+| 3 | no tolerance tighter than reltol 1e-6 | last, in a bench that asks for less (`load` runs at 1e-7) |
+
+Every bench also starts each npn's self-heating node at zero (`thermal.inc`). Without it, the
+sweep of sample 20260001 at fs_cold stopped at 1.64 V after a NaN temperature, and three
+mismatch samples at 125 °C (sample 24 with ss MOS and bcs resistors, samples 24 and 39 with ff MOS
+and wcs resistors) fell back to ngspice's transient operating point at 1.5 V and were still there
+after 10 to 20 minutes, when the crossing run was stopped. Each way starts again from the rendered deck, the run prints `way` with the number of the way that
+gave its figures, and every way's deck and log stay in the run's folder. A run that every way
+stops fails (the command exits with 1), and so does any other ngspice error, for which no way is
+tried. A run that goes to its end is run once, so CI spends time on retries only where a run
+stops. The shunt moves Vref by +0.10 mV at tt and +0.07 mV at the ff, bcs, wcs crossing, and the
+supply current by 1 nA (`dc` decks with and without it, design runs), which is a fiftieth of the
+spread's sigma.
+
+@CASES@
+
+`tests/test_branch.py` runs `branch.part` in ngspice on the recorded vectors alone: the sweep of
+sample 10, a working sweep, and bends of 0.95 and 1.05 times the bound on each node, with a
+missing and a garbled recording. `tests/test_attempts.py` plays the recorded logs of the stopped
+runs to `attempts.py` in place of ngspice and holds the way it chooses next. The recordings are in
+`tests/cases/`, because any change to the netlist draws every mismatch sample anew, so sample 10
+will soon be an ordinary sample (design review N1). The live cases run outside CI with
+`python3 benches/live.py`, which renders the benches as they were at 908dcb9, checks first that
+each of them still misbehaves at its case, and fails loudly where one no longer does.
+
 ## Results on the schematic
 
 From `signoff run signoff/bandgap.toml`, schematic of `bandgap_sf` (no layout yet), at the corner's
