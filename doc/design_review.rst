@@ -218,7 +218,7 @@ cases are tested once the samples are drawn anew.
    * - B2 No operating point at two cold crossings and in two samples
      - The clamped start found no solution with tt and with ff MOS at −40 °C and 3.6 V (``startup_fast``, ``startup_slow``, ``psrr``, ``loadstep``), and in samples 20260001 and 20260025 of ``dc`` at fs_cold. ngspice stopped the sweep after a NaN temperature in an npn's self-heating node, the bench printed nothing, and a row failed for the simulator's sake.
      - high
-     - Every bench starts each npn's self-heating node at zero, which ``dc``, ``line`` and ``tempco`` did not. Every bench in ``signoff run`` is a command, ``benches/attempts.py``, that runs the deck again where ngspice stops it, with a finer transient after a stop in a transient, then with 1 pS from every node to ground, and last with no tolerance tighter than reltol 1e-6, and prints the way that gave the figure. The retries cost time only where a run stops.
+     - Every bench starts each npn's self-heating node at zero, which ``dc``, ``line`` and ``tempco`` did not. Every bench in ``signoff run`` is a command, ``benches/attempts.py``, that runs the deck again where ngspice stops it, with a finer transient after a stop in a transient, then with 1 pS from every node to ground, then with no tolerance tighter than reltol 1e-6, and last with those together where runs stopped in two kinds of analysis, and prints the way that gave the figure. The retries cost time only where a run stops.
      - Tests ``tests/test_attempts.py`` on the recorded logs of three stopped sweeps, a stalled ramp and a run that ended, in both orders of two stops, with every way stopped, and with a log that is empty, cut short or reports another error. ``live.py`` gives every case a figure.
    * - B3 Slow ramps that stall
      - With 20 samples each at sf_hot, ss_cold, fs_cold and ff_hot (``--seed 7070``), ``startup_slow`` stopped with a time step too small in 5 of 80 runs, while the supply passed 0.78 to 1.04 V, and so did the residue run at 125 °C and 3.6 V of the ff, bcs, wcs crossing. The same deck passed with a 1 us step or at reltol 1e-4, so the stall is the step control at the startup's kick.

@@ -102,6 +102,14 @@ def test_a_deck_at_reltol_1e_7_is_tried_at_1e_6_last():
     assert "option reltol=1e-3" in decks[2]
 
 
+def test_a_sweep_and_a_ramp_that_both_stop_get_the_ways_together():
+    logs = (recorded("abort_startup_sweep.out"), recorded("abort_slow_ramp.out"), recorded("ended_dc.out"))
+    simulate, decks = played(*logs)
+    way, _ = attempts.attempt(DECK, Path("unused"), simulate)
+    assert way == 4 and len(decks) == 3
+    assert ".options rshunt=1e12" in decks[2] and "tran 1e-06 10.2m 0 1e-06" in decks[2]
+
+
 def test_every_way_stopped_fails():
     simulate, decks = played(*[recorded("abort_slow_ramp.out")] * 3)
     with pytest.raises(attempts.BenchError, match="every way"):

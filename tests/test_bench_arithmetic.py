@@ -84,3 +84,21 @@ def test_dc_prints_nothing_for_a_stuck_core(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.figures(output, ("vref_v",))
     assert "not in its working state" in output
+
+
+def test_dc_prints_nothing_for_a_latched_core(tmp_path):
+    # one sample's continuation at -40 C and 3.6 V ended in the latched state near 2.45 V
+    output = run_bench("dc", "2.45", tmp_path)
+    with pytest.raises(spice.SpiceError):
+        spice.figures(output, ("vref_v",))
+
+
+@pytest.mark.parametrize("vref", ["0.399", "0.801"])
+def test_dc_prints_nothing_for_a_core_just_outside_its_window(tmp_path, vref):
+    with pytest.raises(spice.SpiceError):
+        spice.figures(run_bench("dc", vref, tmp_path), ("vref_v",))
+
+
+@pytest.mark.parametrize("vref", ["0.401", "0.799"])
+def test_dc_prints_a_core_just_inside_its_window(tmp_path, vref):
+    assert spice.figures(run_bench("dc", vref, tmp_path), ("vref_v",))["vref_v"] == pytest.approx(float(vref))

@@ -12,7 +12,7 @@ OSDI = ("psp103.osdi", "r3_cmc.osdi")
 # tried in turn while ngspice stops a run without a solution; each way starts again from the deck as
 # rendered, and a way that cannot help the run is passed over
 WAYS = ("as written", "transients at reltol 1e-4 with a fifth of their step", "1 pS from every node to ground",
-        "no tolerance tighter than reltol 1e-6")
+        "no tolerance tighter than reltol 1e-6", "ways 1 to 3 together")
 ANALYSES = {"dc": "sweep", "tran": "transient", "op": "point", "ac": "point", "noise": "point"}
 ABORTED = re.compile(r"^\s*(\w+) simulation\(s\) aborted", re.I)
 # what ngspice prints after a stop, and the bench's own failed measures, which leave a figure out
@@ -61,6 +61,8 @@ def applies(way, text, stops):
         return "transient" in stops and bool(TRAN.search(text))
     if way == 3:
         return any(number(value) < 1e-6 for value in RELTOL.findall(text))
+    if way == 4:
+        return len(set(stops)) > 1
     return True
 
 
@@ -68,6 +70,11 @@ def with_way(text, way):
     """The rendered bench with one way applied."""
     if ".control" not in text:
         raise BenchError("the bench has no control section")
+    if way == 4:
+        for each in (1, 2, 3):
+            if each != 3 or applies(3, text, ()):
+                text = with_way(text, each)
+        return text
     head, control = text.split(".control", 1)
     if way == 1:
         def fifth(found):

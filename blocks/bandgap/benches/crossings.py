@@ -129,13 +129,13 @@ def tables(results):
               "| load step, 0 / 1 nF (us) | tail, 0 / 1 nF (mV) |", "|---|---|---|---|---|"]
     for name, *_ in CROSSINGS:
         settle = [cell(pick(results, "loadstep", name, "settle_us", cload=load), 1) for load in ("0", "1n")]
-        tail = [cell(pick(results, "loadstep", name, "tail_mv", cload=load), 4) for load in ("0", "1n")]
+        tail = [cell(pick(results, "loadstep", name, "tail_mv", cload=load), "g") for load in ("0", "1n")]
         lines.append(f"| {name} | {cell(pick(results, 'loop', name, 'pm_deg', min), 1)} "
                      f"| {cell(pick(results, 'coreloop', name, 'pm_deg', min), 1)} | {' / '.join(settle)} | {' / '.join(tail)} |")
     lines += ["", "| Crossing | 1 us ramp (us) | 1 us, 1 nF (us) | 1 us, 1 mA (us) | 10 ms ramp (us) | 10 ms, 1 mA (us) "
               "| residual (uA) | residual at 3.6 V, 125 °C (uA) |", "|---|---|---|---|---|---|---|---|"]
     for name, *_, temp, vdd in CROSSINGS:
-        hot = {"temp": "125.0", "vdd": "3.6"} if (temp, vdd) != (125, 3.6) else {}
+        hot = {"temp": "125", "vdd": "3.6"} if (temp, vdd) != (125, 3.6) else {}
         lines.append(f"| {name} | {cell(pick(results, 'startup_fast', name, 'settle_us', cload='0'), 1)} "
                      f"| {cell(pick(results, 'startup_fast', name, 'settle_us', cload='1n'), 1)} "
                      f"| {cell(pick(results, 'startup_fast_loaded', name, 'settle_us'), 1)} "
@@ -147,7 +147,7 @@ def tables(results):
               "|---|---|---|---|---|"]
     for name, *_ in CROSSINGS:
         runs = [figures for bench in results.values() for (where, _), figures in bench.items() if where == name]
-        lines.append(f"| {name} | {len(runs)} | {sum(figures is None for figures in runs)} "
+        lines.append(f"| {name} | {len(runs)} | {sum(not figures or not set(figures) - {'settled', 'way'} for figures in runs)} "
                      f"| {sum(bool(figures and figures.get('settled')) for figures in runs)} "
                      f"| {sum(bool(figures and figures.get('way')) for figures in runs)} |")
     return "\n".join(lines)
@@ -163,17 +163,23 @@ def main():
                         help="run these benches again into a later folder, whose runs take the place of the first")
     args = parser.parse_args()
     folder = ROOT / args.out
-    run = folder / ("run-" + "-".join(args.again) if args.again else "run")
+    # signoff sim draws samples for every bench it is given with --samples, so dc's 40 run on their own
+    if args.again:
+        calls = [("run-again-" + "-".join(args.again), args.again, 0)]
+        calls += [("run-again-samples", ("dc",), 40)] if "dc" in args.again else []
+    else:
+        calls = [("run", BENCHES, 0), ("run-samples", ("dc",), 40)]
     if not args.read:
         config = configuration(folder)
         corners = ",".join(name for name, *_ in CROSSINGS)
-        done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), *(args.again or BENCHES), "--schematic",
-                               "--corner", corners, "--samples", "40", "-j", str(args.jobs),
-                               "--out", str(run.relative_to(ROOT))], cwd=ROOT)
-        if done.returncode not in (0, 1):
-            sys.exit(f"crossings: signoff sim exited with {done.returncode}")
-    runs = [folder / "run", *sorted(path for path in folder.glob("run-*") if path.is_dir())]
-    print(tables(collect(runs, [name for name, *_ in CROSSINGS])))
+        for name, benches, samples in calls:
+            done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--schematic",
+                                   "--corner", corners, "--samples", str(samples), "-j", str(args.jobs),
+                                   "--out", str((folder / name).relative_to(ROOT))], cwd=ROOT)
+            if done.returncode not in (0, 1):
+                sys.exit(f"crossings: signoff sim exited with {done.returncode}")
+    runs = [folder / "run", folder / "run-samples", *sorted(folder.glob("run-again-*"), key=lambda path: path.stat().st_mtime)]
+    print(tables(collect([run for run in runs if run.is_dir()], [name for name, *_ in CROSSINGS])))
 
 
 if __name__ == "__main__":

@@ -24,8 +24,8 @@ let irb = v(xdut.vb)[last] / (@rb_units@ * unit)
 let ictat = (irb - iptat) / (1 + 1 / @m@)
 let bias = (v(vref)[last] - v(xdut.x)[last]) / (@r2_units@ * unit)
 
-* a core caught in its zero or negative state prints nothing, so the rows fail
-if $reading = 1 and abs(v(vdd)[last] - supply) < 1e-6 and ictat > 1e-6 and iptat > 0.5e-6
+* a core caught in its zero, negative or latched state prints nothing, so the rows fail
+if $reading = 1 and abs(v(vdd)[last] - supply) < 1e-6 and ictat > 1e-6 and iptat > 0.5e-6 and v(vref)[last] > 0.4 and v(vref)[last] < 0.8
   let vref_v = v(vref)[last]
   let iq_ua = -i(vdd)[last] * 1e6
   let iptat_ua = iptat * 1e6

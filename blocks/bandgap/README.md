@@ -248,7 +248,8 @@ solution, the deck is run again in the next way that can help.
 | 0 | none | first |
 | 1 | every transient at reltol 1e-4 with a fifth of its time step | after a stop in a transient |
 | 2 | 1 pS from every node to ground (`.options rshunt=1e12`) | after any stop |
-| 3 | no tolerance tighter than reltol 1e-6 | last, in a bench that asks for less (`load` runs at 1e-7) |
+| 3 | no tolerance tighter than reltol 1e-6 | after any stop, in a bench that asks for less (`load` runs at 1e-7) |
+| 4 | ways 1 to 3 together | last, where the runs stopped in two kinds of analysis |
 
 Every bench also starts each npn's self-heating node at zero (`thermal.inc`). Without it, the
 sweep of sample 20260001 at fs_cold stopped at 1.64 V after a NaN temperature, and three
@@ -262,7 +263,32 @@ stops. The shunt moves Vref by +0.10 mV at tt and +0.07 mV at the ff, bcs, wcs c
 supply current by 1 nA (`dc` decks with and without it, design runs), which is a fiftieth of the
 spread's sigma.
 
-@CASES@
+The cases that showed both faults, run once outside CI with `python3 benches/live.py` (benches as
+at 908dcb9 beside the repaired ones, `signoff sim` on the schematic):
+
+| Case | Bench and run | Benches at 908dcb9 | Repaired benches |
+|---|---|---|---|
+| a wrong state in sample 10 of CI's draw, ff MOS, bcs resistors, wcs HBT, −40 °C, 3.6 V | `dc`, sample 10 | 0.69239 V, 40.03 uA | 0.59436 V, 36.14 uA (way 2), against 0.59429 V and 36.14 uA from the operating point after a supply ramp |
+| no operating point, tt at −40 °C and 3.6 V | `startup_fast` | stopped in the sweep | 19.4 us (way 2) |
+| | `startup_fast` with 1 nF | stopped in the sweep | 21.6 us (way 2) |
+| | `startup_slow` | stopped in the sweep | 0 us (way 2) |
+| no operating point, ff at −40 °C and 3.6 V | `psrr` | stopped in the sweep | 60.0 dB (way 2) |
+| | `loadstep` at 2.5 V | stopped in the sweep | 10.8 us (way 2) |
+| | `loadstep` at 2.5 V with 1 nF | stopped in the sweep | 13.4 us (way 2) |
+| no operating point at fs_cold (`--seed 2026`) | `dc`, sample 20260001 | stopped in the sweep | 0.58637 V, 35.84 uA (way 0) |
+| | `dc`, sample 20260025 | stopped in the sweep | 0.59409 V, 36.14 uA (way 2) |
+| slow ramps that stall (`--seed 7070`) | `startup_slow`, ss_cold samples 70700010, 70700013 and 70700020 | stopped in the transient | 0 us each (way 0) |
+| | `startup_slow`, fs_cold sample 70700001 | stopped in the transient | 0 us (way 1) |
+| | `startup_slow`, ff_hot sample 70700013 | stopped in the transient | 0 us (way 1) |
+| | `startup_slow` at 125 °C and 3.6 V, ff MOS, bcs resistors, wcs HBT | stopped in the transient | 0 us (way 1) |
+
+Every case gives its figure. With every bench starting its self-heating nodes at zero, the sweep
+of sample 10 stops at 1.52 V instead of hopping, and the shunt gives the figure, 0.07 mV above the
+operating point after a ramp. Before that change the same bench read it from the settled state,
+0.59429 V and 36.14 uA (way 0, an earlier run of `live.py`). The crossings above read 18 runs
+from a settled state. The three stalled ramps at ss_cold run to their end as written, because the
+repaired deck differs from the old one, and fs_cold, ff_hot and the 125 °C run needed the finer
+transient.
 
 `tests/test_branch.py` runs `branch.part` in ngspice on the recorded vectors alone: the sweep of
 sample 10, a working sweep, and bends of 0.95 and 1.05 times the bound on each node, with a
@@ -370,78 +396,101 @@ this is listed as `miss:tempco_mismatch` rather than as a failed row.
 
 ## Corner crossings
 
-The `dc` bench was run once outside CI at the crossings (`python3 benches/standalone.py`, with the
-startup in the core), and `tempco` where the process and resistor corners cross. No crossing leaves
-the working state.
+Every bench of `bandgap_sf` was run once outside CI at nine crossings of the specification's ranges
+(`python3 benches/crossings.py`, which runs `signoff sim` on the schematic with the crossings as
+corners), and the `dc` bench with 40 mismatch samples (CI's seeds) at each. The first six are slow
+and cold, fast and hot at 1.8 V, and the MOS corners against the other resistor corner. The last
+three are the crossings at −40 °C and 3.6 V where the benches once stopped or read a wrong state.
+Capacitors are typical at every crossing. The load, load-step and loop benches run at 2.5 V as
+their rows do, and the others at the crossing's own supply. The figures below are from that run,
+with `dc`, `load` and `startup_slow_loaded` run again (`crossings.py --again`) after the `dc`
+window and ways 3 and 4 were added.
 
-| Crossing | MOS | res | hbt | Temperature | VDD | Vref (V) | iq (uA) | Zero-load bias (uA) | Tempco (ppm/°C) |
-|---|---|---|---|---|---|---|---|---|---|
-| slow and cold at 3.6 V | ss | wcs | wcs | −40 °C | 3.6 V | 0.5901 | 29.67 | 0.792 | not run |
-| fast and hot at 1.8 V | ff | bcs | bcs | 125 °C | 1.8 V | 0.5850 | 23.88 | 2.569 | not run |
-| ss with bcs resistors, cold | ss | bcs | typ | −40 °C | 1.8 V | 0.5888 | 34.40 | 0.953 | 24.7 |
-| ss with bcs resistors, hot | ss | bcs | typ | 125 °C | 1.8 V | 0.5898 | 24.23 | 2.559 | 24.7 |
-| ff with wcs resistors, cold | ff | wcs | typ | −40 °C | 3.6 V | 0.5867 | 29.56 | 0.798 | 26.7 |
-| ff with wcs resistors, hot | ff | wcs | typ | 125 °C | 3.6 V | 0.5862 | 20.76 | 2.139 | 26.7 |
-
-The tempco bench sweeps temperature, so each of its two runs serves the cold and the hot row.
-The lowest zero-load bias of the crossings (0.792 uA at ss, wcs, −40 °C and 3.6 V) is the string's
-share alone, as in the corner table.
-The highest supply current of the crossings, startup included, 34.40 uA at ss with bcs resistors,
-−40 °C and 1.8 V, is below fs_cold's 35.98 uA.
-
-The `loop` and `loadstep` benches were run once outside CI at the same crossings with 1 mA and
-1 nF (`python3 benches/standalone.py --dynamic`, with the startup in the core), at each crossing's
-supply and at the 2.5 V of the load rows.
-
-| Crossing | VDD | Phase margin, 1 mA, 1 nF (°) | Unity gain (kHz) | Load-step settling, 1 nF (us) | Tail (mV) |
+| Crossing | MOS | res | hbt | Temperature | VDD |
 |---|---|---|---|---|---|
-| slow and cold | 2.5 V | 111.8 | 276 | 14.8 | 0.000 |
-| slow and cold | 3.6 V | 110.7 | 287 | 14.7 | 0.000 |
-| fast and hot | 1.8 V | no figure | | 59.4 | 1.085 |
-| fast and hot | 2.5 V | 94.4 | 49 | 30.7 | 0.000 |
-| ss with bcs resistors, cold | 1.8 V | no figure | | 17.3 | 0.000 |
-| ss with bcs resistors, cold | 2.5 V | 115.8 | 217 | 14.2 | 0.000 |
-| ss with bcs resistors, hot | 1.8 V | no figure | | 36.0 | 0.000 |
-| ss with bcs resistors, hot | 2.5 V | 93.6 | 47 | 31.9 | 0.000 |
-| ff with wcs resistors, cold | 2.5 V | 105.4 | 334 | 13.5 | 0.000 |
-| ff with wcs resistors, cold | 3.6 V | 104.1 | 345 | 13.4 | 0.000 |
-| ff with wcs resistors, hot | 2.5 V | 98.0 | 43 | 34.2 | 0.000 |
-| ff with wcs resistors, hot | 3.6 V | 98.1 | 43 | 34.1 | 0.000 |
+| ss_cold_3v6 | ss | wcs | wcs | −40 °C | 3.6 V |
+| ff_hot_1v8 | ff | bcs | bcs | 125 °C | 1.8 V |
+| ss_bcs_cold | ss | bcs | typ | −40 °C | 1.8 V |
+| ss_bcs_hot | ss | bcs | typ | 125 °C | 1.8 V |
+| ff_wcs_cold | ff | wcs | typ | −40 °C | 3.6 V |
+| ff_wcs_hot | ff | wcs | typ | 125 °C | 3.6 V |
+| tt_cold_3v6 | tt | typ | typ | −40 °C | 3.6 V |
+| ff_cold_3v6 | ff | typ | typ | −40 °C | 3.6 V |
+| ff_bcs_wcs_cold | ff | bcs | wcs | −40 °C | 3.6 V |
 
-At 1.8 V n99 cannot carry 1 mA: its gate would have to sit about 1.2 V above Vref, where opamp1's
-second stage has no room left. With that load the output loop has no gain left (−9 to −29 dB at
-100 Hz), so the loop bench prints no figure, and fast and hot the load step settles in 59.4 us with
-a 1.09 mV tail (`miss:load_1v8`). The load rows are specified at 2.5 V, but the port table promises
-1 mA over the whole supply range. Before the startup, the load step with ff MOS and wcs resistors
-ended in the latched state with Vref near 1.5 V. With the startup it settles at both temperatures
-and supplies (13.4 to 34.2 us).
+| Crossing | Vref (V) | iq (uA) | bias (uA) | spread, 40 samples (%) | highest iq of the samples (uA) | tempco (ppm/°C) | line (mV/V) | load (mV/mA) | PSRR (dB) | noise 1 kHz (nV/√Hz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_3v6 | 0.5901 | 29.67 | 0.792 | 0.770 | 29.89 | 29.7 | 0.061 | 0.0029 | 59.3 | 380 |
+| ff_hot_1v8 | 0.5850 | 23.88 | 2.569 | 1.097 | 24.18 | 30.0 | 0.096 | 0.0022 | 54.8 | 548 |
+| ss_bcs_cold | 0.5888 | 34.40 | 0.953 | 0.764 | 34.67 | 24.7 | 0.058 | 0.0032 | 60.8 | 361 |
+| ss_bcs_hot | 0.5898 | 24.23 | 2.559 | 1.085 | 24.52 | 24.7 | 0.090 | 0.0025 | 54.6 | 562 |
+| ff_wcs_cold | 0.5867 | 29.56 | 0.798 | 0.776 (1 gave no figure) | 29.79 | 26.7 | 0.063 | 0.0026 | 59.5 | 369 |
+| ff_wcs_hot | 0.5862 | 20.76 | 2.139 | 1.103 | 21.00 | 26.7 | 0.102 | 0.0020 | 53.0 | 584 |
+| tt_cold_3v6 | 0.5877 | 32.30 | 0.868 | 0.783 (1 gave no figure) | 32.54 | 22.5 | 0.060 | 0.0029 | 59.8 | 364 |
+| ff_cold_3v6 | 0.5877 | 32.36 | 0.868 | 0.775 | 32.61 | 22.0 | 0.061 | 0.0028 | 60.0 | 359 |
+| ff_bcs_wcs_cold | 0.5922 | 36.06 | 0.946 | 0.764 | 36.33 | 38.9 | 0.058 | 0.0030 | 60.5 | 348 |
 
-The transient of the load step runs at reltol 1e-4 (`benches/loadstep.sp`). At the dc benches'
-reltol of 1e-5, ngspice stopped it with a time step too small on still stretches, with ss MOS and
-bcs resistors at 1.8 V (at 56.9 us, before the load, and at 275.3 us), with ff MOS and wcs resistors
-at −40 °C and 3.6 V (at its last point), and at ff_hot with 1 nF once the supply source was made to
-end 1 uV rather than 1 nV under the supply. A run of the first deck to 64.2 us showed every core
-node still, and gear integration crawled past 71 us. At reltol 1e-4 the signoff corners give the
-same settling times as at 1e-5 within 0.02 us at every corner, with and without 1 nF (`signoff run`),
-and a 1 % band and a 1 mV tail need no more.
+| Crossing | loop margin, worst of 0 to 1 mA and 0 to 1 nF (°) | core loop margin (°) | load step, 0 / 1 nF (us) | tail, 0 / 1 nF (mV) |
+|---|---|---|---|---|
+| ss_cold_3v6 | 70.9 | 53.7 | 12.2 / 14.8 | 1.3e-05 / 1.1e-06 |
+| ff_hot_1v8 | 54.8 | 69.5 | 17.3 / 30.7 | 3.8e-06 / 4.3e-06 |
+| ss_bcs_cold | 67.9 | 55.4 | 10.3 / 14.2 | 4.9e-06 / 6.4e-07 |
+| ss_bcs_hot | 54.8 | 70.9 | 17.7 / 31.9 | 1.7e-05 / 8.8e-06 |
+| ff_wcs_cold | 71.2 | 51.1 | 11.8 / 13.5 | 1.7e-05 / 1.4e-06 |
+| ff_wcs_hot | 56.9 | 68.7 | 20.9 / 34.2 | 3.1e-05 / 7e-06 |
+| tt_cold_3v6 | 69.7 | 53.2 | 11.1 / 14.0 | 5.6e-06 / 1.4e-06 |
+| ff_cold_3v6 | 69.9 | 51.8 | 10.8 / 13.4 | 1.6e-05 / 1.4e-06 |
+| ff_bcs_wcs_cold | 68.5 | 52.4 | 9.8 / 12.9 | 5.7e-06 / 1e-06 |
 
-Both startup ramps were run once outside CI at the same crossings, unloaded and with the 1 mA
-resistor, at each crossing's own supply (`python3 benches/standalone.py --startup`, with the benches
-as committed). The residual is the largest of the four runs.
+The startup benches, at the crossing's own supply and at 3.6 V and 125 °C for the residual:
 
-| Crossing | VDD | 1 us ramp (us) | 1 us, 1 mA (us) | 10 ms ramp (us) | 10 ms, 1 mA (us) | Residual (uA) |
-|---|---|---|---|---|---|---|
-| slow and cold | 3.6 V | 21.5 | 24.5 | 0.0 | 0.0 | 8.1e−9 |
-| fast and hot | 1.8 V | 42.3 | 100.3 | 0.0 | 0.0 | 6.1e−5 |
-| ss with bcs resistors, cold | 1.8 V | 32.4 | 31.5 | 0.0 | 0.0 | 4.6e−9 |
-| ss with bcs resistors, hot | 1.8 V | 52.1 | 61.9 | 0.0 | 0.0 | 1.1e−5 |
-| ff with wcs resistors, cold | 3.6 V | 18.9 | 21.3 | 0.0 | 0.0 | 8.0e−9 |
-| ff with wcs resistors, hot | 3.6 V | 32.8 | 39.5 | 0.0 | 0.0 | 6.8e−5 |
+| Crossing | 1 us ramp (us) | 1 us, 1 nF (us) | 1 us, 1 mA (us) | 10 ms ramp (us) | 10 ms, 1 mA (us) | residual (uA) | residual at 3.6 V, 125 °C (uA) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_3v6 | 21.5 | 22.6 | 24.5 | 0.0 | 0.0 | 7.7e-09 | 1.2e-05 |
+| ff_hot_1v8 | 42.3 | 44.1 | 100.3 | 0.0 | 0.0 | 5.9e-05 | 6.7e-05 |
+| ss_bcs_cold | 32.4 | 29.5 | 31.5 | 0.0 | 0.0 | 4.1e-09 | 1.3e-05 |
+| ss_bcs_hot | 52.1 | 54.9 | 61.9 | 0.0 | 0.0 | 1.1e-05 | 1.3e-05 |
+| ff_wcs_cold | 18.9 | 62.3 | 21.3 | 0.0 | 0.0 | 7.6e-09 | 6.6e-05 |
+| ff_wcs_hot | 32.8 | 28.9 | 39.5 | 0.0 | 0.0 | 6.6e-05 | 6.6e-05 |
+| tt_cold_3v6 | 19.4 | 21.6 | 22.0 | 0.0 | 0.0 | 1.1e-05 | 2.8e-05 |
+| ff_cold_3v6 | 18.3 | 37.9 | 20.5 | 0.0 | 0.0 | 7.7e-09 | 6.6e-05 |
+| ff_bcs_wcs_cold | 17.4 | 20.4 | 19.5 | 0.0 | 0.0 | 7.7e-09 | 6.7e-05 |
 
-No crossing leaves the core stuck, and every slow ramp settles before it ends. Fast and hot at
-1.8 V, the loaded fast ramp settles in 100.3 us, just past the 100 us of the rows. That is the
-output device near its headroom with 1 mA at 1.8 V, the case of `miss:load_1v8`, which now also
-lists this figure.
+How the runs went, counting the nominal runs of every bench and the 40 samples of `dc`:
+
+| Crossing | runs | runs with no figure | runs read from a settled state | runs in a way after the first |
+|---|---|---|---|---|
+| ss_cold_3v6 | 61 | 0 | 1 | 10 |
+| ff_hot_1v8 | 61 | 0 | 2 | 1 |
+| ss_bcs_cold | 61 | 0 | 0 | 0 |
+| ss_bcs_hot | 61 | 0 | 1 | 0 |
+| ff_wcs_cold | 61 | 1 | 1 | 7 |
+| ff_wcs_hot | 61 | 0 | 0 | 0 |
+| tt_cold_3v6 | 61 | 1 | 13 | 17 |
+| ff_cold_3v6 | 61 | 0 | 0 | 8 |
+| ff_bcs_wcs_cold | 61 | 0 | 0 | 2 |
+
+Every row holds at every crossing except where a miss below says otherwise. The highest supply
+current of any sample is 36.33 uA (ff, bcs, wcs at −40 °C and 3.6 V), below the 40 uA of the `iq`
+row. The three hot crossings spread by 1.085 to 1.103 % over their 40 samples, above the 1 % that
+the `spread` row allows at tt, where it is 0.883 % (`miss:spread_hot`). With 1 nF the fast ramp
+with ff MOS and wcs resistors at −40 °C settles in 62.3 us, three times its 18.9 us without, and
+still 37.7 us inside the row. Fast and hot at 1.8 V, the loaded fast ramp settles in 100.3 us,
+past the 100 us of the rows, which is the case of `miss:load_1v8`.
+
+Two samples gave no figure. The continuation of sample 25 at tt, −40 °C and 3.6 V ended smoothly in
+the latched state (Vref 2.454 V, 49.4 uA), which the branch check cannot see, while the same sample
+settles at 0.5883 V and 32.06 uA after a supply ramp (`rampop`). The `dc` bench now prints no
+figure outside 0.4 to 0.8 V, as the other benches did (`miss:latched_sweep`). The sweep of sample
+17 with ff MOS and wcs resistors at −40 °C stayed in ngspice's dynamic gmin stepping at one point,
+and the run was ended after 5 minutes (7 minutes in the first run), because only `signoff`'s
+30-minute time-out of a bench would have stopped it (`miss:bench_stall`).
+
+The `loop` and `loadstep` benches at 1.8 V with 1 mA and 1 nF were run before this at the older
+crossings with `standalone.py --dynamic` (908dcb9). There the loop found no working state fast and
+hot and with ss MOS and bcs resistors, and the load step fast and hot settled in 59.4 us with a
+1.09 mV tail. `crossings.py` runs them at 2.5 V only, as their rows do, so these figures stand in
+`miss:load_1v8` as they were.
 
 ## Rules for the benches
 
