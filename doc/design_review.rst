@@ -209,16 +209,16 @@ cases are tested once the samples are drawn anew.
      - At the dc benches' reltol of 1e-5, ngspice stopped the load-step transient with a time step too small while the core sat still: with 1 mA and 1 nF at the crossings of ss MOS with bcs resistors at 1.8 V and of ff MOS with wcs resistors at 3.6 V, and at ff_hot with 1 nF after a 1 uV change of the supply source's end. Such a run gives no figure, so a row fails for the simulator's sake.
      - medium
      - The transient runs at reltol 1e-4, vntol 1e-7 and abstol 1e-12 after the dc continuation, which keeps 1e-5. A 1 % band and a 1 mV tail need no more.
-     - Rows ``loadstep_settle``, ``loadstep_ripple`` and their ``cload`` rows at every corner in ``signoff run``, with the same settling times as at 1e-5 within 0.02 us; every load-step crossing of ``standalone.py --dynamic`` runs to its end (block description, Corner crossings).
+     - Rows ``loadstep_settle``, ``loadstep_ripple`` and their ``cload`` rows at every corner in ``signoff run``, with the same settling times as at 1e-5 within 0.02 us; the load steps of ``crossings.py`` at 2.5 V, with and without 1 nF, run to their end at every crossing, and those at 1.8 V did in ``standalone.py --dynamic`` at 908dcb9 (block description, Corner crossings).
    * - B1 A wrong state read in one mismatch sample
      - At the crossing of ff MOS, bcs resistors, wcs HBT, −40 °C and 3.6 V, the ``dc`` sweep of sample 10 of CI's draw hopped between two solutions on every step from 1.59 V up, and the bench read 0.6924 V and 40.03 uA at 3.6 V. A transient from that point settles at 0.5943 V and 36.14 uA. The sample failed ``iq`` and raised the spread of the 40 samples to 2.77 %, though the bounds of 0.4 to 0.8 V and 0.5 uA let it through.
      - high
      - Each bench checks that the points it reads bend by less than 50 uV between neighbours in Vref and n99's gate (``benches/branch.part``). Off one branch, ``dc``, the startup targets and the held benches read the state that a 60 us transient from that point settles in (``benches/settle.part``), and ``line``, ``tempco``, ``load`` and ``loadstep`` print no figure.
-     - Tests ``tests/test_branch.py`` on the recorded sweep of sample 10 and a working sweep, bends just past and just inside the bound on each node, and a missing and a garbled recording. ``live.py`` reads sample 10 at 0.59429 V and 36.142 uA against 0.59430 V and 36.141 uA from the operating point after a ramp (block description, Wrong states and stopped runs). The crossing's 40 samples give 0.764 %.
+     - Tests ``tests/test_branch.py`` on the recorded sweep of sample 10 and a working sweep, bends just past and just inside the bound on each node, and a missing and a garbled recording. ``live.py`` reads sample 10 at 0.59436 V and 36.14 uA against 0.59429 V and 36.14 uA from the operating point after a supply ramp, and an earlier run, before every bench started its self-heating nodes at zero, read it from the settled state at 0.59429 V. ``crossings.py`` reads 18 runs from a settled state (block description, Wrong states and stopped runs, and Corner crossings). The crossing's 40 samples give 0.764 %.
    * - B2 No operating point at two cold crossings and in two samples
      - The clamped start found no solution with tt and with ff MOS at −40 °C and 3.6 V (``startup_fast``, ``startup_slow``, ``psrr``, ``loadstep``), and in samples 20260001 and 20260025 of ``dc`` at fs_cold. ngspice stopped the sweep after a NaN temperature in an npn's self-heating node, the bench printed nothing, and a row failed for the simulator's sake.
      - high
-     - Every bench starts each npn's self-heating node at zero, which ``dc``, ``line`` and ``tempco`` did not. Every bench in ``signoff run`` is a command, ``benches/attempts.py``, that runs the deck again where ngspice stops it, with a finer transient after a stop in a transient, then with 1 pS from every node to ground, then with no tolerance tighter than reltol 1e-6, and last with those together where runs stopped in two kinds of analysis, and prints the way that gave the figure. The retries cost time only where a run stops.
+     - ``dc`` and ``line`` start each npn's self-heating node at zero, as the other benches but ``tempco`` did already (at tt its first point at −60 °C stops with them). Every bench in ``signoff run`` is a command, ``benches/attempts.py``, that runs the deck again where ngspice stops it, with a finer transient after a stop in a transient, then with 1 pS from every node to ground, then with no tolerance tighter than reltol 1e-6, and last with those together where runs stopped in two kinds of analysis, and prints the way that gave the figure. The retries cost time only where a run stops.
      - Tests ``tests/test_attempts.py`` on the recorded logs of three stopped sweeps, a stalled ramp and a run that ended, in both orders of two stops, with every way stopped, and with a log that is empty, cut short or reports another error. ``live.py`` gives every case a figure.
    * - B3 Slow ramps that stall
      - With 20 samples each at sf_hot, ss_cold, fs_cold and ff_hot (``--seed 7070``), ``startup_slow`` stopped with a time step too small in 5 of 80 runs, while the supply passed 0.78 to 1.04 V, and so did the residue run at 125 °C and 3.6 V of the ff, bcs, wcs crossing. The same deck passed with a 1 us step or at reltol 1e-4, so the stall is the step control at the startup's kick.

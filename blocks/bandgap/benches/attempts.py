@@ -5,10 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parents[2]
-OSDI = ("psp103.osdi", "r3_cmc.osdi")
-
 # tried in turn while ngspice stops a run without a solution; each way starts again from the deck as
 # rendered, and a way that cannot help the run is passed over
 WAYS = ("as written", "transients at reltol 1e-4 with a fifth of their step", "1 pS from every node to ground",
@@ -105,14 +101,8 @@ def ngspice(text, folder):
     """Run one deck in its own folder on one thread and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
+    # signoff's SPICE_USERINIT_DIR loads the kit's OSDI models
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if "SPICE_USERINIT_DIR" not in environment:
-        kit = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/osdi")
-        if not kit.is_dir():
-            raise BenchError(f"{kit} does not exist: PDK_ROOT must point at the folder that holds ihp-sg13g2")
-        init = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {kit / name}" for name in OSDI)]
-        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-        environment["SPICE_USERINIT_DIR"] = str(folder)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)

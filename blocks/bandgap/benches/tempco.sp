@@ -6,8 +6,7 @@ Bsupply vdd 0 v=min(v(supply), 1.5 + 0.105 * (temper + 60))
 xdut vdd 0 vref bandgap_@variant@
 @release@
 @nodeset@
-* the npn's self-heating node runs away in the first Newton step unless it starts with no rise
-.include thermal.inc
+* no nodesets on the self-heating nodes: with them the first point at tt, -60 C stopped in Q3
 
 .control
 dc temp -60 125 0.25

@@ -251,11 +251,14 @@ solution, the deck is run again in the next way that can help.
 | 3 | no tolerance tighter than reltol 1e-6 | after any stop, in a bench that asks for less (`load` runs at 1e-7) |
 | 4 | ways 1 to 3 together | last, where the runs stopped in two kinds of analysis |
 
-Every bench also starts each npn's self-heating node at zero (`thermal.inc`). Without it, the
+Every bench but `tempco` also starts each npn's self-heating node at zero (`thermal.inc`), which
+stopped `tempco`'s first point at tt and −60 °C in Q3. Without it, the
 sweep of sample 20260001 at fs_cold stopped at 1.64 V after a NaN temperature, and three
 mismatch samples at 125 °C (sample 24 with ss MOS and bcs resistors, samples 24 and 39 with ff MOS
 and wcs resistors) fell back to ngspice's transient operating point at 1.5 V and were still there
-after 10 to 20 minutes, when the crossing run was stopped. Each way starts again from the rendered deck, the run prints `way` with the number of the way that
+after 10 to 20 minutes, when the crossing run was stopped.
+
+Each way starts again from the rendered deck, the run prints `way` with the number of the way that
 gave its figures, and every way's deck and log stay in the run's folder. A run that every way
 stops fails (the command exits with 1), and so does any other ngspice error, for which no way is
 tried. A run that goes to its end is run once, so CI spends time on retries only where a run
@@ -282,10 +285,10 @@ at 908dcb9 beside the repaired ones, `signoff sim` on the schematic):
 | | `startup_slow`, ff_hot sample 70700013 | stopped in the transient | 0 us (way 1) |
 | | `startup_slow` at 125 °C and 3.6 V, ff MOS, bcs resistors, wcs HBT | stopped in the transient | 0 us (way 1) |
 
-Every case gives its figure. With every bench starting its self-heating nodes at zero, the sweep
+Every case gives its figure. With the `dc` bench starting its self-heating nodes at zero, the sweep
 of sample 10 stops at 1.52 V instead of hopping, and the shunt gives the figure, 0.07 mV above the
 operating point after a ramp. Before that change the same bench read it from the settled state,
-0.59429 V and 36.14 uA (way 0, an earlier run of `live.py`). The crossings above read 18 runs
+0.59429 V and 36.14 uA (way 0, an earlier run of `live.py`). The crossing runs below read 18 runs
 from a settled state. The three stalled ramps at ss_cold run to their end as written, because the
 repaired deck differs from the old one, and fs_cold, ff_hot and the 125 °C run needed the finer
 transient.
