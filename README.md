@@ -29,7 +29,7 @@ machine's tools.
 | `make test` | builds the netlists, layouts and bench decks that the tests read, then runs the unit tests with pytest |
 | `make schematics` | types out the generated schematics and symbols again, from the unit pattern of `bg_npn8` and from `values.toml` |
 | `make benches` | fills the bench decks of `blocks/bandgap/benches` for each variant into `build/benches/` |
-| `python3 blocks/bandgap/benches/crossings.py` | runs every bench of `bandgap_sf` at the corner crossings through `signoff sim` on the schematic, the `dc` bench with 40 mismatch samples, and prints the crossing tables (outside CI, about 30 minutes on 8 cores) |
+| `python3 blocks/bandgap/benches/crossings.py` | runs every bench of `bandgap_sf` at the corner crossings through `signoff sim` on the schematic, the `dc` bench with 40 mismatch samples, and prints the crossing tables (outside CI, about an hour on 8 cores) |
 | `python3 blocks/bandgap/benches/live.py` | runs the cases that the repair of the benches answers, with the benches as they were at 908dcb9 and as they are now, and fails where an old case no longer misbehaves or a repaired one gives no figure (outside CI) |
 
 `bash .ci/run` does the same as CI: it installs the apt packages it uses, runs `make test`,

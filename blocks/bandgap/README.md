@@ -407,7 +407,7 @@ three are the crossings at −40 °C and 3.6 V where the benches once stopped or
 Capacitors are typical at every crossing. The load, load-step and loop benches run at 2.5 V as
 their rows do, and the others at the crossing's own supply. The figures below are from that run,
 with `dc`, `load` and `startup_slow_loaded` run again (`crossings.py --again`) after the `dc`
-window and ways 3 and 4 were added.
+window and ways 3 and 4 were added, and `tempco` after its self-heating nodesets were taken out.
 
 | Crossing | MOS | res | hbt | Temperature | VDD |
 |---|---|---|---|---|---|
@@ -423,7 +423,7 @@ window and ways 3 and 4 were added.
 
 | Crossing | Vref (V) | iq (uA) | bias (uA) | spread, 40 samples (%) | highest iq of the samples (uA) | tempco (ppm/°C) | line (mV/V) | load (mV/mA) | PSRR (dB) | noise 1 kHz (nV/√Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | 0.5901 | 29.67 | 0.792 | 0.770 | 29.89 | 29.7 | 0.061 | 0.0029 | 59.3 | 380 |
+| ss_cold_3v6 | 0.5901 | 29.67 | 0.792 | 0.770 | 29.89 | 29.3 | 0.061 | 0.0029 | 59.3 | 380 |
 | ff_hot_1v8 | 0.5850 | 23.88 | 2.569 | 1.097 | 24.18 | 30.0 | 0.096 | 0.0022 | 54.8 | 548 |
 | ss_bcs_cold | 0.5888 | 34.40 | 0.953 | 0.764 | 34.67 | 24.7 | 0.058 | 0.0032 | 60.8 | 361 |
 | ss_bcs_hot | 0.5898 | 24.23 | 2.559 | 1.085 | 24.52 | 24.7 | 0.090 | 0.0025 | 54.6 | 562 |
@@ -463,7 +463,7 @@ How the runs went, counting the nominal runs of every bench and the 40 samples o
 
 | Crossing | runs | runs with no figure | runs read from a settled state | runs in a way after the first |
 |---|---|---|---|---|
-| ss_cold_3v6 | 61 | 0 | 1 | 10 |
+| ss_cold_3v6 | 61 | 0 | 1 | 9 |
 | ff_hot_1v8 | 61 | 0 | 2 | 1 |
 | ss_bcs_cold | 61 | 0 | 0 | 0 |
 | ss_bcs_hot | 61 | 0 | 1 | 0 |
@@ -472,6 +472,11 @@ How the runs went, counting the nominal runs of every bench and the 40 samples o
 | tt_cold_3v6 | 61 | 1 | 13 | 17 |
 | ff_cold_3v6 | 61 | 0 | 0 | 8 |
 | ff_bcs_wcs_cold | 61 | 0 | 0 | 2 |
+
+The settled state was read in 16 `dc` samples, 13 of them at tt, −40 °C and 3.6 V, where the
+continuation hops most often, and in the targets of both loaded startup benches fast and hot at
+1.8 V. No held bench (`psrr`, `noise`, `loop`, `coreloop`, `zout`) needed it in these runs, so
+that path of `settle.part` has not yet run on the core.
 
 Every row holds at every crossing except where a miss below says otherwise. The highest supply
 current of any sample is 36.33 uA (ff, bcs, wcs at −40 °C and 3.6 V), below the 40 uA of the `iq`
