@@ -13,6 +13,9 @@ PARTS = ("release", "nodeset", "settle_netlist", "held_netlist", "branch", "sett
 HELD = ("vref", "@gate@", "xdut.q3", "@pg@", "xdut.e1", "xdut.e2", "xdut.x", "xdut.vb", "xdut.a", "xdut.tap",
         "xdut.tail2", "xdut.nref", "xdut.comp", "xdut.xota1.mirror", "xdut.xota1.common", "xdut.xota2.first",
         "xdut.xota2.mirror")
+# the benches that hold a point of their sweep with held_control.part, besides the two loops; a settled state
+# there keeps the swept source at that point
+HELD_BENCHES = ("psrr.sp", "noise.sp", "zout.sp")
 # loop.sp is written twice, once for each loop
 LOOPS = {"loop.sp": ("loop", "gate", "output loop", "the output device's gate"),
          "coreloop.sp": ("coreloop", "pg", "core loop", "the bank's gates")}
@@ -62,7 +65,7 @@ def bench_table(name, table, folder=HERE):
         local.update(ramp_name=what, ramp=ramp, ramp_s=seconds, stop=stop, step=step, loaded=str(loaded),
                      load_name=", loaded with 1 mA" if loaded else "")
         local["settle_source"] = "  let value = v(vdd)[branch_end]\n  alterparam vpin = $&value"
-    elif name not in ("dc.sp", "line.sp", "tempco.sp"):
+    elif name in HELD_BENCHES or name in LOOPS:
         local["settle_source"] = "  let value = v(vs)[branch_end]\n  alterparam vpin = $&value"
     local.update(holds(local["gate"], local["pg"]))
     # a part that the folder lacks is left out, so a bench that asks for it fails to render

@@ -262,7 +262,13 @@ Each way starts again from the rendered deck, the run prints `way` with the numb
 gave its figures, and every way's deck and log stay in the run's folder. A run that every way
 stops fails (the command exits with 1), and so does any other ngspice error, for which no way is
 tried. A run that goes to its end is run once, so CI spends time on retries only where a run
-stops. The shunt moves Vref by +0.10 mV at tt and +0.07 mV at the ff, bcs, wcs crossing, and the
+stops. As commands, the benches lose what `signoff` does for a deck alone. It no longer renames the
+probed nodes of a cell taken from its extracted layout (`xdut.xota1.mirror` becomes
+`xdut.xota1_mirror` once the top is drawn). It no longer checks the temperature that a deck ran
+at, and no longer notes an operating point found by ngspice's transient fallback. Only `bg_npn8`
+is drawn so far, and no bench probes a node inside it, but the step that draws the top must
+rename the held and `.ic` nodes itself. A `.ic` on a missing node stops the run, so that step
+cannot pass unnoticed. The shunt moves Vref by +0.10 mV at tt and +0.07 mV at the ff, bcs, wcs crossing, and the
 supply current by 1 nA (`dc` decks with and without it, design runs), which is a fiftieth of the
 spread's sigma.
 
