@@ -13,8 +13,8 @@ XSCHEM_RUN := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc
 XSCHEM := $(XSCHEM_RUN) --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1'
 XSCHEM_SIM := $(XSCHEM_RUN) --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 0'
 
-DRAWN := bg_npn8 bg_res
-CELLS := $(DRAWN) bg_q3 bg_pmirror bg_ota1 bg_ota2 bg_start bandgap_sf
+DRAWN := bg_npn8 bg_res bg_q3 bg_pmirror
+CELLS := $(DRAWN) bg_ota1 bg_ota2 bg_start bandgap_sf
 VARIANTS := sf
 LIBRARY := $(wildcard sg13prims/*.py)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice) \
@@ -90,17 +90,21 @@ build/gds/%.gds: blocks/bandgap/layout/%.py blocks/bandgap/layout/%_pattern.py $
 	klayout -zz -r $< -rd output=$@
 
 # the layout check of every drawn cell against the intent file beside its generator
-check: $(LAYOUTS) build/example/npn_ratio4.gds | $(VENV)/installed
+check: $(LAYOUTS) build/example/npn_ratio4.gds build/example/pmos_pair.gds | $(VENV)/installed
 	$(PYTHON) -m sg13prims.check $(foreach cell,$(DRAWN),build/gds/$(cell).gds blocks/bandgap/layout/$(cell)_intent.toml) \
-		build/example/npn_ratio4.gds examples/npn_ratio4_intent.toml
+		$(foreach cell,npn_ratio4 pmos_pair nmos_mirror,build/example/$(cell).gds examples/$(cell)_intent.toml)
 
-# the library's worked example, drawn and netlisted into build/example
-example: build/example/npn_ratio4.gds
+# the library's worked examples, drawn and netlisted into build/example
+example: build/example/npn_ratio4.gds build/example/pmos_pair.gds
 
 build/example/npn_ratio4.gds: examples/npn_ratio4.py $(LIBRARY)
 	klayout -zz -r $< -rd output=$(@D)
 
-# bg_npn8 and bg_res are typed out from the layouts' unit patterns, the other cells from the analysis's values
+# pmos_pair and nmos_mirror
+build/example/pmos_pair.gds: examples/mos_pairs.py $(LIBRARY)
+	klayout -zz -r $< -rd output=$(@D)
+
+# bg_npn8, bg_q3, bg_res and bg_pmirror are typed out from the layouts' unit patterns, the other cells from the analysis's values
 schematics:
 	python3 blocks/bandgap/xschem/bg_npn8_sch.py
 	python3 blocks/bandgap/xschem/cells_sch.py
@@ -108,7 +112,7 @@ schematics:
 signoff: netlists layouts pex benches
 	signoff run signoff/bandgap.toml
 
-# the library's worked example, signed off on its own configuration
+# the library's worked examples, signed off on their own configuration
 signoff-lib: example
 	signoff run signoff/sg13prims.toml
 

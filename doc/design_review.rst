@@ -27,7 +27,7 @@ The resistor primitive and ``bg_res`` of step 5 (a) added L1 and L4 of the revie
 and the first half of N5. The layout check of step 5 (b) added N4 and the second half of N5, the
 ring cut by different widths on each layer, covers D11, and closes the two probes of the first
 layout review, a ``bg_npn8`` with one edge dummy removed and one with a 1.5 um gap in its ring,
-both of which had passed DRC and LVS in ``signoff run``.
+both of which had passed DRC and LVS in ``signoff run``. The MOS primitive of step 6 added L2.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +308,11 @@ both of which had passed DRC and LVS in ``signoff run``.
      - high
      - ``resistor_array`` and ``resistor_netlist`` take the unit device (``rppd`` or ``rhigh``), ``pcell`` places both with their ranges read from the kit, and anything else is refused. ``bg_start`` and its diode are not drawn yet (order of work, step 6).
      - Tests in ``tests/test_resistor.py``: a small rhigh array is drawn and read back, each body found as rhigh with its size, and a device name other than rppd or rhigh is refused.
+   * - L2 A pMOS well fixed to the supply
+     - opamp2's input pair has its body on the tail, so a ``mos`` that tied every NWell to VDD would fail LVS on the body terminal.
+     - high
+     - ``mos_array`` and ``mos_netlist`` take the well's net (``well_net``), and the ntap ring, the NWell and every pMOS body sit on it. The dummies go to their own source rail (``dummy_net``).
+     - ``tests/test_mos.py::test_well_and_ring_sit_on_the_tail_of_a_pair`` reads the body of every unit of a pMOS pair drawn with its well on TAIL back from the GDS as TAIL, with TAIL labelled on the ring and no VDD pin; ``test_every_unit_reads_back_as_its_pattern_places_it`` does the same for an nMOS pair and a pMOS mirror on VDD. The library's example ``pmos_pair`` (opamp2's 10/8 um pair, well on TAIL) passes DRC and LVS with its bodies on TAIL in ``signoff run signoff/sg13prims.toml``, and ``tests/test_check.py::test_pair_with_its_well_on_the_tail`` fails it against an intent whose ring is on VDD.
    * - L4 Resistor sizes measured twice
      - Holding each extracted resistor to its unit count needs a parser of the extracted netlist and repeats what LVS judges.
      - low
@@ -317,7 +322,7 @@ both of which had passed DRC and LVS in ``signoff run``.
      - A check that wants a dummy at each end of each row and column fails a MOS bank of two rows with row-end dummies, so a clean bank could not pass.
      - medium
      - Each group of an intent file names its dummy ends (``row_ends``, ``column_ends`` or ``border``), and an entry that names no dummies or no ring is refused.
-     - ``tests/test_check.py::test_row_ends_group``: a drawn rppd group of two rows with row-end dummies passes as ``row_ends``, fails as ``border``, and fails with one row-end dummy removed; ``test_garbled_intent_fails`` refuses an entry with no dummies and one with no ring. The MOS bank itself comes with the MOS primitive.
+     - ``tests/test_check.py::test_row_ends_group``: a drawn rppd group of two rows with row-end dummies passes as ``row_ends``, fails as ``border``, and fails with one row-end dummy removed; ``test_garbled_intent_fails`` refuses an entry with no dummies and one with no ring. The bank ``bg_pmirror``, two rows of twelve with row-end dummies, passes as ``row_ends`` and fails as ``border`` and with the end dummy of either row removed (``test_clean_cells_pass``, ``test_bank_read_as_bordered_fails_on_its_units``, ``test_removed_dummy_fails``).
    * - N5 One-point comparisons that compare the pattern with itself
      - A centroid error computed from the pattern is unchanged when the pattern is read upside down, and nothing compared the drawn GDS with it.
      - medium

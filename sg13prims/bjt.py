@@ -222,27 +222,77 @@ class Emitter:
     x: float
     y: float
     net: str
+    base_collector: str = None
+
+
+def _labelled(net):
+    name = net.expanded_name() if net is not None else None
+    return name if name and not name.startswith("$") else None
+
+
+def _point_inside(polygon):
+    """A point just inside one of the polygon's edges, or None for a polygon too thin to hold one."""
+    for edge in polygon.each_edge():
+        middle = edge.p1 + (edge.p2 - edge.p1) / 2
+        for dx, dy in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+            point = kdb.Point(middle.x + dx, middle.y + dy)
+            if polygon.inside(point):
+                return point
+    return None
+
+
+def _box_distance(first, second):
+    dx = max(0, first.left - second.right, second.left - first.right)
+    dy = max(0, first.bottom - second.top, second.bottom - first.top)
+    return math.hypot(dx, dy)
+
+
+def _nearest_metal(metal, window, reach):
+    """The Metal1 piece nearest to `window` (dbu) within `reach` that does not touch it, or None."""
+    nearby = metal.interacting(kdb.Region(window.enlarged(reach, reach))).not_interacting(kdb.Region(window))
+    best, distance = None, None
+    for piece in nearby.each():
+        # edge boxes give the exact distance on Manhattan metal
+        found = min(_box_distance(kdb.Box(edge.p1, edge.p2), window) for edge in piece.each_edge())
+        if distance is None or found < distance:
+            best, distance = piece, found
+    return best
 
 
 def read_emitters(layout, cell, kit):
-    """Every npn emitter window in `cell`, with the labelled net that its Metal2 strip reaches."""
+    """Every npn emitter window in `cell`, with the labelled net that its Metal2 strip reaches and
+    the labelled net of the nearest Metal1 beside the emitter's own (the unit's base or collector bar).
+
+    A net without a label reads None."""
     windows = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("emwind_drw")))).merged()
     if windows.is_empty():
         raise ValueError(f"cell {cell.name} holds no emitter window")
+    metal1 = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("metal1_drw")))).merged()
     extractor, stack = connect_metals(layout, cell, kit)
-    metal2 = stack[2]
+    boxes = [window.bbox() for window in windows.each()]
+    extent = cell.bbox()
     emitters = []
-    for window in windows.each():
-        centre = window.bbox().center().to_dtype(layout.dbu)
-        net = extractor.probe_net(metal2, centre)
-        name = net.expanded_name() if net is not None else None
-        emitters.append(Emitter(round(centre.x, 4), round(centre.y, 4), name if name and not name.startswith("$") else None))
+    for box in boxes:
+        centre = box.center()
+
+        # search no further than halfway to the next window, so that a neighbour's bar is never read
+        gaps = [max(abs(other.center().x - centre.x), abs(other.center().y - centre.y))
+                for other in boxes if other is not box]
+        reach = min(gaps) // 2 if gaps else max(extent.width(), extent.height())
+        piece = _nearest_metal(metal1, box, reach)
+        point = _point_inside(piece) if piece is not None else None
+        base_collector = _labelled(extractor.probe_net(stack[0], point)) if point is not None else None
+
+        at = centre.to_dtype(layout.dbu)
+        emitter = _labelled(extractor.probe_net(stack[2], at))
+        emitters.append(Emitter(round(at.x, 4), round(at.y, 4), emitter, base_collector))
     return emitters
 
 
 def compare_to_pattern(emitters, pattern, nets, dummy_net="VSS", tolerance=0.01):
-    """Faults between measured emitters and the pattern: a unit on the wrong net, a unit missing,
-    or a device centroid further than `tolerance` unit pitches from the pattern's."""
+    """Faults between measured emitters and the pattern: a unit whose base-collector or emitter is on
+    the wrong net, a unit missing, or a device centroid further than `tolerance` unit pitches from the
+    pattern's."""
     faults = []
     expected = len(pattern.rows) * pattern.columns
     if len(emitters) != expected:
@@ -260,19 +310,19 @@ def compare_to_pattern(emitters, pattern, nets, dummy_net="VSS", tolerance=0.01)
         if slot in slots:
             faults.append(f"two emitter windows in the unit slot at column {slot[0]}, row {slot[1]}")
         slots[slot] = emitter
-    unit_nets = {device: pair[1] for device, pair in nets.items()}
     for column, row, device in pattern.units():
         emitter = slots.get((column, row))
-        want = dummy_net if device == DUMMY else unit_nets[device]
+        want = (dummy_net, dummy_net) if device == DUMMY else tuple(nets[device])
         if emitter is None:
             faults.append(f"no emitter window in the unit slot at column {column}, row {row}")
-        elif emitter.net != want:
-            faults.append(f"unit at column {column}, row {row} is on {emitter.net}, where {device} needs {want}")
+        elif (emitter.base_collector, emitter.net) != want:
+            faults.append(f"unit at column {column}, row {row} is on {emitter.base_collector} and {emitter.net}, "
+                          f"where {device} needs {want[0]} and {want[1]}")
     if faults:
         return faults
     worst_device, worst = None, -1.0
     for device in pattern.devices:
-        chosen = [emitter for emitter in emitters if emitter.net == unit_nets[device]]
+        chosen = [emitter for emitter in emitters if (emitter.base_collector, emitter.net) == tuple(nets[device])]
         measured = (sum(e.x for e in chosen) / len(chosen), sum(e.y for e in chosen) / len(chosen))
         column, row = pattern.centroid(device)
         error = max(abs(measured[0] - (left + column * pitch_x)) / pitch_x,

@@ -16,11 +16,13 @@ import klayout.db as kdb
 
 from .bjt import read_emitters
 from .kit import Kit
+from .mos import read_mos
 from .resistor import read_units
 from .ring import KINDS, inspect_ring, layer_region, tap_diffusion
 from .route import connect_metals
 
-DEVICES = ("npn13G2", "rppd", "rhigh")
+MOS = ("sg13_hv_pmos", "sg13_hv_nmos")
+DEVICES = ("npn13G2", "rppd", "rhigh") + MOS
 DUMMY_ENDS = ("row_ends", "column_ends", "border")
 GROUP_KEYS = ("name", "device", "ring", "net", "dummies")
 
@@ -132,8 +134,14 @@ def read_sites(layout, cell, kit, device):
     """(sites, box of the unit bodies in dbu)."""
     try:
         if device == "npn13G2":
-            found = [Site(unit.x, unit.y, (unit.net,)) for unit in read_emitters(layout, cell, kit)]
+            found = [Site(unit.x, unit.y, (unit.base_collector, unit.net)) for unit in read_emitters(layout, cell, kit)]
             bodies = "emwind_drw"
+        elif device in MOS:
+            units = [unit for unit in read_mos(layout, cell, kit) if unit.device == device]
+            if not units:
+                raise CheckError(f"cell {cell.name} holds no {device} unit")
+            return [Site(unit.x, unit.y, (unit.gate, unit.source, unit.drain)) for unit in units], \
+                _gate_box(layout, cell, kit, units)
         else:
             found = [Site(unit.x, unit.y, unit.nets) for unit in read_units(layout, cell, kit) if unit.device == device]
             bodies = "polyres_drw"
@@ -143,6 +151,19 @@ def read_sites(layout, cell, kit, device):
         raise CheckError(f"cell {cell.name} holds no {device} unit")
     index = layout.find_layer(*kit.layer(bodies))
     return found, kdb.Region(cell.begin_shapes_rec(index)).bbox()
+
+
+def _gate_box(layout, cell, kit, units):
+    """Box, in dbu, of the gates whose centres are those of `units`."""
+    gates = (layer_region(cell, kit, "activ_drw") & layer_region(cell, kit, "gatpoly_drw")
+             & layer_region(cell, kit, "thickgateox_drw")).merged()
+    centres = {(round(unit.x / layout.dbu), round(unit.y / layout.dbu)) for unit in units}
+    box = kdb.Box()
+    for gate in gates.each():
+        middle = gate.bbox().center()
+        if (middle.x, middle.y) in centres:
+            box += gate.bbox()
+    return box
 
 
 def _grid(values):
@@ -173,7 +194,7 @@ def check_units(report, sites):
         ends |= {(row, column) for column in range(len(columns)) for row in (0, len(rows) - 1)}
     for key in sorted(ends):
         if key in placed and not dummy[key]:
-            nets = ", ".join(placed[key].nets)
+            nets = ", ".join(net or "an unlabelled net" for net in placed[key].nets)
             report.faults.append(f"the unit at row {key[0]}, column {key[1]} ends its "
                                  f"{'row' if key[1] in (0, len(columns) - 1) else 'column'} but is no dummy (on {nets})")
 

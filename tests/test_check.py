@@ -9,10 +9,17 @@ from sg13prims.check import CheckError, Group, Intent, check_cell, read_intent, 
 
 NPN8 = ROOT / "build/gds/bg_npn8.gds"
 RES = ROOT / "build/gds/bg_res.gds"
+Q3 = ROOT / "build/gds/bg_q3.gds"
+BANK = ROOT / "build/gds/bg_pmirror.gds"
+PAIR = ROOT / "build/example/pmos_pair.gds"
 INTENTS = {"bg_npn8": ROOT / "blocks/bandgap/layout/bg_npn8_intent.toml",
-           "bg_res": ROOT / "blocks/bandgap/layout/bg_res_intent.toml"}
+           "bg_res": ROOT / "blocks/bandgap/layout/bg_res_intent.toml",
+           "bg_q3": ROOT / "blocks/bandgap/layout/bg_q3_intent.toml",
+           "bg_pmirror": ROOT / "blocks/bandgap/layout/bg_pmirror_intent.toml"}
 GROUP = {"bg_npn8": Group("Q1 and Q2", "npn13G2", "ptap", "VSS", "border"),
-         "bg_res": Group("core resistors", "rppd", "ptap", "VSS", "border")}
+         "bg_res": Group("core resistors", "rppd", "ptap", "VSS", "border"),
+         "bg_q3": Group("Q3", "npn13G2", "ptap", "VSS", "border"),
+         "bg_pmirror": Group("bank", "sg13_hv_pmos", "ntap", "VDD", "row_ends")}
 ROW_ENDS = {"rows": "D RA RB RA D/D RB RA RB D", "counts": {"RA": 3, "RB": 3},
             "nets": {"RA": ["P", "N"], "RB": ["Q", "VSS"]}}
 
@@ -62,15 +69,17 @@ def ring(layout, cell, kit, device):
     return ring_loop(cell, kit, inside)
 
 
-@pytest.mark.parametrize("name", ["bg_npn8", "bg_res"])
+@pytest.mark.parametrize("name", ["bg_npn8", "bg_res", "bg_q3", "bg_pmirror"])
 def test_clean_cells_pass(kit, name):
     intent = read_intent(INTENTS[name])
     assert intent.cell == name and intent.groups == [GROUP[name]]
-    path = NPN8 if name == "bg_npn8" else RES
+    path = {"bg_npn8": NPN8, "bg_res": RES, "bg_q3": Q3, "bg_pmirror": BANK}[name]
     built(path)
     (report,) = check_cell(path, intent, kit)
     assert report.faults == []
-    expected = {"bg_npn8": (238, 17, 14, 58), "bg_res": (747, 9, 83, 184)}[name]
+    # bg_q3's units have their emitters on VSS and are told from its dummies by base and collector
+    expected = {"bg_npn8": (238, 17, 14, 58), "bg_res": (747, 9, 83, 184), "bg_q3": (16, 4, 4, 12),
+                "bg_pmirror": (24, 2, 12, 4)}[name]
     assert (report.units, report.rows, report.columns, report.dummies) == expected
 
 
@@ -167,13 +176,64 @@ def test_ring_on_another_net_fails(kit, tmp_path):
 @pytest.mark.parametrize("path, name, device, row, column", [
     (NPN8, "bg_npn8", "npn13G2", 0, 7),      # an edge dummy
     (NPN8, "bg_npn8", "npn13G2", 16, 13),    # a corner dummy
+    (Q3, "bg_q3", "npn13G2", 0, 1),          # an edge dummy beside Q3 units whose emitters are on VSS
     (RES, "bg_res", "rppd", 8, 82),          # the top dummy row one unit short
+    (BANK, "bg_pmirror", "sg13_hv_pmos", 1, 0),   # the dummy that ends the bank's top row
+    (BANK, "bg_pmirror", "sg13_hv_pmos", 0, 11),  # and the one that ends its bottom row
 ])
 def test_removed_dummy_fails(kit, tmp_path, path, name, device, row, column):
     layout, cell = built(path)
     remove_unit(layout, cell, kit, device, row, column)
     found = faults(kit, written(layout, tmp_path, name), name)
     assert f"no unit at row {row}, column {column}" in found[0]
+
+
+def test_bank_read_as_bordered_fails_on_its_units(kit):
+    border = faults(kit, BANK, "bg_pmirror", Group("bank", "sg13_hv_pmos", "ntap", "VDD", "border"))
+    assert len(border) == 20 and all("ends its column but is no dummy (on PG, VDD, " in fault for fault in border)
+
+
+@pytest.mark.parametrize("net, says", [("TAIL", None), ("VDD", "the ring is on TAIL, not VDD")])
+def test_pair_with_its_well_on_the_tail(kit, net, says):
+    if not PAIR.is_file():
+        pytest.fail(f"{PAIR} is not built: run make example first")
+    found = faults(kit, PAIR, "pmos_pair", Group("P1 and P2", "sg13_hv_pmos", "ntap", net, "row_ends"))
+    if says is None:
+        assert found == []
+    else:
+        # the four end dummies sit on TAIL too, so they read as units on a VDD intent
+        assert found[-1] == says and len(found) == 5
+        assert all(fault.endswith("but is no dummy (on TAIL, TAIL, TAIL)") for fault in found[:-1])
+
+
+def test_q3_without_its_top_row_of_dummies_fails(kit, tmp_path):
+    layout, cell = built(Q3)
+    for column in range(4):
+        remove_unit(layout, cell, kit, "npn13G2", 3, column)
+    found = faults(kit, written(layout, tmp_path, "bg_q3"), "bg_q3")
+    assert found == [f"the unit at row 2, column {column} ends its column but is no dummy (on Q3, VSS)"
+                     for column in (1, 2)]
+
+
+def test_unit_with_its_emitter_on_the_ring_net_is_no_dummy(kit, tmp_path):
+    output = tmp_path / "bg_q3.gds"
+    run_klayout(ROOT / "tests/build_q3_variant.py", rows="Q3 Q3/Q3 Q3", border="no", output=output)
+    (report,) = check_cell(output, Intent("bg_q3", [GROUP["bg_q3"]]), kit)
+    assert report.dummies == 0 and len(report.faults) == 4
+    assert all(fault.endswith("but is no dummy (on Q3, VSS)") for fault in report.faults)
+
+
+@pytest.mark.parametrize("nets, dummy", [
+    (("VSS", "VSS"), True),
+    (("Q3", "VSS"), False),
+    (("VSS", "Q3"), False),
+    ((None, "VSS"), False),     # no base-collector metal found
+])
+def test_npn_dummy_needs_both_nets_on_the_ring_net(nets, dummy):
+    report = check.GroupReport(GROUP["bg_q3"])
+    check.check_units(report, [check.Site(0.0, 0.0, nets)])
+    assert report.dummies == int(dummy)
+    assert (report.faults == []) == dummy
 
 
 @pytest.fixture(scope="module")

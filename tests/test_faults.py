@@ -88,6 +88,23 @@ def test_rppd_ratio_fault_moves_one_unit_from_r1_to_r2(tmp_path):
     fault.PATTERN.hold(fault.COUNTS, fault.CENTROID_BOUND)
 
 
+def test_mirror_ratio_fault_moves_one_unit_from_p107_to_p01(tmp_path):
+    files = patched(tmp_path, "mirror_ratio.patch")
+    assert files == [f"{LAYOUT}/bg_pmirror_pattern.py"]
+    clean = load(ROOT / files[0])
+    fault = load(tmp_path / files[0])
+
+    assert changes(clean.PATTERN, fault.PATTERN) == [("P107", "P01")]
+
+    moved = {name: (clean.COUNTS[name], fault.COUNTS[name]) for name in clean.COUNTS
+             if clean.COUNTS[name] != fault.COUNTS[name]}
+    assert moved == {"P01": (4, 5), "P107": (8, 7)}
+    assert set(fault.COUNTS) == set(clean.COUNTS)
+    assert fault.NETS == clean.NETS
+    assert fault.CENTROID_BOUND == clean.CENTROID_BOUND
+    fault.PATTERN.hold(fault.COUNTS, fault.CENTROID_BOUND)
+
+
 def test_bjt_ratio_fault_does_not_apply_to_a_pattern_that_already_holds_it(tmp_path):
     patched(tmp_path, "bjt_ratio.patch")
     assert apply(FAULTS / "bjt_ratio.patch", tmp_path).returncode != 0

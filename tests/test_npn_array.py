@@ -105,3 +105,40 @@ def test_array_refuses_a_string_length_by_name(kit):
 
     with pytest.raises(PcellError, match="le"):
         npn_array(new_layout(kit), kit, pattern(), NETS, {"Q1": 8, "Q2": 2}, le="0.9u")
+
+
+# the base-collector reading, on bare shapes in dbu of 1 nm
+def bare_units(kit, bars, windows=((0, 0),)):
+    """Emitter windows with a labelled Metal2 strip each, and labelled Metal1 bars (box, net)."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    for x, y in windows:
+        cell.shapes(layout.layer(*kit.layer("emwind_drw"))).insert(kdb.Box(x - 35, y - 450, x + 35, y + 450))
+        cell.shapes(layout.layer(*kit.layer("metal2_drw"))).insert(kdb.Box(x - 900, y - 700, x + 900, y + 700))
+        cell.shapes(layout.layer(*kit.layer("metal2_text"))).insert(kdb.Text("E", x, y))
+    for box, net in bars:
+        cell.shapes(layout.layer(*kit.layer("metal1_drw"))).insert(box)
+        cell.shapes(layout.layer(*kit.layer("metal1_text"))).insert(kdb.Text(net, box.center().x, box.center().y))
+    return read_emitters(layout, cell, kit)
+
+
+@pytest.mark.parametrize("below, above, nearest", [(570, 560, "C"), (560, 570, "B")])
+def test_nearest_bar_is_read_in_either_order(kit, below, above, nearest):
+    bars = [(kdb.Box(-900, -450 - below - 240, 900, -450 - below), "B"),
+            (kdb.Box(-900, 450 + above, 900, 450 + above + 240), "C")]
+    (emitter,) = bare_units(kit, bars)
+    assert (emitter.net, emitter.base_collector) == ("E", nearest)
+
+
+@pytest.mark.parametrize("gap, read", [(3340, "B"), (3360, None)])
+def test_bar_is_read_only_within_half_the_distance_to_the_next_window(kit, gap, read):
+    # windows 6.7 um apart leave a reach of 3.35 um from each window's edge
+    bar = (kdb.Box(-35 - gap - 240, -450, -35 - gap, 450), "B")
+    first, _ = sorted(bare_units(kit, [bar], windows=((0, 0), (6700, 0))), key=lambda emitter: emitter.x)
+    assert first.base_collector == read
+
+
+def test_emitter_without_base_collector_metal_reads_none(kit):
+    (emitter,) = bare_units(kit, [])
+    assert (emitter.net, emitter.base_collector) == ("E", None)

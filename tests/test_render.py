@@ -55,11 +55,17 @@ def test_a_drawn_cell_adds_one_renumbered_name_for_each_of_its_devices():
 
 
 def test_the_drawn_cells_of_the_configuration_are_in_the_rendered_thermal_nodes():
-    assert render.drawn_cells() == ["bg_npn8", "bg_res"]
-    netlist = NETLIST.replace("pair", "bg_npn8") + ".subckt bg_res A VSS\nR1 A VSS VSS rppd w=0.5u l=2.8u\n.ends\n"
-    text = render.thermal_text(netlist.replace("xa VDD a VSS bg_npn8", "xa VDD a VSS bg_npn8\nxr a VSS bg_res"), "top")
-    assert "xdut.xr." not in text, "a drawn cell without an npn has no self-heating node"
+    assert render.drawn_cells() == ["bg_npn8", "bg_res", "bg_q3", "bg_pmirror"]
+    netlist = (NETLIST.replace("pair", "bg_npn8")
+               + ".subckt bg_res A VSS\nR1 A VSS VSS rppd w=0.5u l=2.8u\n.ends\n"
+               + ".subckt bg_q3 Q3 VSS\nQQ3_1 Q3 Q3 VSS VSS npn13G2 le=900e-9 we=70.0n m=1\n"
+               + "QQD1 VSS VSS VSS VSS npn13G2 le=900e-9 we=70.0n m=1\n.ends\n"
+               + ".subckt bg_pmirror VDD PG\nMGATE_1 PG PG VDD VDD sg13_hv_pmos w=8u l=10u ng=1 m=1\n.ends\n")
+    instances = "xa VDD a VSS bg_npn8\nxr a VSS bg_res\nxq a VSS bg_q3\nxm VDD a bg_pmirror"
+    text = render.thermal_text(netlist.replace("xa VDD a VSS bg_npn8", instances), "top")
+    assert "xdut.xr." not in text and "xdut.xm." not in text, "a drawn cell without an npn has no self-heating node"
     assert ".nodeset v(xdut.xa.x1.t)=0\n" in text and ".nodeset v(xdut.xa.x2.t)=0" not in text
+    assert ".nodeset v(xdut.xq.x1.t)=0\n" in text and ".nodeset v(xdut.xq.x2.t)=0" not in text
 
 
 def test_a_drawn_cell_missing_from_the_netlist_fails():

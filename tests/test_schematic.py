@@ -3,6 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
 from bg_npn8_pattern import NETS, PATTERN
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,9 +17,11 @@ def generator():
     return module
 
 
-def test_committed_schematic_is_what_its_generator_types():
-    text = "\n".join(generator().lines()) + "\n"
-    assert (XSCHEM / "bg_npn8.sch").read_text() == text
+@pytest.mark.parametrize("cell", ["bg_npn8", "bg_q3"])
+def test_committed_schematic_is_what_its_generator_types(cell):
+    assert cell in generator().CELLS
+    text = "\n".join(generator().lines(cell)) + "\n"
+    assert (XSCHEM / f"{cell}.sch").read_text() == text
 
 
 def test_netlist_holds_each_unit_of_the_pattern():

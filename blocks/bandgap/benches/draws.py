@@ -25,6 +25,7 @@ BENCH = "build/benches/sf/dc.sp"
 NETLIST = ROOT / "build/netlist/bandgap_sf.spice"
 VALUES = ROOT / "blocks/bandgap/analysis/values.toml"
 DRAWS = ROOT / "blocks/bandgap/spread/draws.txt"
+EXTRACTED_DRAWS = ROOT / "blocks/bandgap/spread/draws_extracted.txt"
 GROUPS = ROOT / "blocks/bandgap/spread/groups.txt"
 OUT = ROOT / "build/draws"
 CORNER = "tt"
@@ -322,18 +323,20 @@ def check(values=VALUES, draws=DRAWS, groups=GROUPS, netlist=NETLIST, limits=LIM
 
 # runs
 
-def build():
-    done = subprocess.run(["make", "--no-print-directory", "netlists", "benches"], cwd=ROOT)
+def build(extracted=False):
+    targets = ["netlists", "layouts", "pex", "benches"] if extracted else ["netlists", "benches"]
+    done = subprocess.run(["make", "--no-print-directory", *targets], cwd=ROOT)
     if done.returncode:
-        raise SpreadError("make netlists benches failed")
+        raise SpreadError(f"make {' '.join(targets)} failed")
 
 
-def signoff_sim(draw, samples, jobs, folder):
+def signoff_sim(draw, samples, jobs, folder, extracted=False):
     """One draw of the dc bench through signoff sim; its exit code 1 only says that a row failed, so each sample
     is read from its folder instead."""
     folder.parent.mkdir(parents=True, exist_ok=True)
+    form = [] if extracted else ["--schematic"]
     with open(f"{folder}.log", "w") as log:
-        done = subprocess.run(["signoff", "sim", CONFIG, "dc", "--schematic", "--corner", CORNER, "--samples",
+        done = subprocess.run(["signoff", "sim", CONFIG, "dc", *form, "--corner", CORNER, "--samples",
                                str(samples), "--seed", str(draw), "-j", str(jobs), "--out",
                                str(folder.relative_to(ROOT))], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode not in (0, 1):
@@ -373,22 +376,22 @@ def read_draw(folder, draw, count):
     return rows
 
 
-def run(seeds, jobs, recording):
+def run(seeds, jobs, recording, extracted=False):
     count, _ = spread_row()
-    build()
+    build(extracted)
     before = fingerprint()
     rows = []
     for draw in seeds:
         start = time.monotonic()
-        folder = OUT / f"seed_{draw}"
-        signoff_sim(draw, count, jobs, folder)
+        folder = OUT / ("extracted" if extracted else "") / f"seed_{draw}"
+        signoff_sim(draw, count, jobs, folder, extracted)
         found = read_draw(folder, draw, count)
         rows += found
         print(f"draw {draw}: {count} samples, sigma/mean {sigma_over_mean([float(row[2]) for row in found]) * 100:.3f} %,"
               f" {time.monotonic() - start:.0f} s", flush=True)
     if fingerprint() != before:
         raise SpreadError(f"{NETLIST} changed during the run")
-    command = f"python3 {SCRIPT} run --seeds {','.join(map(str, seeds))}"
+    command = f"python3 {SCRIPT} run --seeds {','.join(map(str, seeds))}" + (" --extracted" if extracted else "")
     write_recording(recording, command, before, ("draw", "ngspice_seed", FIGURE), rows)
     print(f"wrote {recording}")
 
@@ -479,7 +482,9 @@ def main(argv=None):
     drawing = commands.add_parser("run", help="draws of signoff sim, recorded in draws.txt")
     drawing.add_argument("--seeds", type=seed_list, default=list(SEEDS))
     drawing.add_argument("-j", type=int, default=4, dest="jobs")
-    drawing.add_argument("--recording", type=Path, default=DRAWS)
+    drawing.add_argument("--recording", type=Path)
+    drawing.add_argument("--extracted", action="store_true",
+                         help="the drawn cells from their extractions, as signoff run takes them")
     grouping = commands.add_parser("groups", help="each group's devices alone with mismatch, recorded in groups.txt")
     grouping.add_argument("-j", type=int, default=4, dest="jobs")
     grouping.add_argument("--recording", type=Path, default=GROUPS)
@@ -491,7 +496,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "run":
-            run(args.seeds, args.jobs, args.recording)
+            run(args.seeds, args.jobs, args.recording or (EXTRACTED_DRAWS if args.extracted else DRAWS),
+                args.extracted)
         elif args.command == "groups":
             groups(args.jobs, args.recording)
         else:

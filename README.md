@@ -71,7 +71,9 @@ the block description).
 |---|---|---|---|
 | `bg_npn8` | Q1 (160 units) and Q2 (20 units) of npn13G2, Nx = 1, le = 0.9 um, we = 0.07 um, in a 15 × 12 common centroid with each Q2 unit in the middle of its own 3 × 3 tile of Q1 units, a border of 58 dummy units and a ptap ring | `BC1`, `E1`, `BC2`, `E2`, `VSS` | DRC, LVS, extraction and the layout check pass; the benches simulate the extracted cell |
 | `bg_res` | R1 (17 units), R2 (18), Rb (42), Ra, Rc and Rd (162 each) of rppd, w = 0.5 um, l = 2.8 um, in one interdigitated array of 7 rows of 81 units, each resistor a series chain, a border of dummy units and a ptap ring | `VREF`, `X`, `VB`, `A`, `Q3`, `TAP`, `VSS` | DRC, LVS, extraction and the layout check pass; the benches simulate the project's extraction (`make pex`) |
-| `bg_q3`, `bg_pmirror`, `bg_ota1`, `bg_ota2`, `bg_start`, `bandgap_sf` | the rest of the core, the startup, the `sf` output stage and the compensation of both loops (see the block description) | | schematic, not laid out; every row of the specification is met with `bg_npn8` and `bg_res` extracted |
+| `bg_q3` | Q3 (4 units of npn13G2, as in `bg_npn8`) in a 2 × 2 block with a border of 12 dummy units and a ptap ring | `Q3`, `VSS` | DRC, LVS, extraction and the layout check pass; the benches simulate the extracted cell |
+| `bg_pmirror` | the pMOS bank, 20 units of sg13_hv_pmos, w = 8 um, l = 10 um, in two rows of ten with a dummy at each row end, in one NWell with an ntap ring on `VDD` | `VDD`, `PG`, `Q3`, `A`, `VB`, `E1`, `E2`, `TAIL`, `NREF` | DRC, LVS, extraction and the layout check pass; the benches simulate the extracted cell |
+| `bg_ota1`, `bg_ota2`, `bg_start`, `bandgap_sf` | the opamps, the startup, the `sf` output stage and the compensation of both loops (see the block description) | | schematic, not laid out; every row of the specification is met with the four cells above extracted |
 | `bandgap_ldo` | the `ldo` variant | | not drawn yet |
 
 In `bg_npn8` each unit is diode-connected (base tied to collector). `BC1` and `BC2` are the
@@ -96,6 +98,7 @@ dummies and the ends of Rb, Ra and Rd are tied.
 | `kit` | finds the kit under `$PDK_ROOT`, reads layers and rule values from the kit's DRC rule decks |
 | `pcell` | places SG13_dev PCells from lengths in um, each checked against the range in the kit's PCell technology file |
 | `pattern` | unit placement as a grid of device names with dummies, centroids, the centroid error and the check of the caller's unit counts |
+| `mos` | hv nMOS and pMOS units of one gate each from a pattern, for pairs and mirrors, with row-end dummies tied off to their source rail, a shared NWell on a given net with an ntap ring (pMOS) or a ptap ring (nMOS), and their LVS netlist; reads every gate and the nets of its terminals and body back from a GDS |
 | `bjt` | diode-connected npn13G2 arrays from a pattern inside a tied ptap ring, with strapping mirrored about the centre, and their LVS netlist; reads emitter windows and their nets back from a GDS |
 | `resistor` | interdigitated arrays of rppd or rhigh units from a pattern, each resistor a series chain, with row-end dummies tied to the ring, and their LVS netlist; reads resistor bodies, their device and size and the chains they form back from a GDS |
 | `chain` | the series order of each resistor's units through the rows of a pattern, shared by the layout, the LVS netlist and a schematic generator |
@@ -140,10 +143,10 @@ The conventions hold for every primitive:
 | npn13G2 sizes | the kit fixes le = 0.9 um and we = 0.07 um; its technology file names the two the other way round, and `pcell` reads them through that exchange |
 | unit counts | the caller passes the units meant for each device, and a pattern that holds other counts is refused |
 | centroid error | the largest distance between the centroids of two devices, in unit pitches, must not exceed `centroid_bound` (default 0.25, see `pattern.py` for the reason) |
-| dummies | every dummy has all its terminals on the ring's net (`dummy_net`) and is tied to the ring |
+| dummies | every dummy has all its terminals on `dummy_net`, which is the ring's net in npn and resistor arrays and the source rail in MOS arrays |
 | ring | a closed, contacted tap ring is placed at the least gap that the kit's Activ and Metal1 spacings allow from the units; `array.guarded` is the box inside it, the one that `inspect_ring` takes |
 | pins | `array.pins` maps each net to its metal and box (buses on Metal4, the ring's net on Metal1); `labels=True` labels them in the array's cell, which must then be the top cell |
-| netlist | `npn_netlist` and `resistor_netlist` write the LVS netlist from the same pattern, ports in the pattern's device order and then the ring's net |
+| netlist | `npn_netlist`, `resistor_netlist` and `mos_netlist` write the LVS netlist from the same pattern, ports in the pattern's device order and then the ring's net |
 
 A resistor array takes the same arguments with `nets` mapping each resistor to the net bussed
 above the array and the net bussed below it, and `device` naming the unit (`rppd` or `rhigh`):
@@ -161,7 +164,30 @@ Metal1, and a pattern with a dummy between two units is refused.
 
 An npn13G2 instance has four terminals in a netlist, in the order collector, base, emitter and
 substrate, so a diode-connected unit reads `QQ1_1 BC1 BC1 E1 VSS npn13G2 le=0.9u we=0.07u`.
-`signoff/sg13prims.toml` signs the example off as a cell of its own (see Sign-off).
+A MOS array takes `nets` as (gate, source, drain) for each device, `kind` (`pmos` or `nmos`),
+`w` and `l` of one gate, `dummy_net` (the source rail to which each dummy's gate, source and drain
+are tied) and `well_net`. A pMOS well is not always on the supply: opamp2's input pair has its
+well and ring on its tail. `mirror_nets` writes the nets of a mirror whose diode device has its
+drain on the gate. Every row of the pattern must start and end with a dummy:
+
+```python
+pattern = Pattern.parse("""
+    D P1 P2 P2 P1 D
+    D P2 P1 P1 P2 D
+""", ["P1", "P2"])
+array = mos_array(layout, kit, pattern, {"P1": ("INP", "TAIL", "OUTN"), "P2": ("INN", "TAIL", "OUTP")},
+                  {"P1": 4, "P2": 4}, kind="pmos", w=10.0, l=8.0, dummy_net="TAIL", well_net="TAIL",
+                  labels=True)
+```
+
+Each net is brought to a Metal3 track over every column that uses it, from the source and drain
+bars on Metal2 stubs and from a contact row on the gate's poly above the diffusion. Gate nets get
+Metal4 buses above the array and the other nets below it, and the tracks of the well's net land
+on the ring. The kit's hv PCells take at most 10 um of width and of length a gate, so a wider or
+longer device is several units. `examples/mos_pairs.py` draws that pair (`pmos_pair`) and an
+nMOS mirror of 1, 2 and 2 units (`nmos_mirror`).
+
+`signoff/sg13prims.toml` signs the examples off as cells of their own (see Sign-off).
 
 ## Packages
 
@@ -174,7 +200,7 @@ ngspice 45 with the kit's `cornerMOShv`, `cornerHBT` and `cornerRES` libraries, 
 
 `sg13prims/check.py` reads a built GDS and the intent file beside the cell's generator, and never
 the generator's pattern. The intent file names the cell and, for each matched group, its unit
-device (`npn13G2`, `rppd` or `rhigh`), the kind and net of its ring and the ends that carry
+device (`npn13G2`, `rppd`, `rhigh`, `sg13_hv_pmos` or `sg13_hv_nmos`), the kind and net of its ring and the ends that carry
 dummies (`row_ends`, `column_ends` or `border`):
 
     cell = "bg_res"
@@ -186,8 +212,9 @@ dummies (`row_ends`, `column_ends` or `border`):
     net = "VSS"
     dummies = "border"
 
-The check finds the group's units by their device (emitter windows, or resistor bodies with the
-net at each end), places them on the grid of their centres and fails on an empty site of that
+The check finds the group's units by their device (emitter windows with the nets of the emitter and
+of the base and collector, resistor bodies with the net at each end, or MOS gates with the nets of
+gate, source and drain), places them on the grid of their centres and fails on an empty site of that
 grid, and on a unit at a named end that is no dummy (a dummy has every terminal on the ring's net).
 It then looks for a tap diffusion of the named kind around the group, from the unit bodies out to
 the cell's edge. An opening in that diffusion or in its Metal1 is reported with its length along
@@ -202,7 +229,7 @@ names it. An intent file with no group passes its cell, which has no matched gro
 | Path | Contents |
 |---|---|
 | `sg13prims/` | the library |
-| `examples/` | the library's worked example, its bench and the hand values of its rows |
+| `examples/` | the library's worked examples, the bench of the npn pair and the hand values of its rows |
 | `blocks/bandgap/` | hand analysis (`analysis`), schematics (`xschem`), bench decks (`benches`), layout scripts (`layout`) and the block description |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | unit tests, `cases/` for inputs the project writes, `fixtures/` for files from elsewhere |

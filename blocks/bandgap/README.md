@@ -21,8 +21,8 @@ hand analysis in `analysis/` solves the core and writes the values that the sche
 |---|---|---|
 | `bg_npn8` | Q1 (160 units) and Q2 (20 units) with 58 dummies | drawn (`layout/bg_npn8.py`), schematic typed out by `xschem/bg_npn8_sch.py` from the same unit pattern, DRC, LVS (238 devices), extraction and the layout check (`layout/bg_npn8_intent.toml`) pass, and every bench simulates its extraction |
 | `bg_res` | R1, R2, Rb, Ra, Rc and Rd as chains of one rppd unit, with 184 dummies | drawn (`layout/bg_res.py`), schematic typed out by `xschem/cells_sch.py` from the same unit pattern, DRC, LVS (747 devices), extraction and the layout check (`layout/bg_res_intent.toml`) pass, and every bench simulates the project's extraction of it |
-| `bg_q3` | Q3 (4 units) | schematic only |
-| `bg_pmirror` | the pMOS bank: p01, p02, p107, p100, p101, opamp2's tail, the gate diode and the feed of the nMOS reference | schematic only |
+| `bg_q3` | Q3 (4 units) with 12 dummies | drawn (`layout/bg_q3.py`), schematic typed out by `xschem/bg_npn8_sch.py` from the same unit pattern, DRC, LVS (16 devices), extraction and the layout check (`layout/bg_q3_intent.toml`) pass, and every bench simulates its extraction |
+| `bg_pmirror` | the pMOS bank: p01, p02, p107, p100, p101, opamp2's tail, the gate diode and the feed of the nMOS reference, 20 units with 4 dummies | drawn (`layout/bg_pmirror.py`), schematic typed out by `xschem/cells_sch.py` from the same unit pattern, DRC, LVS (24 devices), extraction and the layout check (`layout/bg_pmirror_intent.toml`) pass, and every bench simulates its extraction |
 | `bg_ota1` | opamp1 and the nMOS reference with its copies (opamp1's tails, the sixteen sink copies on `vref`), with its first stage's output on port `COMP` | schematic only |
 | `bg_ota2` | opamp2, with eight cmim units of 52 × 52 um from its first stage's output to VSS | schematic only |
 | `bandgap_sf` | the core, n99, the Miller network of the output loop and the startup | schematic only |
@@ -61,8 +61,31 @@ pattern's centroids are the drawn ones. The implant and EXTBlock shapes of each 
 one band over its units, because neighbouring units leave 40 nm slivers between them that the
 kit's pSD.b and EXTB.b rules (0.31 um) refuse.
 
-The unit patterns of `bg_npn8` and `bg_res` are in `layout/bg_npn8_pattern.py` and
-`layout/bg_res_pattern.py`; the second is typed out by `layout/bg_res_arrange.py`. The other schematics and their
+`bg_q3` measures 857 um² with 17 fF of wiring (figures `bg_q3.area_um2` and `bg_q3.wiring_fF`).
+Its four units form a 2 × 2 block inside a border of twelve dummies, 4 × 4 units at a pitch of
+6.7 × 7.11 um in a ptap ring on VSS, drawn by `npn_array` as `bg_npn8` is. With one device the
+centroid is the centre of the array, and the bound written beside the pattern is 0. The emitters
+of Q3 are on VSS, the net of the dummies and of the ring, and share the centre Metal3 track of
+each column with the dummies, which is tied to the ring at both ends. The bases and collectors are
+bussed on Metal4 above the array. Because the emitters alone cannot tell a Q3 unit from a dummy,
+the layout check also reads each unit's base-collector net, from the nearest Metal1 beside the
+emitter's own, and counts a unit as a dummy only when both nets are VSS.
+
+`bg_pmirror` measures 4160 um² with 351 fF of wiring (figures `bg_pmirror.area_um2` and
+`bg_pmirror.wiring_fF`). Its 20 units of 8/10 um stand in two rows of ten, each row closed by a
+dummy at both ends, drawn by the library's `mos_array` at a pitch of 11.68 × 9.6 um in one NWell
+with an ntap ring on `VDD`. The dummies have gate, source and drain on `VDD`. Every device of more
+than one unit is placed point-symmetric about the centre of the bank, so its centroid is the
+centre. The four devices of one unit (P100, P101, the gate diode and NREF) fill the central 2 × 2
+block, P100 above P101, because their ratio sets the PTAT voltage most directly. Each of them lies
+half a pitch from the centre in both directions, and the bound written beside the pattern is the
+diagonal of that block, sqrt(2) pitches. The generator prints every device's distance from the
+centre. Each net has a Metal3 track over every column that uses it. The gates (`PG`) are bussed
+on Metal4 above the bank, the drains below it, and the `VDD` tracks land on the ring.
+
+The unit patterns of `bg_npn8`, `bg_q3`, `bg_res` and `bg_pmirror` are in `layout/bg_npn8_pattern.py`,
+`layout/bg_q3_pattern.py`, `layout/bg_res_pattern.py` and `layout/bg_pmirror_pattern.py`; the
+third is typed out by `layout/bg_res_arrange.py`. The other schematics and their
 symbols are typed out by `xschem/cells_sch.py` from the `[cells.*]` sections of
 `analysis/values.toml`, with one instance for each unit and every pin joined by a net label.
 After a change to the pattern or the values, `make schematics` types them out again. Tests fail
@@ -187,6 +210,7 @@ the corner, from which `dc` prints I_PTAT, I_CTAT and the zero-load bias.
 | `startup_slow`, `startup_slow_loaded` | the same with VDD from 0 V in 10 ms, to 10.2 ms, fixed 5 us step | `settle_us`, `residual_ua` |
 | `zout`, `tone` | second measurements for the tests: the real part of the output impedance at 10 Hz, and a 10 mV, 100 Hz tone on VDD | `zout_ohm`, `tone_psrr_db` |
 | `rampop` | second reading of `dc` for `live.py`: VDD from 0 V in 1 us with the clamps off, 100 us of transient, then an operating point with the loop nodes held at the values reached | `vref_v`, `iq_ua` |
+| `mirror` | `bg_pmirror` alone at its working point, one operating point (see Mirror ratios) | `ratio_q3` to `ratio_nref`, `ratio_err_pct` |
 
 Before the startup existed, the core had a zero and a negative state beside the working one.
 Newton from a `.nodeset` alone failed or landed in a wrong state in trials at tt and at high
@@ -336,6 +360,55 @@ will soon be an ordinary sample (design review N1). The live cases run outside C
 `python3 benches/live.py`, which renders the benches as they were at 908dcb9, checks first that
 each of them still misbehaves at its case, and fails loudly where one no longer does.
 
+## Mirror ratios
+
+The `mirror` bench (`benches/mirror.sp`) simulates `bg_pmirror` alone at its working point in
+`bandgap_sf`. VDD is at the corner's supply, a current source draws the gate unit's working
+current (0.6253 uA) from `PG`, and a voltage source holds each output drain at its working voltage.
+Both come from the `dc` bench at tt, 27 °C and 3.3 V, run once outside CI with a zero-volt source
+in series with each drain of the bank, and the same values are used at every corner. The gate
+unit's current is taken as the supply current less the outputs, so a unit on a wrong net changes
+it too. `benches/mirror.py`, the bench's `post` script, divides each output's current by the gate
+unit's and prints the largest distance of those ratios from the unit counts of
+`analysis/values.toml`, in percent of the count (`ratio_err_pct`, row `mirror_ratio`).
+
+| Output | Device | Units | Drain held at (V) | Ratio at tt, schematic | Ratio at tt, extracted | Ratio at tt, extracted with wire resistance |
+|---|---|---|---|---|---|---|
+| `Q3` | P01 | 4 | 0.6346 | 4.0097 | 4.0097 | 4.0098 |
+| `A` | P02 | 2 | 0.3173 | 2.0056 | 2.0056 | 2.0057 |
+| `VB` | P107 | 8 | 0.5061 | 8.0205 | 8.0205 | 8.0207 |
+| `E1` | P100 | 1 | 1.0797 | 1.0020 | 1.0020 | 1.0020 |
+| `E2` | P101 | 1 | 1.0797 | 1.0020 | 1.0020 | 1.0020 |
+| `TAIL` | TAIL | 2 | 1.1503 | 2.0039 | 2.0039 | 2.0039 |
+| `NREF` | NREF | 1 | 0.6261 | 1.0024 | 1.0024 | 1.0024 |
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| `ratio_err_pct`, bench on the schematic (%) | 0.281 | 0.096 | 0.406 | 0.150 | 0.339 |
+| the same error inside `bandgap_sf` (%) | 0.281 | 0.172 | 0.460 | 0.178 | 0.310 |
+
+The bench's figures are from `signoff sim signoff/bandgap.toml mirror --schematic --corner CORNER`,
+one run for each corner. The second line is the same error read from the probed `dc` run above,
+repeated at each corner, where the bank sits at that corner's own working point. The gate unit runs
+at a source-drain voltage of only its VSG (0.89 V at tt), while the outputs see 2.1 to 3.0 V at tt.
+Every output therefore reads high there, and more so the lower its drain sits (`A` the most, `TAIL`
+the least). In the bench at 1.8 V the highest drains (`E1`, `E2` and `TAIL`) see less than the
+gate unit's 0.77 to 0.99 V and read low.
+
+The row allows 5 %. Moving one unit between two devices moves a ratio by at least 12.5 % (P107, 8
+to 7 or 9), and by 25 % or more for any smaller device, while the worst corner reads 0.41 %
+(ff_hot), so the bound lies well clear of both. The planted fault `mirror_ratio.patch` moves one
+unit from P107 to P01 and reads 25.3 % at tt on the schematic (`Q3` at 5.0121, `VB` at 7.0179),
+from the same `signoff sim` command in a patched copy of the checkout.
+
+The extracted column is `signoff sim signoff/bandgap.toml mirror --corner tt`, which simulates
+signoff's extraction of the drawn bank (351 fF of wiring capacitance and no wire resistance, as in
+every bench), and gives 0.281 % as on the schematic, so at dc the extracted bank has every unit on
+its net and nothing else. The last column is one run of the same bench with `parasitics = "rc"`
+on `bg_pmirror` in a copy of the configuration (not committed), whose netlist adds 392 resistors,
+most of them in the NWell. It reads 0.284 %, so the metal of the bank's source and drain wiring
+moves the ratios by 2e-4 at most.
+
 ## Extracted cells in the benches
 
 Every bench of `signoff/bandgap.toml` names `bg_npn8` and `bg_res` in its `cell` list, so
@@ -411,6 +484,7 @@ is why these two faults are judged by the layout check.
 | rppd ratio | R1's unit above the middle row of `bg_res` made an R2 unit (R1 16, R2 19 units), both views | `tempco` | 81.5 to 136.3 ppm/°C (worst fs_cold) |
 | guard ring left out | the Activ of the ptap ring of `bg_res` taken out after the array is drawn | the layout check (`make check`) | no ptap ring around the group |
 | end dummy left out | the dummy at the left end of the middle row of `bg_res` deleted after the array is drawn | the layout check (`make check`) | no unit at row 4, column 0 of the 9 × 83 grid |
+| mirror ratio | one P107 unit of `bg_pmirror` made a P01 unit (P01 5, P107 7 units), both views | `mirror_ratio` | not run in the faults check yet (25.3 % at tt on the schematic, see Mirror ratios) |
 
 The schematics of both ratio faults are typed out again by the copy's `make schematics`, so the
 patches change only the patterns. Tests in `tests/test_faults.py` apply each patch to a clean copy
