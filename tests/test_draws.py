@@ -318,3 +318,28 @@ def test_a_netlist_that_the_edit_cannot_read_fails(old, new, message):
     assert text.count(old) == 1
     with pytest.raises(draws.SpreadError, match=message):
         draws.without_mismatch(text.replace(old, new), "q3")
+
+
+@pytest.mark.parametrize("extracted, schematic", [(False, True), (True, False)])
+def test_a_draw_of_the_extracted_cells_leaves_out_the_schematic_flag(tmp_path, monkeypatch, extracted, schematic):
+    called = []
+
+    class Done:
+        returncode = 0
+
+    monkeypatch.setattr(draws.subprocess, "run", lambda argv, **_: called.append(argv) or Done())
+    monkeypatch.setattr(draws, "ROOT", tmp_path)
+    draws.signoff_sim(2026, 40, 2, tmp_path / "draws/seed_2026", extracted)
+    (argv,) = called
+    assert ("--schematic" in argv) == schematic
+    assert argv[argv.index("--seed") + 1] == "2026" and argv[argv.index("--samples") + 1] == "40"
+
+
+def test_a_failed_signoff_sim_fails_the_draw(tmp_path, monkeypatch):
+    class Done:
+        returncode = 2
+
+    monkeypatch.setattr(draws.subprocess, "run", lambda argv, **_: Done())
+    monkeypatch.setattr(draws, "ROOT", tmp_path)
+    with pytest.raises(draws.SpreadError, match="signoff sim exited with 2"):
+        draws.signoff_sim(0, 40, 2, tmp_path / "draws/seed_0", True)

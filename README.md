@@ -28,10 +28,10 @@ machine's tools.
 | `make analysis` | runs the hand analysis of the bandgap core with ngspice and fails when the committed `values.toml` differs from what it writes |
 | `make values` | runs the hand analysis and rewrites `blocks/bandgap/analysis/values.toml` |
 | `make test` | builds the netlists, layouts and bench decks that the tests read, then runs the unit tests with pytest |
-| `make schematics` | types out the generated schematics and symbols again, from the unit pattern of `bg_npn8` and from `values.toml` |
-| `make example` | draws the library's worked example `npn_ratio4` and writes its LVS netlist into `build/example` |
-| `make signoff-lib` | draws the example and runs `signoff run signoff/sg13prims.toml` on it |
-| `make check` | runs the layout check on every drawn cell against the intent file beside its generator (`blocks/bandgap/layout/*_intent.toml`, `examples/npn_ratio4_intent.toml`) |
+| `make schematics` | types out the generated schematics and symbols again, from the unit patterns of the drawn cells and from `values.toml` |
+| `make example` | draws the library's worked examples `npn_ratio4`, `pmos_pair` and `nmos_mirror` and writes their LVS netlists into `build/example` |
+| `make signoff-lib` | draws the examples and runs `signoff run signoff/sg13prims.toml` on them |
+| `make check` | runs the layout check on every drawn cell against the intent file beside its generator (`blocks/bandgap/layout/*_intent.toml`) and on the examples (`examples/*_intent.toml`) |
 | `make pex` | writes the netlist that the benches simulate for `bg_res` into `build/pex`: signoff's Magic extraction (`signoff extract`), decoupled by `sg13prims/parasitics.py` |
 | `make benches` | fills the bench decks of `blocks/bandgap/benches` for each variant into `build/benches/` |
 | `python3 blocks/bandgap/benches/crossings.py` | runs every bench of `bandgap_sf` at the corner crossings through `signoff sim` on the schematic, the `dc` bench with 40 mismatch samples, and prints the crossing tables (outside CI, about an hour on 8 cores) |
@@ -51,9 +51,9 @@ the locked `signoff/bandgap.limits.toml`. Only its last line `SIGNOFF PASS` mean
 `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of the
 project until every row is met.
 
-The library's worked example is signed off on its own configuration, `signoff/sg13prims.toml`,
+The library's worked examples are signed off on their own configuration, `signoff/sg13prims.toml`,
 which has no pending list, so it must end in `SIGNOFF PASS`. It runs DRC, LVS and extraction on
-`npn_ratio4` and one bench, `examples/benches/dvbe.sp`, on the extracted cell: 1 uA into each
+`npn_ratio4`, `pmos_pair` and `nmos_mirror`, and one bench, `examples/benches/dvbe.sp`, on the extracted cell: 1 uA into each
 base-collector node and V(BC2) − V(BC1) read. The row `dvbe` holds it at tt, ss_wcs and ff_bcs
 (27 °C) to n_f V_T ln 4 within 1.5 %, and the row `dvbe_sigma` holds its sigma over 20 mismatch
 samples at tt to the kit's draw of 10 % in area for each instance, averaged over 8 and 2 units.
@@ -222,7 +222,7 @@ the ring and its side, the widest first. A closed ring must also carry contacts 
 and a Metal1 loop labelled with the named net. A group entry with no ring or no dummies, a missing
 or garbled file, a missing cell or a cell without the group's devices fails with a message that
 names it. An intent file with no group passes its cell, which has no matched group to protect.
-`make check` takes about 9 s for the three drawn cells.
+`make check` takes about 10 s for the four drawn cells and the three examples on two cores.
 
 ## Layout
 

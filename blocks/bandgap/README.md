@@ -411,9 +411,10 @@ moves the ratios by 2e-4 at most.
 
 ## Extracted cells in the benches
 
-Every bench of `signoff/bandgap.toml` names `bg_npn8` and `bg_res` in its `cell` list, so
-`signoff run` simulates both drawn cells from their layouts inside the schematic of the top.
-`bg_npn8` is simulated from signoff's Magic extraction. `bg_res` is simulated from the project's
+Every bench of `signoff/bandgap.toml` names `bg_npn8`, `bg_res`, `bg_q3` and `bg_pmirror` in its
+`cell` list, so `signoff run` simulates the four drawn cells from their layouts inside the schematic
+of the top. `bg_npn8`, `bg_q3` and `bg_pmirror` are simulated from signoff's Magic extraction, with
+1798, 17 and 351 fF of wiring capacitance and no wire resistance. `bg_res` is simulated from the project's
 own extraction (`make pex`, `extracted` in its `[[cell]]`), because Magic's netlist of it carries
 6276 coupling capacitors between its nets (median 16 aF) and 1310 to VSS, and on those ngspice's
 default solver ran the `tempco` bench at tt for more than 14 minutes of one core against 2.4 for
@@ -494,7 +495,8 @@ with the words of its fault.
 
 ## Results
 
-From `signoff run signoff/bandgap.toml` with `bg_npn8` and `bg_res` taken from their extractions
+From `signoff run signoff/bandgap.toml --only spec` (run at bf24f7a with the `mirror` bench not yet
+configured) with `bg_npn8`, `bg_res`, `bg_q3` and `bg_pmirror` taken from their extractions
 inside the schematic of `bandgap_sf` (no layout of the top yet), at the corner's temperature and
 supply, and at 2.5 V for the load, load-step and loop rows. The spread is sigma over mean of 40
 mismatch samples at tt. The dc figures are those of the schematic cells to four digits.
@@ -503,30 +505,30 @@ mismatch samples at tt. The dc figures are those of the schematic cells to four 
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.6018 | 28.47 | 2.073 | 5.014 | 1.447 | 25.5 | +9.8 | 31.0 | 0.079 |
 | ss_cold | 0.6029 | 28.69 | 1.465 | 5.383 | 0.793 | 34.9 | +34.9 | 32.1 | 0.065 |
-| ff_hot | 0.5981 | 25.25 | 3.082 | 3.995 | 2.596 | 34.3 | −7.7 | 29.7 | 0.100 |
-| sf_hot | 0.5952 | 19.48 | 2.570 | 3.273 | 2.174 | 44.1 | −15.9 | 33.9 | 0.103 |
+| ff_hot | 0.5981 | 25.25 | 3.082 | 3.995 | 2.596 | 34.3 | −7.7 | 29.7 | 0.097 |
+| sf_hot | 0.5952 | 19.48 | 2.570 | 3.273 | 2.174 | 44.1 | −15.9 | 33.9 | 0.101 |
 | fs_cold | 0.6050 | 35.98 | 1.756 | 6.487 | 0.946 | 43.0 | +43.0 | 28.1 | 0.063 |
 
 | Corner | Load (mV/mA) | PSRR 100 Hz (dB) | PSRR 1 MHz (dB) | Load step settling, 0 / 1 nF (us) | Tail, 0 / 1 nF (mV) | Core loop margin (°) |
 |---|---|---|---|---|---|---|
-| tt | 0.0025 | 58.3 | −0.6 | 13.3 / 21.1 | 1.6e−5 / 1.2e−6 | 59.3 |
-| ss_cold | 0.0029 | 59.0 | −1.1 | 13.4 / 14.6 | 1.1e−5 / 4.3e−6 | 55.5 |
-| ff_hot | 0.0023 | 54.9 | 0.9 | 15.2 / 30.6 | 6.0e−6 / 4.7e−6 | 67.4 |
-| sf_hot | 0.0021 | 52.9 | 0.8 | 21.7 / 36.4 | 1.1e−5 / 1.7e−5 | 69.8 |
-| fs_cold | 0.0032 | 60.2 | −0.2 | 9.9 / 13.7 | 7.0e−6 / 2.3e−6 | 53.2 |
+| tt | 0.0025 | 58.3 | −0.6 | 13.2 / 21.1 | 1.2e−5 / 1.0e−6 | 58.5 |
+| ss_cold | 0.0029 | 59.0 | −1.1 | 13.4 / 14.6 | 1.1e−5 / 3.2e−6 | 54.5 |
+| ff_hot | 0.0023 | 54.9 | 0.9 | 15.2 / 30.6 | 6.9e−6 / 4.6e−6 | 66.7 |
+| sf_hot | 0.0021 | 52.9 | 0.8 | 21.7 / 36.4 | 1.3e−5 / 1.9e−5 | 69.1 |
+| fs_cold | 0.0032 | 60.2 | −0.2 | 9.9 / 13.6 | 9.1e−6 / 4.8e−6 | 52.3 |
 
 Phase margin of the output loop (°), with its unity-gain frequency (kHz), at 2.5 V:
 
 | Corner | no load, 0 | no load, 1 nF | 10 uA, 0 | 10 uA, 1 nF | 1 mA, 0 | 1 mA, 1 nF |
 |---|---|---|---|---|---|---|
-| tt | 116.4 (91) | 62.5 (54) | 116.7 (93) | 73.3 (64) | 117.2 (96) | 110.9 (95) |
-| ss_cold | 128.0 (248) | 73.2 (68) | 127.5 (258) | 83.3 (86) | 126.9 (270) | 114.8 (238) |
-| ff_hot | 94.9 (51) | 51.1 (37) | 95.1 (52) | 61.5 (43) | 95.4 (53) | 91.3 (53) |
-| sf_hot | 98.2 (38) | 56.2 (28) | 98.4 (38) | 68.7 (33) | 98.7 (39) | 95.5 (39) |
-| fs_cold | 125.5 (242) | 67.4 (83) | 125.4 (249) | 76.0 (100) | 125.1 (260) | 112.6 (237) |
+| tt | 116.6 (91) | 62.6 (54) | 117.0 (93) | 73.5 (64) | 117.5 (96) | 111.2 (95) |
+| ss_cold | 127.7 (256) | 73.4 (68) | 127.1 (267) | 83.6 (86) | 126.5 (279) | 114.4 (245) |
+| ff_hot | 95.1 (51) | 51.2 (37) | 95.2 (52) | 61.6 (43) | 95.5 (53) | 91.4 (53) |
+| sf_hot | 98.3 (38) | 56.3 (28) | 98.5 (38) | 68.8 (33) | 98.8 (39) | 95.7 (39) |
+| fs_cold | 125.6 (247) | 67.6 (83) | 125.4 (255) | 76.2 (100) | 125.1 (267) | 112.5 (242) |
 
 Above the network's zero the output loop's gain flattens near 0 dB, so with no capacitor at the
-cold corners it crosses late (242 to 270 kHz) with the phase still between −52° and −55°.
+cold corners it crosses late (242 to 279 kHz) with the phase still between −52° and −55°.
 
 The startup benches, at the corner's temperature and supply, settling time after the ramp, and the
 residual injected current read at the end of the slow ramp (`startup_residual`, and `startup_residual_hot` at
@@ -534,40 +536,50 @@ residual injected current read at the end of the slow ramp (`startup_residual`, 
 
 | Corner | 1 us ramp (us) | 1 us, 1 mA (us) | 1 us, 1 nF (us) | 10 ms ramp (us) | 10 ms, 1 mA (us) | Residual (uA) | Residual at 3.6 V, 125 °C (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 25.0 | 29.1 | 20.5 | 0.0 | 0.0 | 4.2e−8 | 2.8e−5 |
+| tt | 25.0 | 29.1 | 20.6 | 0.0 | 0.0 | 4.2e−8 | 2.8e−5 |
 | ss_cold | 39.0 | 37.3 | 35.8 | 0.0 | 0.0 | 4.1e−9 | 1.2e−5 |
-| ff_hot | 28.1 | 32.6 | 24.9 | 0.0 | 0.0 | 7.8e−5 | 7.8e−5 |
-| sf_hot | 55.0 | 76.9 | 57.1 | 0.0 | 0.0 | 2.7e−5 | 2.9e−5 |
-| fs_cold | 18.4 | 20.6 | 16.8 | 0.0 | 0.0 | 7.6e−9 | 3.2e−5 |
+| ff_hot | 28.5 | 32.7 | 26.5 | 0.0 | 0.0 | 7.8e−5 | 7.8e−5 |
+| sf_hot | 54.9 | 76.8 | 57.3 | 0.0 | 0.0 | 2.7e−5 | 2.9e−5 |
+| fs_cold | 18.6 | 20.6 | 17.9 | 0.0 | 0.0 | 7.6e−9 | 3.2e−5 |
 
-Seven runs needed another way of `attempts.py`. Six startup runs at ff_hot (`startup_fast` with and
-without 1 nF, `startup_fast_loaded`, `startup_slow` for its own row and for the residual at 125 °C
-and 3.6 V, and `startup_slow_loaded`) gave their figures with 1 pS from every node to ground
-(way 2), as they did with the schematic cells, where they stopped in the sweep at 1.5 V with a
-time step too small in the startup's diode npn (`xqqd`). `startup_slow` at ss for the residual at
-125 °C and 3.6 V gave its figure with the finer transient (way 1).
+Seven runs needed another way of `attempts.py`. Four startup runs at ff_hot (`startup_fast` with
+and without 1 nF, `startup_fast_loaded` and `startup_slow_loaded`) gave their figures with 1 pS
+from every node to ground (way 2), as they did with the schematic cells, where they stopped in the
+sweep at 1.5 V with a time step too small in the startup's diode npn (`xqqd`). Both `startup_slow`
+runs at ff_hot, for its own row and for the residual at 125 °C and 3.6 V, stopped in way 2 as well
+and gave their figures with ways 1 to 3 together (way 4), and the `load` bench at ss_cold gave its
+figure in way 2. With only `bg_npn8` and `bg_res` extracted, `startup_slow` at ff_hot had ended in
+way 2 and the `load` bench at ss_cold in way 0, so the order in which ngspice factors the larger
+matrix again decides which way ends.
 
 The worst corner of each row and its margin to the specification: tempco at sf_hot, 44.1 ppm/°C
-(margin 15.9), line at sf_hot, 0.103 mV/V (margin 4.90), iq at fs_cold with the startup, 35.98 uA
+(margin 15.9), line at sf_hot, 0.101 mV/V (margin 4.90), iq at fs_cold with the startup, 35.98 uA
 (margin 4.02), load at fs_cold, 0.0032 mV/mA (margin 15.0), PSRR at sf_hot, 52.94 dB (margin 2.94),
 load-step settling at sf_hot, 21.7 us (margin 28.3) and 36.4 us with 1 nF (margin 13.6), tail at
-tt, 1.6e−5 mV (margin 1.0) and at sf_hot with 1 nF, 1.7e−5 mV, phase margin of the output loop
-at ff_hot with 1 nF and no load, 51.1° (margin 6.1 to the project's 45°), and of the core loop at
-fs_cold, 53.2° (margin 8.2). The startup rows are all worst at sf_hot, 1.8 V and 125 °C: the fast
-ramp settles in 55.0 us (margin 45.0), loaded in 76.9 us (margin 23.1) and with 1 nF in 57.1 us
-(margin 42.9), and both slow ramps settle before they end (0 us, margin 100). The residual injection
+sf_hot, 1.3e−5 mV (margin 1.0) and 1.9e−5 mV with 1 nF, phase margin of the output loop
+at ff_hot with 1 nF and no load, 51.2° (margin 6.2 to the project's 45°), and of the core loop at
+fs_cold, 52.3° (margin 7.3). The startup rows are all worst at sf_hot, 1.8 V and 125 °C: the fast
+ramp settles in 54.9 us (margin 45.1), loaded in 76.8 us (margin 23.2) and with 1 nF in 57.3 us
+(margin 42.7), and both slow ramps settle before they end (0 us, margin 100). The residual injection
 is largest at ff_hot, 7.8e−5 uA, against 0.02 uA (250 times below, at 3.6 V and 125 °C as well, where
-the other process corners give 1.2e−5 to 3.2e−5 uA). The spread is 0.706 % one sigma over 40 samples
-against 1 % (3 sigma 2.12 % against 3 %), and the analysis budget is 0.697 %. The extracted cells
-renumber the instances, so these samples are a new draw (0.757 % with the schematic cells).
+the other process corners give 1.2e−5 to 3.2e−5 uA). The spread is 0.769 % one sigma over 40 samples
+against 1 % (3 sigma 2.31 % against 3 %), and the analysis budget is 0.697 %. The extracted cells
+renumber the instances, and the dummies of `bg_q3` and `bg_pmirror` in the schematic add instances,
+so these samples are another draw (see Spread).
+
+The core loop lost about 0.9° at every corner against the run with only `bg_npn8` and `bg_res`
+extracted (53.2° at fs_cold then), because it is opened at the bank's gates and `PG` now carries
+the bank's wiring. The output loop's margins moved by 0.4° at most and the load steps by 0.05 us.
+The fast ramps moved by up to 1.6 us (ff_hot with 1 nF, 24.9 to 26.5 us), and by no more than
+0.2 us at their worst corner.
 
 With the schematic cells the same rows gave: load-step settling 21.9 and 36.1 us, output loop
 margin 51.7° and core loop margin 53.9°, fast ramps 55.2, 77.0 and 56.9 us, all at the same
-corners. The extracted cells move no row by more than 0.7° or 0.3 us.
+corners. The extracted cells move no row by more than 1.6° (the core loop) or 0.4 us.
 
-The stretch rows at tt give 439.9 nV/√Hz at 1 kHz (the paper's 300 is missed), 220.96 nV/√Hz at
-100 kHz (the paper's flat band of 220 is missed by 1 nV/√Hz, where the schematic cells gave 218.1)
-and −0.6 dB of PSRR at 1 MHz (the paper's 18 dB is missed, because with no capacitor on `vref`
+The stretch rows at tt give 439.9 nV/√Hz at 1 kHz (the paper's 300 is missed), 220.51 nV/√Hz at
+100 kHz (the paper's flat band of 220 is missed by 0.5 nV/√Hz, where the schematic cells gave 218.1
+and the extraction of `bg_npn8` and `bg_res` alone 220.96) and −0.57 dB of PSRR at 1 MHz (the paper's 18 dB is missed, because with no capacitor on `vref`
 n99's gate follows VDD there). The load regulation is a few microvolts over the whole range, and
 the `load` bench runs at reltol 1e-7 to resolve it.
 
@@ -669,6 +681,14 @@ same way. Tempco spreads from 22.7 to 47.1 ppm/°C (mean 31.0, sigma 7.3 ppm/°C
 about two sigmas of the tt spread, and no corner other than tt was run with mismatch. The row is
 judged at the nominal corners, so this stays listed as `miss:tempco_mismatch` rather than as a
 failed row.
+
+With `bg_npn8`, `bg_res`, `bg_q3` and `bg_pmirror` taken from their extractions, the bench ran once
+more on 40 samples at tt (`signoff sim signoff/bandgap.toml tempco --corner tt --samples 40`),
+another draw because the extracted cells and the new dummies renumber the instances. Tempco spreads
+from 22.8 to 53.0 ppm/°C (mean 32.5, sigma 8.9 ppm/°C) and its tilt from −29.7 to +53.0 ppm/°C,
+with the curvature between 30.3 and 31.9 ppm/°C, so again no sample reaches 60 ppm/°C. 15 of the 40
+runs gave their figures in way 2 of `attempts.py`. The two sigmas, 7.3 and 8.9 ppm/°C, differ by 20 %,
+about 1.3 times the 16 % expected between two sigmas of 40 samples each.
 
 ## Corner crossings
 
