@@ -619,23 +619,30 @@ which runs `signoff sim signoff/bandgap.toml dc --schematic --corner tt --sample
 each seed. Seed 0 is CI's draw (ngspice seeds 1 to 40), and seed S draws ngspice seeds
 S · 10000 + 1 to S · 10000 + 40.
 
-| Draw (seed) | 72 and 9 units (%) | 160 and 20 units (%) | 160 and 20, `bg_res` with dummies (%) |
-|---|---|---|---|
-| 0 (CI) | 0.883 | 0.710 | 0.757 |
-| 2026 | 1.007 | 0.693 | 0.664 |
-| 2027 | 0.756 | 0.675 | 0.633 |
-| 2028 | 0.757 | 0.656 | 0.739 |
-| 2029 | 0.924 | 0.766 | 0.579 |
-| 2030 | 0.811 | 0.804 | 0.686 |
-| pooled, 240 samples | 0.877 | 0.733 | 0.693 |
-| analysis budget | 0.875 with 256 draws (0.849 with the 64 of the time) | 0.697 | 0.697 |
+| Draw (seed) | 72 and 9 units (%) | 160 and 20 units (%) | 160 and 20, `bg_res` with dummies (%) | and `bg_q3`, `bg_pmirror` with dummies (%) | the four drawn cells extracted (%) |
+|---|---|---|---|---|---|
+| 0 (CI) | 0.883 | 0.710 | 0.757 | 0.700 | 0.769 |
+| 2026 | 1.007 | 0.693 | 0.664 | 0.631 | 0.545 |
+| 2027 | 0.756 | 0.675 | 0.633 | 0.593 | 0.679 |
+| 2028 | 0.757 | 0.656 | 0.739 | 0.819 | 0.730 |
+| 2029 | 0.924 | 0.766 | 0.579 | 0.734 | 0.416 |
+| 2030 | 0.811 | 0.804 | 0.686 | 0.606 | 0.582 |
+| pooled, 240 samples | 0.877 | 0.733 | 0.693 | 0.688 | 0.630 |
+| analysis budget | 0.875 with 256 draws (0.849 with the 64 of the time) | 0.697 | 0.697 | 0.697 | 0.697 |
 
 The kit draws mismatch for each instance in netlist order, so the 184 dummies that `bg_res` gained
-with its layout drew every sample anew (last column). The recorded draws run on the schematic
-netlist. CI's `spread` row takes `bg_npn8` and `bg_res` from their extractions, whose instances
-come in another order, so its 40 samples are another draw, 0.706 % (Results). Every draw lies below the row's 1 %, the
-highest at 0.757 %, and the pooled 0.693 % lies within 1 % of the budget. The recordings were made
-with `python3 benches/draws.py run -j 4` and `groups -j 4` on the netlist of this design.
+with its layout drew every sample anew, and so did the dummies of `bg_q3` (12) and `bg_pmirror` (4)
+in the fifth column. The recorded draws (`spread/draws.txt`) run on the schematic netlist. Every
+draw lies below the row's 1 %, the highest at 0.819 %, and the pooled 0.688 % lies 1.3 % below the
+budget. The last column (`spread/draws_extracted.txt`, written by `python3 benches/draws.py run
+--extracted -j 2`) runs the same seeds with `bg_npn8`, `bg_res`, `bg_q3` and `bg_pmirror` taken from
+their extractions, as `signoff run` takes them. Their instances come in another order, so each seed
+draws other values, and seed 0 gives the 0.769 % of CI's `spread` row (Results). The pooled 0.630 %
+lies 9.6 % below the budget, inside the band of ±10.2 % that `make spread` applies to the schematic
+draws, and 8.4 % below the schematic's 0.688 %, where two sigmas of 240 samples each scatter by
+6.5 % one sigma. `make spread` judges only the schematic recordings, and the extracted one is
+printed here. The recordings were made with `python3 benches/draws.py run -j 2` and `groups -j 2`
+on the netlist of this design.
 
 `make spread`, which CI runs, holds the pooled figure to the budget within a band of twice the
 root-sum-square of the relative error of a sigma from 240 samples, 1 / sqrt(2 · 239), and of the
@@ -654,9 +661,13 @@ twice the root-sum-square of 1 / sqrt(2 · 39) and 1 / sqrt(2 · 255), ±23.5 to
 | npn | every unit of `bg_npn8` | 0.575 against 0.706 | 0.442 | 0.472 | pass |
 | opamp1 pair | `MIN_1`, `MIN_2` of `bg_ota1` | 0.252 against 0.245 | 0.251 | 0.252 | pass |
 | opamp2 | input and load pairs of `bg_ota2` | 0.239 against 0.224 | 0.241 | 0.223 | pass |
-| bank | every device of `bg_pmirror` | 0.228 against 0.227 | 0.228 | 0.230 | pass |
-| Q3 | `bg_q3` | 0.140 against 0.126 | 0.141 | 0.127 | pass |
+| bank | every device of `bg_pmirror` | 0.228 against 0.227 | 0.221 | 0.230 | pass |
+| Q3 | `bg_q3` | 0.140 against 0.126 | 0.130 | 0.127 | pass |
 | resistors | `bg_res` | 0.272 against 0.196, outside its band | 0.262 | 0.269 | pass |
+
+The column of 160 and 20 units is the recording in `spread/groups.txt`, drawn on the netlist with
+the dummies of `bg_q3` and `bg_pmirror`, which moved the bank's and Q3's figures (0.228 and 0.141 %
+before).
 
 The figures of 72 and 9 units come from a run of `draws.py` on a copy of the checkout at 80ced33,
 held to the budget of that time, whose resistor terms came from 64 draws (design review P2). Both
