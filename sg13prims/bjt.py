@@ -6,7 +6,7 @@ import klayout.db as kdb
 from . import pcell
 from .pattern import CENTROID_BOUND, DUMMY
 from .ring import guard_ring
-from .route import connect_metals, label, metal1_pins, pad_size, rect, round_up, via
+from .route import connect_metals, label, metal1_pins, pad_size, rect, round_up, tie_to_ring, track_buses, via
 
 STRIP_SLOTS = 2
 OUTER_SLOTS = 3
@@ -76,7 +76,6 @@ def npn_array(layout, kit, pattern, nets, counts, dummy_net="VSS", name="npn_arr
     unit_nets.update(nets)
     half3 = pad_size(kit, "metal3", "via2") / 2
     track_pitch = round_up(2 * half3 + kit.rule("Mn_b"), 0.05)
-    bus_pitch = round_up(BUS_WIDTH + kit.rule("Mn_e"), 0.1)
     tracks = _track_plan(pattern, unit_nets, dummy_net, track_pitch)
 
     space1 = kit.rule("M1_e")
@@ -122,41 +121,14 @@ def npn_array(layout, kit, pattern, nets, counts, dummy_net="VSS", name="npn_arr
     base_nets = [unit_nets[device][0] for device in pattern.devices]
     below = list(dict.fromkeys(net for net in emitter_nets if net != dummy_net))
     above = list(dict.fromkeys(net for net in base_nets if net not in below and net != dummy_net))
-    bus_y = {}
-    for index, net in enumerate(below):
-        bus_y[net] = array_box.bottom - bus_pitch * (index + 0.5)
-    for index, net in enumerate(above):
-        bus_y[net] = array_box.top + bus_pitch * (index + 0.5)
-    bottom = array_box.bottom - bus_pitch * len(below)
-    top = array_box.top + bus_pitch * len(above)
-
-    pins = {}
-    for net, y in bus_y.items():
-        xs = [column * pitch[0] + offset for column, used in columns.items() if net in used
+    placed = [(column * pitch[0] + offset, net) for column in sorted(columns) for net in sorted(columns[column])
               for offset in tracks[net]]
-        bus = rect(cell, kit, "metal4_drw", min(xs) - BUS_WIDTH / 2, y - BUS_WIDTH / 2,
-                   max(xs) + BUS_WIDTH / 2, y + BUS_WIDTH / 2)
-        pins[net] = ("metal4", bus)
-        for x in xs:
-            via(cell, kit, x, y, "metal3", "metal4")
-    ties = []
-    for column in sorted(columns):
-        for net in sorted(columns[column]):
-            for offset in tracks[net]:
-                x = column * pitch[0] + offset
-                rect(cell, kit, "metal3_drw", x - half3, bottom, x + half3, top)
-                if net == dummy_net:
-                    ties.append(x)
-    box = kdb.DBox(array_box.left, bottom, array_box.right, top)
+    pins, box, ties = track_buses(cell, kit, array_box, placed, below, above, dummy_net, BUS_WIDTH)
 
     # ring and its ties
     guarded = box.enlarged(ring_clearance(unit, kit, frame), ring_clearance(unit, kit, frame))
     outer, ring_pin = guard_ring(cell, kit, guarded, kind=ring, net=dummy_net, width=ring_width, pin=False)
-    for x in ties:
-        for edge, centre in ((box.bottom, guarded.bottom - ring_width / 2),
-                             (box.top, guarded.top + ring_width / 2)):
-            rect(cell, kit, "metal3_drw", x - half3, edge, x + half3, centre)
-            via(cell, kit, x, centre, "metal1", "metal3")
+    tie_to_ring(cell, kit, ties, box, guarded, ring_width)
     pins[dummy_net] = ("metal1", ring_pin)
 
     if labels:

@@ -5,7 +5,7 @@ import klayout.db as kdb
 from . import pcell
 from .pattern import CENTROID_BOUND, DUMMY
 from .ring import guard_ring
-from .route import label, pad_size, rect, round_up, via
+from .route import label, pad_size, rect, round_up, tie_to_ring, track_buses, via
 
 # kind: (the kit's PCell, its model, the tap ring around it)
 KINDS = {"pmos": ("pmosHV", "sg13_hv_pmos", "ntap"), "nmos": ("nmosHV", "sg13_hv_nmos", "ptap")}
@@ -175,42 +175,16 @@ def mos_array(layout, kit, pattern, nets, counts, kind="pmos", w=8.0, l=10.0, du
     rect(cell, kit, "thickgateox_drw", array_box.left, array_box.bottom, array_box.right, array_box.top)
 
     # buses: gates above, the rest below, the ring's net on the ring
-    bus_pitch = round_up(BUS_WIDTH + kit.rule("Mn_e"), 0.1)
     gates = {unit_nets[device][0] for device in pattern.devices}
     above = [net for net in used if net in gates and net != well_net]
     below = [net for net in used if net not in gates and net != well_net]
-    bus_y = {}
-    for index, net in enumerate(below):
-        bus_y[net] = array_box.bottom - bus_pitch * (index + 0.5)
-    for index, net in enumerate(above):
-        bus_y[net] = array_box.top + bus_pitch * (index + 0.5)
-    bottom = array_box.bottom - bus_pitch * len(below)
-    top = array_box.top + bus_pitch * len(above)
-
-    pins = {}
-    for net, y in bus_y.items():
-        xs = [column * pitch[0] + tracks[net] for column, found in columns.items() if net in found]
-        bus = rect(cell, kit, "metal4_drw", min(xs) - BUS_WIDTH / 2, y - BUS_WIDTH / 2,
-                   max(xs) + BUS_WIDTH / 2, y + BUS_WIDTH / 2)
-        pins[net] = ("metal4", bus)
-        for x in xs:
-            via(cell, kit, x, y, "metal3", "metal4")
-    ties = []
-    for column in sorted(columns):
-        for net in sorted(columns[column]):
-            x = column * pitch[0] + tracks[net]
-            rect(cell, kit, "metal3_drw", x - half3, bottom, x + half3, top)
-            if net == well_net:
-                ties.append(x)
-    box = kdb.DBox(array_box.left, bottom, array_box.right, top)
+    placed = [(column * pitch[0] + tracks[net], net) for column in sorted(columns) for net in sorted(columns[column])]
+    pins, box, ties = track_buses(cell, kit, array_box, placed, below, above, well_net, BUS_WIDTH)
 
     # ring and its ties
     guarded = box.enlarged(RING_GAP, RING_GAP)
     outer, ring_pin = guard_ring(cell, kit, guarded, kind=ring, net=well_net, width=ring_width, pin=False)
-    for x in ties:
-        for edge, centre in ((box.bottom, guarded.bottom - ring_width / 2), (box.top, guarded.top + ring_width / 2)):
-            rect(cell, kit, "metal3_drw", x - half3, edge, x + half3, centre)
-            via(cell, kit, x, centre, "metal1", "metal3")
+    tie_to_ring(cell, kit, ties, box, guarded, ring_width)
     pins[well_net] = ("metal1", ring_pin)
     if kind == "pmos":
         grow = kit.rule("NW_e1")

@@ -58,6 +58,43 @@ def via(cell, kit, x, y, lower, upper):
             rect(cell, kit, metal + "_drw", x - side, y - side, x + side, y + side)
 
 
+def track_buses(cell, kit, box, tracks, below, above, ring_net, width=0.5):
+    """Vertical Metal3 tracks at `tracks`, (x, net) pairs, joined by one Metal4 bus for each net: the
+    nets of `below` under `box`, those of `above` over it, one bus pitch apart. Every track runs from
+    the lowest bus to the highest. Returns the buses as pins, the box grown by the buses, and the x of
+    each track on `ring_net`, which gets no bus."""
+    half3 = pad_size(kit, "metal3", "via2") / 2
+    pitch = round_up(width + kit.rule("Mn_e"), 0.1)
+    heights = {}
+    for index, net in enumerate(below):
+        heights[net] = box.bottom - pitch * (index + 0.5)
+    for index, net in enumerate(above):
+        heights[net] = box.top + pitch * (index + 0.5)
+    bottom = box.bottom - pitch * len(below)
+    top = box.top + pitch * len(above)
+
+    pins = {}
+    for net, y in heights.items():
+        xs = [x for x, each in tracks if each == net]
+        bus = rect(cell, kit, "metal4_drw", min(xs) - width / 2, y - width / 2, max(xs) + width / 2, y + width / 2)
+        pins[net] = ("metal4", bus)
+        for x in xs:
+            via(cell, kit, x, y, "metal3", "metal4")
+    for x, _ in tracks:
+        rect(cell, kit, "metal3_drw", x - half3, bottom, x + half3, top)
+    return pins, kdb.DBox(box.left, bottom, box.right, top), [x for x, net in tracks if net == ring_net]
+
+
+def tie_to_ring(cell, kit, ties, box, guarded, ring_width):
+    """Each Metal3 track at `ties` carried on from `box` to the middle of the ring around `guarded`, and
+    dropped onto its Metal1 there, above and below."""
+    half3 = pad_size(kit, "metal3", "via2") / 2
+    for x in ties:
+        for edge, centre in ((box.bottom, guarded.bottom - ring_width / 2), (box.top, guarded.top + ring_width / 2)):
+            rect(cell, kit, "metal3_drw", x - half3, edge, x + half3, centre)
+            via(cell, kit, x, centre, "metal1", "metal3")
+
+
 def label(cell, kit, metal, text, box):
     """Pin shape and text of a port on metal, in this cell."""
     cell.shapes(layer(cell, kit, metal + "_pin")).insert(box)

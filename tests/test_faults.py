@@ -71,34 +71,21 @@ def test_bjt_ratio_fault_turns_the_q1_units_beside_each_q2_into_dummies(tmp_path
     fault.PATTERN.hold(fault.COUNTS, fault.CENTROID_BOUND)
 
 
-def test_rppd_ratio_fault_moves_one_unit_from_r1_to_r2(tmp_path):
-    files = patched(tmp_path, "rppd_ratio.patch")
-    assert files == [f"{LAYOUT}/bg_res_pattern.py"]
+@pytest.mark.parametrize("patch, pattern, change, moved", [
+    ("rppd_ratio.patch", "bg_res_pattern.py", ("R1", "R2"), {"R1": (17, 16), "R2": (18, 19)}),
+    ("mirror_ratio.patch", "bg_pmirror_pattern.py", ("P107", "P01"), {"P01": (4, 5), "P107": (8, 7)}),
+])
+def test_ratio_fault_moves_one_unit_between_two_devices(tmp_path, patch, pattern, change, moved):
+    files = patched(tmp_path, patch)
+    assert files == [f"{LAYOUT}/{pattern}"]
     clean = load(ROOT / files[0])
     fault = load(tmp_path / files[0])
 
-    assert changes(clean.PATTERN, fault.PATTERN) == [("R1", "R2")]
+    assert changes(clean.PATTERN, fault.PATTERN) == [change]
 
-    moved = {name: (clean.COUNTS[name], fault.COUNTS[name]) for name in clean.COUNTS
+    found = {name: (clean.COUNTS[name], fault.COUNTS[name]) for name in clean.COUNTS
              if clean.COUNTS[name] != fault.COUNTS[name]}
-    assert moved == {"R1": (17, 16), "R2": (18, 19)}
-    assert set(fault.COUNTS) == set(clean.COUNTS)
-    assert fault.NETS == clean.NETS
-    assert fault.CENTROID_BOUND == clean.CENTROID_BOUND
-    fault.PATTERN.hold(fault.COUNTS, fault.CENTROID_BOUND)
-
-
-def test_mirror_ratio_fault_moves_one_unit_from_p107_to_p01(tmp_path):
-    files = patched(tmp_path, "mirror_ratio.patch")
-    assert files == [f"{LAYOUT}/bg_pmirror_pattern.py"]
-    clean = load(ROOT / files[0])
-    fault = load(tmp_path / files[0])
-
-    assert changes(clean.PATTERN, fault.PATTERN) == [("P107", "P01")]
-
-    moved = {name: (clean.COUNTS[name], fault.COUNTS[name]) for name in clean.COUNTS
-             if clean.COUNTS[name] != fault.COUNTS[name]}
-    assert moved == {"P01": (4, 5), "P107": (8, 7)}
+    assert found == moved
     assert set(fault.COUNTS) == set(clean.COUNTS)
     assert fault.NETS == clean.NETS
     assert fault.CENTROID_BOUND == clean.CENTROID_BOUND

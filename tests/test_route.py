@@ -5,7 +5,7 @@ import pytest
 from conftest import run_klayout
 
 from sg13prims import pcell
-from sg13prims.route import label, pad_size, via
+from sg13prims.route import label, pad_size, tie_to_ring, track_buses, via
 
 
 def shapes(cell, kit, name):
@@ -65,3 +65,30 @@ def test_pcell_inside_klayout_places_known_and_refuses_unknown(kit):
     for name in ("ptap1", "ntap1", "npn13G2"):
         assert f"placed {name} as" in result.stdout
     assert "refused: SG13_dev has no PCell nopcell" in result.stdout
+
+
+def test_track_buses_join_each_net_and_leave_the_ring_net_to_the_ring(kit):
+    layout = pcell.new_layout(kit)
+    cell = layout.create_cell("buses")
+    box = kdb.DBox(0, 0, 20, 10)
+    tracks = [(2.0, "A"), (4.0, "B"), (6.0, "VSS"), (12.0, "A"), (14.0, "VSS")]
+    pins, grown, ties = track_buses(cell, kit, box, tracks, ["A"], ["B"], "VSS")
+    assert set(pins) == {"A", "B"} and ties == [6.0, 14.0]
+
+    # one bus pitch of 0.5 um of metal and the wide-metal spacing, rounded up to 0.1 um
+    pitch = 0.8
+    assert (grown.bottom, grown.top) == pytest.approx((-pitch, 10 + pitch))
+    a, b = pins["A"][1], pins["B"][1]
+    assert (a.left, a.right, a.center().y) == pytest.approx((1.75, 12.25, -pitch / 2))
+    assert (b.left, b.right, b.center().y) == pytest.approx((3.75, 4.25, 10 + pitch / 2))
+    metal3 = shapes(cell, kit, "metal3_drw").merged()
+    assert metal3.count() == 5 and all(piece.bbox().height() == round(grown.height() / layout.dbu)
+                                       for piece in metal3.each())
+
+    tie_to_ring(cell, kit, ties, grown, grown.enlarged(0.6, 0.6), 0.6)
+    reach = shapes(cell, kit, "metal3_drw").merged()
+    tall = sorted(piece.bbox().height() * layout.dbu for piece in reach.each())
+    # to the ring's middle, 0.9 um out, and over the pad of the via stack there
+    assert tall[-2:] == pytest.approx([grown.height() + 2 * 0.9 + pad_size(kit, "metal3", "via2")] * 2)
+    assert shapes(cell, kit, "via1_drw").count() == shapes(cell, kit, "via2_drw").count() == 4
+    assert shapes(cell, kit, "via3_drw").count() == 3
