@@ -25,6 +25,8 @@ MOS = ("sg13_hv_pmos", "sg13_hv_nmos")
 DEVICES = ("npn13G2", "rppd", "rhigh") + MOS
 DUMMY_ENDS = ("row_ends", "column_ends", "border")
 GROUP_KEYS = ("name", "device", "ring", "net", "dummies")
+# a pair whose dummies sit on its source rail, not on the ring's net, names that rail
+OPTIONAL_KEYS = ("dummy_net",)
 
 
 class CheckError(Exception):
@@ -38,6 +40,11 @@ class Group:
     ring: str
     net: str
     dummies: str
+    dummy_net: str = None
+
+    @property
+    def dummy_rail(self):
+        return self.dummy_net or self.net
 
 
 @dataclass
@@ -88,7 +95,7 @@ def read_intent(path):
     groups = []
     for number, entry in enumerate(entries, 1):
         where = f"intent file {path}, group {entry.get('name', number)!s}"
-        unknown = set(entry) - set(GROUP_KEYS)
+        unknown = set(entry) - set(GROUP_KEYS) - set(OPTIONAL_KEYS)
         if unknown:
             raise CheckError(f"{where} has unknown keys: {', '.join(sorted(unknown))}")
         for key in GROUP_KEYS:
@@ -108,7 +115,9 @@ def read_intent(path):
             raise CheckError(f"{where}: device must be one of {', '.join(DEVICES)}, not {entry['device']!r}")
         if not entry["net"] or not entry["name"]:
             raise CheckError(f"{where}: name and net must not be empty")
-        groups.append(Group(**{key: entry[key] for key in GROUP_KEYS}))
+        if "dummy_net" in entry and (not isinstance(entry["dummy_net"], str) or not entry["dummy_net"]):
+            raise CheckError(f"{where}: dummy_net must name a net, not {entry['dummy_net']!r}")
+        groups.append(Group(**{key: entry[key] for key in GROUP_KEYS + OPTIONAL_KEYS if key in entry}))
     devices = [group.device for group in groups]
     if len(set(devices)) != len(devices):
         raise CheckError(f"intent file {path} has two groups of one device, which the check cannot tell apart")
@@ -181,7 +190,7 @@ def check_units(report, sites):
             report.faults.append(f"two units at row {key[0]}, column {key[1]}")
         placed[key] = site
     report.units, report.rows, report.columns = len(sites), len(rows), len(columns)
-    dummy = {key: all(net == group.net for net in site.nets) for key, site in placed.items()}
+    dummy = {key: all(net == group.dummy_rail for net in site.nets) for key, site in placed.items()}
     report.dummies = sum(dummy.values())
     for row in range(len(rows)):
         for column in range(len(columns)):
@@ -362,7 +371,7 @@ def main(argv=None):
                       + (f"; and {len(report.faults) - 8} more" if len(report.faults) > 8 else ""))
             else:
                 print(f"PASS  {head}: {report.units} {report.group.device} units in {report.rows} rows of "
-                      f"{report.columns}, {report.dummies} dummies on {report.group.net} at the "
+                      f"{report.columns}, {report.dummies} dummies on {report.group.dummy_rail} at the "
                       f"{report.group.dummies.replace('_', ' ')}, closed {report.group.ring} ring on {report.group.net}")
     return 1 if failed else 0
 

@@ -206,6 +206,22 @@ def test_pair_with_its_well_on_the_tail(kit, net, says):
         assert all(fault.endswith("but is no dummy (on TAIL, TAIL, TAIL)") for fault in found[:-1])
 
 
+@pytest.fixture(scope="module")
+def nmos_pair(tmp_path_factory):
+    output = tmp_path_factory.mktemp("nmos_pair") / "nmos_pair.gds"
+    run_klayout(ROOT / "tests/draw_mos.py", name="nmos_pair", output=output)
+    return output
+
+
+@pytest.mark.parametrize("dummy_net, faults_found", [("TAILN", 0), (None, 4), ("VSS", 4)])
+def test_pair_with_its_dummies_on_its_tail_names_that_rail(kit, nmos_pair, dummy_net, faults_found):
+    # the pair's dummies sit on its tail and its ring on VSS
+    group = Group("M1 and M2", "sg13_hv_nmos", "ptap", "VSS", "row_ends", dummy_net)
+    (report,) = check_cell(nmos_pair, Intent("nmos_pair", [group]), kit)
+    assert len(report.faults) == faults_found and report.dummies == (4 if faults_found == 0 else 0)
+    assert all(fault.endswith("but is no dummy (on TAILN, TAILN, TAILN)") for fault in report.faults)
+
+
 def test_q3_without_its_top_row_of_dummies_fails(kit, tmp_path):
     layout, cell = built(Q3)
     for column in range(4):
@@ -284,6 +300,8 @@ GOOD = INTENTS["bg_res"].read_text() if INTENTS["bg_res"].is_file() else ""
     (GOOD.replace('cell = "bg_res"', ""), "names no cell"),
     (GOOD.replace("[[group]]", "[[group"), "is not TOML"),
     (GOOD + GOOD[GOOD.index("[[group]]"):].replace("core resistors", "second"), "two groups of one device"),
+    (GOOD + 'dummy_net = ""\n', "dummy_net must name a net"),
+    (GOOD + "dummy_net = 3\n", "dummy_net must name a net"),
 ])
 def test_garbled_intent_fails(tmp_path, text, says):
     assert GOOD, "the intent file of bg_res is missing"

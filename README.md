@@ -215,7 +215,9 @@ dummies (`row_ends`, `column_ends` or `border`):
 The check finds the group's units by their device (emitter windows with the nets of the emitter and
 of the base and collector, resistor bodies with the net at each end, or MOS gates with the nets of
 gate, source and drain), places them on the grid of their centres and fails on an empty site of that
-grid, and on a unit at a named end that is no dummy (a dummy has every terminal on the ring's net).
+grid, and on a unit at a named end that is no dummy. A dummy has every terminal on the ring's net,
+or on the net that the group names as `dummy_net`, for a pair whose dummies sit on its source rail
+(an nMOS pair on its tail inside a ptap ring on VSS).
 It then looks for a tap diffusion of the named kind around the group, from the unit bodies out to
 the cell's edge. An opening in that diffusion or in its Metal1 is reported with its length along
 the ring and its side, the widest first. A closed ring must also carry contacts on all four sides
