@@ -399,7 +399,8 @@ The row allows 5 %. Moving one unit between two devices moves a ratio by at leas
 to 7 or 9), and by 25 % or more for any smaller device, while the worst corner reads 0.41 %
 (ff_hot), so the bound lies well clear of both. The planted fault `mirror_ratio.patch` moves one
 unit from P107 to P01 and reads 25.3 % at tt on the schematic (`Q3` at 5.0121, `VB` at 7.0179),
-from the same `signoff sim` command in a patched copy of the checkout.
+from the same `signoff sim` command in a patched copy of the checkout, and 25.05 to 25.41 % over
+the five corners with the extracted cell in the faults check (Planted faults).
 
 The extracted column is `signoff sim signoff/bandgap.toml mirror --corner tt`, which simulates
 signoff's extraction of the drawn bank (351 fF of wiring capacitance and no wire resistance, as in
@@ -473,8 +474,9 @@ Each `[[fault]]` of `signoff/bandgap.toml` is a patch in `tests/faults/` that `s
 to a copy of the project before it builds the copy and runs the row named, or for the two layout
 faults the command `make check`, which must fail and print the words given. The ratio figures below
 come from `signoff run signoff/bandgap.toml --only faults` once the benches took both drawn cells
-from their extractions, and the layout faults' messages from the faults check of a copy of the
-configuration that holds only those two. A `bg_npn8` with one edge dummy
+from their extractions, the layout faults' messages from the faults check of a copy of the
+configuration that holds only those two, and the mirror fault's figures from the faults check of a
+copy that holds only the `mirror` bench, its row and its fault, with the extracted `bg_pmirror`. A `bg_npn8` with one edge dummy
 removed and one with a gap in its ring had passed DRC and LVS (the project README, Cells), which
 is why these two faults are judged by the layout check.
 
@@ -485,7 +487,7 @@ is why these two faults are judged by the layout check.
 | rppd ratio | R1's unit above the middle row of `bg_res` made an R2 unit (R1 16, R2 19 units), both views | `tempco` | 81.5 to 136.3 ppm/°C (worst fs_cold) |
 | guard ring left out | the Activ of the ptap ring of `bg_res` taken out after the array is drawn | the layout check (`make check`) | no ptap ring around the group |
 | end dummy left out | the dummy at the left end of the middle row of `bg_res` deleted after the array is drawn | the layout check (`make check`) | no unit at row 4, column 0 of the 9 × 83 grid |
-| mirror ratio | one P107 unit of `bg_pmirror` made a P01 unit (P01 5, P107 7 units), both views | `mirror_ratio` | not run in the faults check yet (25.3 % at tt on the schematic, see Mirror ratios) |
+| mirror ratio | one P107 unit of `bg_pmirror` made a P01 unit (P01 5, P107 7 units), both views | `mirror_ratio` | 25.05 to 25.41 % over the five corners (worst ff_hot) |
 
 The schematics of both ratio faults are typed out again by the copy's `make schematics`, so the
 patches change only the patterns. Tests in `tests/test_faults.py` apply each patch to a clean copy
