@@ -385,10 +385,15 @@ unit's and prints the largest distance of those ratios from the unit counts of
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
 | `ratio_err_pct`, bench on the schematic (%) | 0.281 | 0.096 | 0.406 | 0.150 | 0.339 |
+| `ratio_err_pct`, bench on the extracted cell (%) | 0.281 | 0.096 | 0.402 | 0.150 | 0.339 |
 | the same error inside `bandgap_sf` (%) | 0.281 | 0.172 | 0.460 | 0.178 | 0.310 |
 
 The bench's figures are from `signoff sim signoff/bandgap.toml mirror --schematic --corner CORNER`,
-one run for each corner. The second line is the same error read from the probed `dc` run above,
+one run for each corner, and on the extracted cell from the `mirror_ratio` row of the clean-clone
+`.ci/run` of 9e675e5. At ff_hot (125 °C) the extracted cell reads 0.004 % lower (about 0.1 nA in
+`A`). Its devices carry the drawn drain and source areas and perimeters with `pre_layout=0`, where
+the schematic's take the model's pre-layout values, and at 125 °C the junction leakage that those
+set is no longer below the printed digits. The second line is the same error read from the probed `dc` run above,
 repeated at each corner, where the bank sits at that corner's own working point. The gate unit runs
 at a source-drain voltage of only its VSG (0.89 V at tt), while the outputs see 2.1 to 3.0 V at tt.
 Every output therefore reads high there, and more so the lower its drain sits (`A` the most, `TAIL`
