@@ -7,6 +7,11 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
+# the kit's PCell library writes each code file that it preprocesses to one fixed name in the
+# temporary folder and deletes it once loaded, so two KLayout runs at once can lose it; each run
+# therefore gets a temporary folder of its own
+KLAYOUT = mkdir -p $(CURDIR)/build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) klayout -zz
+
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 XSCHEM_RUN := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc
@@ -87,7 +92,7 @@ build/benches/%/.rendered: $(BENCH_SOURCES) blocks/bandgap/analysis/values.toml 
 
 build/gds/%.gds: blocks/bandgap/layout/%.py blocks/bandgap/layout/%_pattern.py $(LIBRARY)
 	@mkdir -p $(@D)
-	klayout -zz -r $< -rd output=$@
+	$(KLAYOUT) -r $< -rd output=$@
 
 # the layout check of every drawn cell against the intent file beside its generator
 check: $(LAYOUTS) build/example/npn_ratio4.gds build/example/pmos_pair.gds | $(VENV)/installed
@@ -98,11 +103,11 @@ check: $(LAYOUTS) build/example/npn_ratio4.gds build/example/pmos_pair.gds | $(V
 example: build/example/npn_ratio4.gds build/example/pmos_pair.gds
 
 build/example/npn_ratio4.gds: examples/npn_ratio4.py $(LIBRARY)
-	klayout -zz -r $< -rd output=$(@D)
+	$(KLAYOUT) -r $< -rd output=$(@D)
 
 # pmos_pair and nmos_mirror
 build/example/pmos_pair.gds: examples/mos_pairs.py $(LIBRARY)
-	klayout -zz -r $< -rd output=$(@D)
+	$(KLAYOUT) -r $< -rd output=$(@D)
 
 # bg_npn8, bg_q3, bg_res and bg_pmirror are typed out from the layouts' unit patterns, the other cells from the analysis's values
 schematics:

@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -25,14 +26,21 @@ def built_npn8():
     return path
 
 
+def klayout_environment(folder):
+    """The kit's PCell library writes its preprocessed code to fixed names in the temporary folder,
+    so each KLayout run is given a folder of its own to keep runs at once from deleting each other's."""
+    return dict(os.environ, KLAYOUT_PATH=str(Kit().klayout_path), TMPDIR=str(folder))
+
+
 def run_klayout(script, **variables):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
     command = ["klayout", "-zz", "-r", str(script)]
     for key, value in variables.items():
         command += ["-rd", f"{key}={value}"]
-    environment = dict(os.environ, KLAYOUT_PATH=str(Kit().klayout_path))
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    with tempfile.TemporaryDirectory() as folder:
+        result = subprocess.run(command, cwd=ROOT, env=klayout_environment(folder), capture_output=True, text=True,
+                                timeout=300)
     if result.returncode != 0:
         pytest.fail(f"klayout failed: {result.stdout}{result.stderr}")
     return result

@@ -1,13 +1,12 @@
 import importlib.util
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import klayout_environment
 
 from sg13prims.check import check_cell, read_intent
-from sg13prims.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests/faults"
@@ -118,9 +117,10 @@ def test_layout_faults_add_only_their_own_lines_and_fail_the_check(tmp_path, nam
 
     # the patched generator draws its cell with the checkout's pattern and library
     output = tmp_path / "bg_res.gds"
+    (tmp_path / "tmp").mkdir()
     result = subprocess.run(["klayout", "-zz", "-r", str(tmp_path / files[0]), "-rd", f"output={output}"],
-                            cwd=ROOT, env=dict(os.environ, KLAYOUT_PATH=str(Kit().klayout_path)),
-                            capture_output=True, text=True, timeout=300)
+                            cwd=ROOT, env=klayout_environment(tmp_path / "tmp"), capture_output=True, text=True,
+                            timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     reports = check_cell(output, read_intent(ROOT / f"{LAYOUT}/bg_res_intent.toml"))
     found = [fault for report in reports for fault in report.faults]
