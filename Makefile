@@ -34,7 +34,8 @@ BENCHES := $(VARIANTS:%=build/benches/%/.rendered)
 
 ANALYSIS := $(wildcard blocks/bandgap/analysis/*.py)
 
-.PHONY: all analysis values options netlists layouts pex check benches signoff signoff-lib spread example test venv schematics clean
+.PHONY: all analysis values options netlists layouts pex check benches signoff signoff-lib spread example test venv schematics \
+	characterise clean
 
 all: analysis signoff signoff-lib spread
 
@@ -116,6 +117,11 @@ schematics:
 
 signoff: netlists layouts pex benches
 	signoff run signoff/bandgap.toml
+
+# the full form of every bench at every corner, outside CI; its table is committed as the characterisation report
+characterise: netlists layouts pex benches
+	signoff run signoff/bandgap.toml -D form=full --only spec --out build/characterise
+	python3 blocks/bandgap/benches/characterise.py build/characterise blocks/bandgap/characterisation
 
 # the library's worked examples, signed off on their own configuration
 signoff-lib: example

@@ -151,7 +151,7 @@ def command(*words, **environment):
 
 
 def test_the_command_fails_outside_signoff():
-    done = command(str(ROOT / "build/benches/sf/dc.sp"))
+    done = command(str(ROOT / "build/benches/sf/short/dc.sp"))
     assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
 
 

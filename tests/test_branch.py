@@ -48,9 +48,9 @@ def alternated(path, node, amplitude, folder):
     return write_raw(folder / path, names, points)
 
 
-def choice(recording, folder, points=5, gate=1):
+def choice(recording, folder, points=5, gate=1, scale="1"):
     """The branch part of the benches, run by ngspice on recorded vectors alone over the last points."""
-    part = standalone.render.render((BENCHES / "branch.part").read_text(), {"gate": "xdut.gate"})
+    part = standalone.render.render((BENCHES / "branch.part").read_text(), {"gate": "xdut.gate", "bend_scale": scale})
     # batch mode fails a deck that simulates nothing, though the part reads only the recording
     deck = "\n".join(["branch part on a recorded sweep", "Rnone none 0 1", ".control", "op", f"load {recording}",
                       "let branch_end = length(v(vref)) - 1", f"let branch_start = branch_end - {points - 1}",
@@ -75,6 +75,23 @@ def test_a_bend_just_past_the_bound_is_off_one_branch(tmp_path, node):
 @pytest.mark.parametrize("node", ["v(vref)", "v(xdut.gate)"])
 def test_a_bend_just_inside_the_bound_is_on_one_branch(tmp_path, node):
     assert choice(alternated("inside.raw", node, 0.95 * BOUND / 4, tmp_path), tmp_path / "run") == 1
+
+
+def tempco_scale(form):
+    render = standalone.render
+    table = dict(render.fields("sf", form), loop_subckt="", coreloop_subckt="")
+    return render.bench_table("tempco.sp", table)["bend_scale"]
+
+
+@pytest.mark.parametrize("form", ["full", "short"])
+@pytest.mark.parametrize("factor, branch", [(1.05, 0), (0.95, 1)])
+def test_the_bound_of_the_temperature_sweep_follows_its_step(tmp_path, form, factor, branch):
+    # the bend of a smooth sweep grows with the square of its step
+    step = float(standalone.render.FORMS[form]["tempco_step"])
+    scale = tempco_scale(form)
+    assert float(scale) == pytest.approx((step / 0.25) ** 2)
+    amplitude = factor * BOUND * float(scale) / 4
+    assert choice(alternated("bend.raw", "v(vref)", amplitude, tmp_path), tmp_path / "run", scale=scale) == branch
 
 
 def test_the_gate_is_left_out_under_a_changing_load(tmp_path):

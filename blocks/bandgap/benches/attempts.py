@@ -146,7 +146,7 @@ def main():
     parser = argparse.ArgumentParser(description="one run of a rendered bench for signoff, tried again in the "
                                                  "ways of WAYS while ngspice stops it without a solution "
                                                  "or its sweep ends off one branch")
-    parser.add_argument("bench", help="the rendered deck, such as build/benches/sf/dc.sp")
+    parser.add_argument("bench", help="the rendered deck, such as build/benches/sf/short/dc.sp")
     args = parser.parse_args()
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
     if missing:

@@ -21,7 +21,7 @@ import attempts  # noqa: E402
 SCRIPT = "blocks/bandgap/benches/draws.py"
 CONFIG = "signoff/bandgap.toml"
 LIMITS = ROOT / "signoff/bandgap.limits.toml"
-BENCH = "build/benches/sf/dc.sp"
+BENCH = "build/benches/sf/full/dc.sp"
 NETLIST = ROOT / "build/netlist/bandgap_sf.spice"
 VALUES = ROOT / "blocks/bandgap/analysis/values.toml"
 DRAWS = ROOT / "blocks/bandgap/spread/draws.txt"

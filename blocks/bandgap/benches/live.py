@@ -20,7 +20,7 @@ FIGURE = {"dc": "vref_v", "psrr": "psrr_db", "loadstep": "settle_us", "startup_f
 ROWS = """
 [[bench]]
 name = "rampop"
-command = "python3 blocks/bandgap/benches/attempts.py build/benches/$variant/rampop.sp"
+command = "python3 blocks/bandgap/benches/attempts.py build/benches/$variant/full/rampop.sp"
 cell = ["bandgap_$variant"]
 """ + "".join(f"""
 [[bench]]
@@ -145,7 +145,7 @@ def old_decks(folder, variant="sf"):
     for bench, source in OLD_BENCHES.items():
         text = render.render((sources / source).read_text(), render.bench_table(f"{bench}.sp", table, sources))
         (out / f"{bench}.sp").write_text(text)
-    built = ROOT / "build/benches" / variant / "thermal.inc"
+    built = ROOT / "build/benches" / variant / "full/thermal.inc"
     if not built.is_file():
         sys.exit(f"live: {built} is not built: run make benches first")
     (out / "thermal.inc").write_text(built.read_text())

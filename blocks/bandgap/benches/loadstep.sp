@@ -45,7 +45,7 @@ set low = $&value
 * 1 mA and 1 nF: ss MOS with bcs resistors at 1.8 V, ff MOS with wcs resistors at 3.6 V; and ff_hot with
 * 1 nF once the supply source ended 1 uV rather than 1 nV under the supply)
 option reltol=1e-4 vntol=1e-7 abstol=1e-12
-tran 50n 320u 0 50n
+tran @loadstep_step@ 320u 0 @loadstep_step@
 
 * each step: its edge, its end and the dc value it must reach, after the idle stretch before the first
 let edges = vector(3)

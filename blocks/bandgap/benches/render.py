@@ -19,11 +19,20 @@ HELD_BENCHES = ("psrr.sp", "noise.sp", "zout.sp")
 # loop.sp is written twice, once for each loop
 LOOPS = {"loop.sp": ("loop", "gate", "output loop", "the output device's gate"),
          "coreloop.sp": ("coreloop", "pg", "core loop", "the bank's gates")}
-# startup.sp is written four times: (ramp, its end, its length in s, stop, step, loaded)
-STARTS = {"startup_fast.sp": ("1 us", "1u", "1e-6", "120u", "40n", 0),
-          "startup_fast_loaded.sp": ("1 us", "1u", "1e-6", "120u", "40n", 1),
-          "startup_slow.sp": ("10 ms", "10m", "10e-3", "10.2m", "5u", 0),
-          "startup_slow_loaded.sp": ("10 ms", "10m", "10e-3", "10.2m", "5u", 1)}
+# startup.sp is written four times: (ramp, its end, its length in s, stop, ramp, loaded); the step of each
+# ramp is the form's
+STARTS = {"startup_fast.sp": ("1 us", "1u", "1e-6", "120u", "fast", 0),
+          "startup_fast_loaded.sp": ("1 us", "1u", "1e-6", "120u", "fast", 1),
+          "startup_slow.sp": ("10 ms", "10m", "10e-3", "10.2m", "slow", 0),
+          "startup_slow_loaded.sp": ("10 ms", "10m", "10e-3", "10.2m", "slow", 1)}
+# the full form is the characterisation bench; the short form, which CI runs, keeps every row, corner and
+# sample with fewer points and larger steps
+FORMS = {
+    "full": {"tempco_start": "-60", "tempco_step": "0.25", "fast_step": "40n", "slow_step": "5u",
+             "loadstep_step": "50n"},
+    "short": {"tempco_start": "-120", "tempco_step": "1", "fast_step": "40n", "slow_step": "5u",
+              "loadstep_step": "50n"},
+}
 
 
 def holds(gate, bank):
@@ -42,27 +51,35 @@ def holds(gate, bank):
             "settle_clear": "\n".join(f"alterparam settled{index} = 0" for index in range(len(nodes)))}
 
 
-def fields(variant):
+def fields(variant, form="full"):
+    if form not in FORMS:
+        raise KeyError(f"no form {form}")
     values = tomllib.loads(VALUES.read_text())
     resistor = values["cells"]["bg_res"]
     table = {"variant": variant, "unit_w": f"{resistor['w_um']:g}", "unit_l": f"{resistor['l_um']:g}",
              "m": f"{values['core']['m']:g}"}
     table.update({name: str(count) for name, count in resistor.items() if name.endswith("_units")})
     table.update({name: f"{size:g}" for name, size in values["cells"]["bg_start"].items() if name.endswith("_um")})
+    table.update(FORMS[form], form=form)
+    span = -40 - float(table["tempco_start"])
+    table.update(tempco_points=f"{span / float(table['tempco_step']):g}", tempco_slope=f"{2.1 / span:g}")
     return table
 
 
 def bench_table(name, table, folder=HERE):
     """The fields of one bench, with the nets its holds and clamps sit on and its parts written out, from the
     parts in folder."""
-    local = dict(table, gate="xdut.gate", pg="xdut.pg", settle_source="")
+    local = dict(table, gate="xdut.gate", pg="xdut.pg", settle_source="", bend_scale="1")
+    if name == "tempco.sp":
+        local["bend_scale"] = f"{(float(table['tempco_step']) / 0.25) ** 2:g}"
     if name in LOOPS:
         loop, far, what, where = LOOPS[name]
         local.update({far: far}, loop=loop, far=far, loop_name=what, loop_break=where,
                      loop_subckt=table[f"{loop}_subckt"])
     if name in STARTS:
-        what, ramp, seconds, stop, step, loaded = STARTS[name]
-        local.update(ramp_name=what, ramp=ramp, ramp_s=seconds, stop=stop, step=step, loaded=str(loaded),
+        what, ramp, seconds, stop, speed, loaded = STARTS[name]
+        local.update(ramp_name=what, ramp=ramp, ramp_s=seconds, stop=stop, step=table[f"{speed}_step"],
+                     loaded=str(loaded),
                      load_name=", loaded with 1 mA" if loaded else "")
         local["settle_source"] = "  let value = v(vdd)[branch_end]\n  alterparam vpin = $&value"
     elif name in HELD_BENCHES or name in LOOPS:
@@ -138,28 +155,40 @@ def thermal_text(netlist, top, drawn=None):
     return "".join(f".nodeset v({node})=0\n" for node in thermal_nodes(netlist, top, drawn))
 
 
+def thermal_file(form, netlist, top, drawn=None):
+    """The include that starts the npn self-heating nodes in one form. ngspice applies a nodeset in every
+    Newton step of an operating point by clearing its row against every node of the circuit, so the 256
+    nodesets of the full form cost about 20 s in each operating point of the extracted cells; the short form
+    leaves the nodes unset, and attempts.py tries its other ways where that stops a run."""
+    if form == "short":
+        return "* the short form leaves the self-heating nodes unset\n"
+    return thermal_text(netlist, top, drawn)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="bench decks for one variant of the bandgap")
+    parser = argparse.ArgumentParser(description="bench decks for one variant of the bandgap, in each form")
     parser.add_argument("variant")
-    parser.add_argument("out")
+    parser.add_argument("out", help="the folder that gets one subfolder for each form")
     args = parser.parse_args()
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    table = fields(args.variant)
     netlist = ROOT / f"build/netlist/bandgap_{args.variant}.spice"
+    loops = {}
     for loop in ("loop", "coreloop"):
         name = f"bandgap_{args.variant}_{loop}"
-        table[f"{loop}_subckt"] = subckt((ROOT / f"build/netlist/sim/{name}.spice").read_text(), name)
+        loops[f"{loop}_subckt"] = subckt((ROOT / f"build/netlist/sim/{name}.spice").read_text(), name)
     sources = {source.name: source for source in [*HERE.glob("*.sp"), *HERE.glob("*.inc")]}
     del sources["startup.sp"]
     sources.update({name: HERE / "loop.sp" for name in LOOPS})
     sources.update({name: HERE / "startup.sp" for name in STARTS})
-    for name, source in sorted(sources.items()):
-        text = render(source.read_text(), bench_table(name, table))
-        (out / name).write_text(f"{text.splitlines()[0]}\n* rendered by render.py from {source.name}\n"
-                                       + "\n".join(text.splitlines()[1:]) + "\n")
-    (out / "thermal.inc").write_text(f"* written by render.py from {netlist.name}\n"
-                                     + thermal_text(netlist.read_text(), f"bandgap_{args.variant}"))
+    for form in FORMS:
+        out = Path(args.out) / form
+        out.mkdir(parents=True, exist_ok=True)
+        table = dict(fields(args.variant, form), **loops)
+        for name, source in sorted(sources.items()):
+            text = render(source.read_text(), bench_table(name, table))
+            (out / name).write_text(f"{text.splitlines()[0]}\n* rendered by render.py from {source.name}, "
+                                    f"{form} form\n" + "\n".join(text.splitlines()[1:]) + "\n")
+        (out / "thermal.inc").write_text(f"* written by render.py from {netlist.name}, {form} form\n"
+                                         + thermal_file(form, netlist.read_text(), f"bandgap_{args.variant}"))
 
 
 if __name__ == "__main__":

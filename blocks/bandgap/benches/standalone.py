@@ -16,21 +16,22 @@ FIGURES = {"dc": ("vref_v", "iq_ua", "iptat_ua", "ictat_ua", "bias_ua"),
                                                              "startup_slow_loaded")}}
 
 
-def bench_text(bench, variant, thermal=None):
-    """A rendered bench without its title, with its includes written in and the simulation netlist's
-    names for the npn self-heating nodes, or the given nodesets in their place."""
-    folder = ROOT / "build/benches" / variant
+def bench_text(bench, variant, thermal=None, form="short"):
+    """A rendered bench of one form without its title, with its includes written in and the simulation
+    netlist's names for the npn self-heating nodes where the form sets them, or the given text in their
+    place."""
+    folder = ROOT / "build/benches" / variant / form
     netlist = ROOT / "build/netlist/sim" / f"bandgap_{variant}.spice"
     for path in (folder / f"{bench}.sp", netlist):
         if not path.is_file():
             raise FileNotFoundError(f"{path} is not built: run make netlists benches first")
     body = (folder / f"{bench}.sp").read_text().split("\n", 1)[1]
     if thermal is None:
-        thermal = render.thermal_text(netlist.read_text(), f"bandgap_{variant}", drawn=())
+        thermal = render.thermal_file(form, netlist.read_text(), f"bandgap_{variant}", drawn=())
     return body.replace(".include thermal.inc", thermal)
 
 
-def deck(bench, variant, mos, res, hbt, temp, vdd, cap="typ", params=None):
+def deck(bench, variant, mos, res, hbt, temp, vdd, cap="typ", params=None, form="short"):
     """A rendered bench with the kit's models and the schematic, for ngspice without signoff."""
     netlist = ROOT / "build/netlist/sim" / f"bandgap_{variant}.spice"
     if not netlist.is_file():
@@ -39,10 +40,10 @@ def deck(bench, variant, mos, res, hbt, temp, vdd, cap="typ", params=None):
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join([f"bandgap {variant} {bench} at {mos} {res} {hbt} {temp} C {vdd} V",
                       *spice.model_lines(mos, res, hbt, cap=cap), f".temp {temp}", f".param vdd={vdd}",
-                      f".include {netlist}", bench_text(bench, variant).replace("\n.end\n", "\n"), *extra, ".end", ""])
+                      f".include {netlist}", bench_text(bench, variant, form=form).replace("\n.end\n", "\n"), *extra, ".end", ""])
 
 
-def measure(bench, variant, point, folder, params=None):
+def measure(bench, variant, point, folder, params=None, form="short"):
     name, *corner = point
-    output = spice.run(deck(bench, variant, *corner, params=params), Path(folder) / f"{bench}_{name}_{corner[-1]}")
+    output = spice.run(deck(bench, variant, *corner, params=params, form=form), Path(folder) / f"{bench}_{name}_{corner[-1]}")
     return spice.figures(output, FIGURES[bench])

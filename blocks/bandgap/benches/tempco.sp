@@ -1,16 +1,16 @@
 bandgap @variant@ reference voltage from -40 to 125 C
-* the supply rises from the 1.5 V start that the clamps need to the corner's by -40 C, in steps
-* of 26 mV that the continuation follows
+* the supply rises from the 1.5 V start that the clamps need at @tempco_start@ C to 3.6 V by -40 C, in
+* @tempco_points@ steps that the continuation follows; below -40 C the temperature only counts the steps
 Vsupply supply 0 {vdd}
-Bsupply vdd 0 v=min(v(supply), 1.5 + 0.105 * (temper + 60))
+Bsupply vdd 0 v=min(v(supply), 1.5 + @tempco_slope@ * (temper - (@tempco_start@)))
 xdut vdd 0 vref bandgap_@variant@
 @release@
 @nodeset@
 * no nodesets on the self-heating nodes: with them the first point at tt, -60 C stopped in Q3
 
 .control
-dc temp -60 125 0.25
-let first = 80
+dc temp @tempco_start@ 125 @tempco_step@
+let first = @tempco_points@
 let points = length(v(vref)) - first
 let span = 165
 let low = v(vref)[first]
