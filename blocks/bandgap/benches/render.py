@@ -28,10 +28,10 @@ STARTS = {"startup_fast.sp": ("1 us", "1u", "1e-6", "120u", "fast", 0),
 # the full form is the characterisation bench; the short form, which CI runs, keeps every row, corner and
 # sample with fewer points and larger steps
 FORMS = {
-    "full": {"tempco_start": "-60", "tempco_step": "0.25", "fast_step": "40n", "slow_step": "5u",
-             "loadstep_step": "50n"},
-    "short": {"tempco_start": "-120", "tempco_step": "1", "fast_step": "40n", "slow_step": "5u",
-              "loadstep_step": "50n"},
+    "full": {"tempco_start": "-60", "tempco_step": "0.25", "tempco_limits": "itl1=1000 itl2=500 itl6=200",
+             "fast_step": "40n", "slow_step": "5u", "loadstep_step": "50n"},
+    "short": {"tempco_start": "-140", "tempco_step": "2.5", "tempco_limits": "itl1=1000",
+              "fast_step": "40n", "slow_step": "5u", "loadstep_step": "50n"},
 }
 
 
@@ -61,8 +61,12 @@ def fields(variant, form="full"):
     table.update({name: str(count) for name, count in resistor.items() if name.endswith("_units")})
     table.update({name: f"{size:g}" for name, size in values["cells"]["bg_start"].items() if name.endswith("_um")})
     table.update(FORMS[form], form=form)
-    span = -40 - float(table["tempco_start"])
-    table.update(tempco_points=f"{span / float(table['tempco_step']):g}", tempco_slope=f"{2.1 / span:g}")
+    # the sweep must land on -40 C and on 125 C
+    step, span = float(table["tempco_step"]), -40 - float(table["tempco_start"])
+    for length in (span, 165):
+        if abs(length / step - round(length / step)) > 1e-9:
+            raise ValueError(f"the tempco step of {step:g} C does not divide {length:g} C in the {form} form")
+    table.update(tempco_points=f"{round(span / step)}", tempco_slope=f"{2.1 / span:g}")
     return table
 
 
@@ -70,8 +74,10 @@ def bench_table(name, table, folder=HERE):
     """The fields of one bench, with the nets its holds and clamps sit on and its parts written out, from the
     parts in folder."""
     local = dict(table, gate="xdut.gate", pg="xdut.pg", settle_source="", bend_scale="1")
+    local["newton_limits"] = "itl1=1000 itl2=500 itl6=200"
     if name == "tempco.sp":
         local["bend_scale"] = f"{(float(table['tempco_step']) / 0.25) ** 2:g}"
+        local["newton_limits"] = table["tempco_limits"]
     if name in LOOPS:
         loop, far, what, where = LOOPS[name]
         local.update({far: far}, loop=loop, far=far, loop_name=what, loop_break=where,
