@@ -98,3 +98,34 @@ def test_fields_come_from_the_values_file():
 def test_an_unknown_field_is_an_error():
     with pytest.raises(KeyError):
         render.render("@colour@", render.fields("sf"))
+
+
+@pytest.mark.parametrize("form", sorted(render.FORMS))
+def test_every_field_of_both_forms_has_a_value(form):
+    table = dict(render.fields("sf", form), loop_subckt="", coreloop_subckt="")
+    for source in [*BENCHES.glob("*.sp"), *BENCHES.glob("*.inc")]:
+        for name in render.STARTS if source.name == "startup.sp" else [source.name]:
+            text = render.render(source.read_text(), render.bench_table(name, table))
+            assert not re.search(r"@\w+@", text), (form, name)
+
+
+def test_the_temperature_sweep_lands_on_both_ends(monkeypatch):
+    table = render.fields("sf", "short")
+    start, step = float(table["tempco_start"]), float(table["tempco_step"])
+    assert (-40 - start) / step == int(table["tempco_points"])
+    assert float(table["tempco_slope"]) * (-40 - start) == pytest.approx(2.1)
+    # 2 C steps from -120 C land on -40 C but miss 125 C, and 3 C steps from -120 C miss -40 C
+    for start, step in (("-120", "2"), ("-120", "3")):
+        monkeypatch.setitem(render.FORMS, "short", dict(render.FORMS["short"], tempco_start=start, tempco_step=step))
+        with pytest.raises(ValueError):
+            render.fields("sf", "short")
+
+
+def test_an_unknown_form_is_refused():
+    with pytest.raises(KeyError):
+        render.fields("sf", "nokit")
+
+
+def test_the_short_form_sets_no_self_heating_nodesets_and_the_full_form_does():
+    assert ".nodeset" not in render.thermal_file("short", NETLIST, "top")
+    assert render.thermal_file("full", NETLIST, "top", drawn=()).count(".nodeset") == 2

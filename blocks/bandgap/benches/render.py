@@ -28,10 +28,10 @@ STARTS = {"startup_fast.sp": ("1 us", "1u", "1e-6", "120u", "fast", 0),
 # the full form is the characterisation bench; the short form, which CI runs, keeps every row, corner and
 # sample with fewer points and larger steps
 FORMS = {
-    "full": {"tempco_start": "-60", "tempco_step": "0.25", "tempco_limits": "itl1=1000 itl2=500 itl6=200",
-             "fast_step": "40n", "slow_step": "5u", "loadstep_step": "50n"},
-    "short": {"tempco_start": "-140", "tempco_step": "2.5", "tempco_limits": "itl1=1000",
-              "fast_step": "40n", "slow_step": "5u", "loadstep_step": "50n"},
+    "full": {"tempco_start": "-60", "tempco_step": "0.25", "fast_step": "40n", "slow_step": "5u",
+             "loadstep_step": "50n"},
+    "short": {"tempco_start": "-120", "tempco_step": "1",
+              "fast_step": "200n", "slow_step": "25u", "loadstep_step": "200n"},
 }
 
 
@@ -74,10 +74,8 @@ def bench_table(name, table, folder=HERE):
     """The fields of one bench, with the nets its holds and clamps sit on and its parts written out, from the
     parts in folder."""
     local = dict(table, gate="xdut.gate", pg="xdut.pg", settle_source="", bend_scale="1")
-    local["newton_limits"] = "itl1=1000 itl2=500 itl6=200"
     if name == "tempco.sp":
         local["bend_scale"] = f"{(float(table['tempco_step']) / 0.25) ** 2:g}"
-        local["newton_limits"] = table["tempco_limits"]
     if name in LOOPS:
         loop, far, what, where = LOOPS[name]
         local.update({far: far}, loop=loop, far=far, loop_name=what, loop_break=where,
