@@ -39,20 +39,17 @@ class Kind:
     figures: dict
     absolute: float
     relative: float = 0.0
-    resolution: bool = False
     reason: str = ""
 
     def bound(self, full, short):
         """The largest difference allowed between two readings. A relative bound is taken of the full form's
-        value, and a printed resolution is the coarser of the two texts'."""
-        floor = max(resolution(full.text), resolution(short.text)) if self.resolution else 0.0
-        return max(self.absolute, self.relative * abs(full.value), floor)
+        value."""
+        return max(self.absolute, self.relative * abs(full.value))
 
     def rule(self):
         unit = " ".join(sorted(set(self.figures.values())))
         parts = [f"{self.relative * 100:g} %"] if self.relative else []
         parts += [f"{self.absolute:g} {unit}".strip()] if self.absolute else []
-        parts += ["the printed resolution"] if self.resolution else []
         return " or ".join(parts) + (", whichever is larger" if len(parts) > 1 else "")
 
 
@@ -87,10 +84,12 @@ KINDS = (
          reason="1 % of frequency is 0.09 dB of loop gain on the −20 dB/decade slope at the crossing"),
     Kind("settling", {"settle_us": "us"}, 1.0, 0.02,
          reason="1 us is one load edge or the whole fast ramp; 2 % takes over above 50 us"),
-    Kind("ripple", {"tail_mv": "mV"}, 0.0, 0.1, True,
-         reason="tails of 1e-6 to 3e-5 mV, over 30,000 times inside the row's 1 mV, where only their size matters"),
-    Kind("residue", {"residual_ua": "uA"}, 0.0, 0.1, True,
-         reason="leakage of 4e-9 to 8e-5 uA, 250 times or more inside the row's 0.02 uA"),
+    # a settled tail is the transient's noise, which its reltol of 1e-4 leaves at tens of uV, so below 1 uV
+    # only its size is compared
+    Kind("ripple", {"tail_mv": "mV"}, 1e-3, 0.1,
+         reason="the resolution of the load-step transient, a thousandth of the row's 1 mV"),
+    Kind("residue", {"residual_ua": "uA"}, 1e-6, 0.1,
+         reason="the transient's abstol of 1 pA; leakage of 4e-8 to 8e-5 uA lies 250 times or more inside the row's 0.02 uA"),
     Kind("mirror currents", {f"i_{name}_ua": "uA" for name in MIRROR}, 5e-4,
          reason="0.08 % of the gate unit's 0.6253 uA, which keeps each ratio inside its bound"),
     Kind("mirror ratios", {f"ratio_{name}": "" for name in MIRROR[1:]}, 1e-3,
@@ -107,15 +106,6 @@ def kind_of(name):
         if name in kind.figures:
             return kind
     raise FormsError(f"{name} is a figure of no known kind, so it has no bound")
-
-
-def resolution(text):
-    """One unit in the last digit of a printed number."""
-    found = NUMBER.fullmatch(text)
-    if not found:
-        raise FormsError(f"{text!r} is not a number")
-    decimals = found[1] if found[1] is not None else found[2] or ""
-    return 10.0 ** (int(found[3] or 0) - len(decimals))
 
 
 # configuration
