@@ -110,10 +110,11 @@ def test_every_field_of_both_forms_has_a_value(form):
 
 
 def test_the_temperature_sweep_lands_on_both_ends(monkeypatch):
-    table = render.fields("sf", "short")
-    start, step = float(table["tempco_start"]), float(table["tempco_step"])
-    assert (-40 - start) / step == int(table["tempco_points"])
-    assert float(table["tempco_slope"]) * (-40 - start) == pytest.approx(2.1)
+    for form in render.FORMS:
+        table = render.fields("sf", form)
+        start, step = float(table["tempco_start"]), float(table["tempco_step"])
+        assert (-40 - start) / step == int(table["tempco_points"])
+        assert float(table["tempco_slope"]) * (-40 - start) == pytest.approx(2.1)
     # 2 C steps from -120 C land on -40 C but miss 125 C, and 3 C steps from -120 C miss -40 C
     for start, step in (("-120", "2"), ("-120", "3")):
         monkeypatch.setitem(render.FORMS, "short", dict(render.FORMS["short"], tempco_start=start, tempco_step=step))

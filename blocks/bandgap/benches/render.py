@@ -26,11 +26,12 @@ STARTS = {"startup_fast.sp": ("1 us", "1u", "1e-6", "120u", "fast", 0),
           "startup_slow.sp": ("10 ms", "10m", "10e-3", "10.2m", "slow", 0),
           "startup_slow_loaded.sp": ("10 ms", "10m", "10e-3", "10.2m", "slow", 1)}
 # the full form is the characterisation bench; the short form, which CI runs, keeps every row, corner and
-# sample with fewer points and larger steps
+# sample with fewer points and larger steps; tempco keeps the full form's sweep in both (block description,
+# Forms of the benches)
 FORMS = {
     "full": {"tempco_start": "-60", "tempco_step": "0.25", "fast_step": "40n", "slow_step": "5u",
              "loadstep_step": "50n"},
-    "short": {"tempco_start": "-120", "tempco_step": "1",
+    "short": {"tempco_start": "-60", "tempco_step": "0.25",
               "fast_step": "200n", "slow_step": "25u", "loadstep_step": "200n"},
 }
 
