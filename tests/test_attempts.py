@@ -193,3 +193,122 @@ def test_a_sweep_off_one_branch_in_every_way_keeps_the_benchs_own_lines():
     # ways 1, 3 and 4 cannot help a sweep that only ever left its branch
     assert (way, len(decks)) == (2, 2) and "left its working state" in log
     assert attempts.report("line", way, log)[-1] == f"way = {way}"
+
+
+# the self-heating nodesets of the netlist that runs
+
+EXTRACTED = """.subckt pair A VSS
+X0 A A VSS VSS npn13g2 nx=1
+X1 A A VSS VSS npn13g2 nx=1
+.ends pair
+"""
+SCHEMATIC = """.subckt pair A VSS
+XQ1_1 A A VSS VSS npn13G2 le=900e-9 we=70.0n m=1
+XQ1_2 A A VSS VSS npn13G2 le=900e-9 we=70.0n m=1
+.ends pair
+"""
+TOP = """.subckt bandgap_sf VDD VSS VREF
+xa a VSS pair
+XQQD diode diode VSS VSS npn13G2 le=900e-9 we=70.0n m=1
+.ends bandgap_sf
+"""
+# signoff's netlist: the extracted cell first, then the schematic's
+CELLS = EXTRACTED + SCHEMATIC + TOP
+# both name forms of each npn, as the full form of render.py lists them
+THERMAL = """* written by render.py from bandgap_sf.spice, full form
+.nodeset v(xdut.xa.xq1_1.t)=0
+.nodeset v(xdut.xa.xq1_2.t)=0
+.nodeset v(xdut.xa.x0.t)=0
+.nodeset v(xdut.xa.x1.t)=0
+.nodeset v(xdut.xqqd.t)=0
+"""
+
+
+def thermal_run(folder, cells=CELLS, thermal=THERMAL):
+    (folder / "cells.spice").write_text(cells)
+    (folder / "thermal.inc").write_text(thermal)
+    return attempts.thermal_copy(folder / "thermal.inc", folder / "cells.spice", "bandgap_sf", folder / "run")
+
+
+def test_only_the_nodesets_on_nodes_of_the_netlist_are_kept(tmp_path):
+    copy = thermal_run(tmp_path)
+    assert copy == tmp_path / "run/thermal.inc"
+    nodesets = [line for line in copy.read_text().splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(xdut.xa.x0.t)=0", ".nodeset v(xdut.xa.x1.t)=0", ".nodeset v(xdut.xqqd.t)=0"]
+    assert copy.read_text().startswith("* 3 of the 5 nodesets of ")
+    assert "xq1_1" in (tmp_path / "thermal.inc").read_text(), "the rendered include is left as it was"
+
+
+def test_the_schematic_cell_first_keeps_the_schematic_names(tmp_path):
+    copy = thermal_run(tmp_path, SCHEMATIC + EXTRACTED + TOP)
+    nodesets = [line for line in copy.read_text().splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(xdut.xa.xq1_1.t)=0", ".nodeset v(xdut.xa.xq1_2.t)=0",
+                        ".nodeset v(xdut.xqqd.t)=0"]
+
+
+def test_an_include_without_nodesets_is_used_as_it_is(tmp_path):
+    # the short form; the netlist is not read
+    (tmp_path / "thermal.inc").write_text("* the short form leaves the self-heating nodes unset\n")
+    copy = attempts.thermal_copy(tmp_path / "thermal.inc", tmp_path / "absent.spice", "bandgap_sf", tmp_path / "run")
+    assert copy == tmp_path / "thermal.inc" and not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("cells, words", [
+    (CELLS.replace("bandgap_sf", "bandgap_ldo"), "no subcircuit bandgap_sf"),
+    (CELLS.replace("npn13g2", "rppd").replace("npn13G2", "rppd"), "no npn13G2")])
+def test_a_netlist_without_the_top_or_an_npn_fails(tmp_path, cells, words):
+    with pytest.raises(attempts.BenchError, match=words):
+        thermal_run(tmp_path, cells)
+
+
+def test_an_include_with_no_node_of_the_netlist_fails(tmp_path):
+    # written for another netlist: every npn here has another name
+    with pytest.raises(attempts.BenchError, match="no nodeset of"):
+        thermal_run(tmp_path, CELLS.replace("xa a VSS pair", "xb a VSS pair").replace("XQQD ", "XQQE "))
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    (tmp_path / "thermal.inc").write_text(THERMAL)
+    with pytest.raises(attempts.BenchError, match="no netlist"):
+        attempts.thermal_copy(tmp_path / "thermal.inc", tmp_path / "absent.spice", "bandgap_sf", tmp_path / "run")
+
+
+@pytest.mark.parametrize("line", [".nodeset v(xdut.xa.x0.t)=0 v(xdut.xa.x1.t)=0", ".nodeset v(xdut.xa.x0.t)=zero",
+                                  ".nodeset i(vdd)=0", ".ic v(xdut.xa.x0.t)=0", "nodeset v(xdut.xa.x0.t)=0"])
+def test_a_line_that_is_not_one_nodeset_fails(tmp_path, line):
+    with pytest.raises(attempts.BenchError):
+        thermal_run(tmp_path, thermal=THERMAL + line + "\n")
+
+
+def bench_folder(tmp_path, cells=CELLS):
+    bench = tmp_path / "benches/sf/full/dc.sp"
+    bench.parent.mkdir(parents=True)
+    bench.write_text("dc title\n.include thermal.inc\n.control\nop\n.endc\n.end\n")
+    (bench.parent / "thermal.inc").write_text(THERMAL)
+    (tmp_path / "cells.spice").write_text(cells)
+    return bench, {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                   "SIGNOFF_DIR": str(tmp_path / "run")}
+
+
+def test_the_run_includes_the_copy_of_its_own_nodesets(tmp_path, monkeypatch):
+    bench, environment = bench_folder(tmp_path)
+    decks = []
+
+    def attempt(text, folder):
+        decks.append(text)
+        return 0, recorded("ended_dc.out")
+    monkeypatch.setattr(sys, "argv", ["attempts.py", str(bench)])
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(attempts, "attempt", attempt)
+    attempts.main()
+    assert f".include {tmp_path / 'run/thermal.inc'}" in decks[0].splitlines()
+    assert "xq1_1" not in (tmp_path / "run/thermal.inc").read_text()
+
+
+@pytest.mark.parametrize("cells", [CELLS.replace("bandgap_sf", "bandgap_ldo"),
+                                   CELLS.replace("npn13g2", "rppd").replace("npn13G2", "rppd")])
+def test_the_command_fails_before_any_run_on_a_netlist_it_cannot_walk(tmp_path, cells):
+    bench, environment = bench_folder(tmp_path, cells)
+    done = command(str(bench), **environment)
+    assert done.returncode != 0 and "attempts: dc: " in done.stderr and not (tmp_path / "run/way0").exists()

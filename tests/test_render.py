@@ -130,3 +130,17 @@ def test_an_unknown_form_is_refused():
 def test_the_short_form_sets_no_self_heating_nodesets_and_the_full_form_does():
     assert ".nodeset" not in render.thermal_file("short", NETLIST, "top")
     assert render.thermal_file("full", NETLIST, "top", drawn=()).count(".nodeset") == 2
+
+
+def test_the_first_definition_of_a_subcircuit_is_walked():
+    # signoff's netlist holds the extracted cell first and the schematic's later, and ngspice keeps the first
+    extracted = ".subckt pair VDD A VSS\nX0 A A VSS VSS npn13g2 nx=1\nX1 A VSS VSS rppd w=0.5u l=2.8u\n.ends\n"
+    assert sorted(render.thermal_nodes(extracted + NETLIST, "top")) == ["xdut.xa.x0.t", "xdut.xqq3_1.t"]
+    assert sorted(render.thermal_nodes(NETLIST + extracted, "top")) == ["xdut.xa.xq1_1.t", "xdut.xqq3_1.t"]
+    assert sorted(render.thermal_nodes(extracted.upper() + NETLIST, "top")) == ["xdut.xa.x0.t", "xdut.xqq3_1.t"]
+
+
+def test_an_instance_continued_on_the_next_line_is_walked():
+    continued = NETLIST.replace("xa VDD a VSS pair", "xa VDD a\n+ VSS pair").replace(
+        "XQ1_1 A A VSS VSS npn13G2", "XQ1_1 A A VSS\n+ VSS npn13G2")
+    assert sorted(render.thermal_nodes(continued, "top")) == ["xdut.xa.xq1_1.t", "xdut.xqq3_1.t"]

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import render
+
 # tried in turn while ngspice stops a run without a solution, or a sweep ends off one branch with no figure;
 # each way starts again from the deck as rendered, and a way that cannot help the run is passed over
 WAYS = ("as written", "transients at reltol 1e-4 with a fifth of their step", "1 pS from every node to ground",
@@ -21,6 +23,7 @@ LEFT = re.compile(r"^branch: .* left one branch", re.M)
 FIGURE = re.compile(r"^(\w+)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ECHO = re.compile(r"^(branch|settle|dc|line|tempco|load|psrr|noise|loop|coreloop|loadstep|startup|zout|tone): ")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NODESET = re.compile(r"^\.nodeset\s+v\(([^()\s]+)\)\s*=\s*(\S+)$", re.I)
 TRAN = re.compile(r"(?m)^(\s*)tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$")
 RELTOL = re.compile(r"(?i)\breltol=(\S+)")
 
@@ -102,6 +105,42 @@ def deck(bench, header, netlist, thermal):
     return "\n".join([title, f".include {netlist}", body.rstrip(), f".include {header}", ".end", ""])
 
 
+def thermal_copy(thermal, netlist, top, folder):
+    """The include of the self-heating nodesets for a run of this netlist: thermal.inc itself where it sets none,
+    or else a copy in folder with only the nodesets whose node the netlist holds under the top cell, walked with
+    the first definition of each subcircuit, as ngspice takes it."""
+    lines = Path(thermal).read_text().splitlines()
+    if not any(line.lstrip().lower().startswith(".nodeset") for line in lines):
+        return Path(thermal)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"no netlist {netlist}")
+    try:
+        present = set(render.thermal_nodes(netlist.read_text(), top))
+    except ValueError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+    kept, nodesets = [], 0
+    for line in lines:
+        if not line.strip() or line.lstrip().startswith("*"):
+            kept.append(line)
+            continue
+        found = NODESET.match(line.strip())
+        if not found:
+            raise BenchError(f"{thermal}: {line.strip()!r} is not one nodeset of a node voltage")
+        number(found[2])
+        nodesets += 1
+        if found[1].lower() in present:
+            kept.append(line)
+    count = len(kept) - (len(lines) - nodesets)
+    if not count:
+        raise BenchError(f"no nodeset of {thermal} names a node of {netlist}")
+    copy = Path(folder) / "thermal.inc"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text("\n".join([f"* {count} of the {nodesets} nodesets of {thermal}, on the nodes of {netlist}",
+                               *kept, ""]))
+    return copy
+
+
 def ngspice(text, folder):
     """Run one deck in its own folder on one thread and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -156,9 +195,12 @@ def main():
     for path in (bench, thermal):
         if not path.is_file():
             sys.exit(f"attempts: {path} is not built: run make benches first")
-    text = deck(bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], thermal)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    # the bench sits in build/benches/VARIANT/FORM
     try:
-        way, log = attempt(text, Path(os.environ["SIGNOFF_DIR"]))
+        thermal = thermal_copy(thermal, os.environ["SIGNOFF_NETLIST"], f"bandgap_{bench.parents[1].name}", folder)
+        text = deck(bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], thermal)
+        way, log = attempt(text, folder)
     except BenchError as error:
         sys.exit(f"attempts: {bench.stem}: {error}")
     print("\n".join(report(bench.stem, way, log)))

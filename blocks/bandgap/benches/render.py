@@ -8,6 +8,7 @@ ROOT = HERE.parents[2]
 VALUES = HERE.parent / "analysis/values.toml"
 TOKEN = re.compile(r"@(\w+)@")
 PARTS = ("release", "nodeset", "settle_netlist", "held_netlist", "branch", "settle", "held_control")
+STARTUP_PARTS = ("continuation", "ramp_end")
 # nodes held after the continuation, vref first; the loop benches hold the far side of their breaks,
 # which is a net of the bench
 HELD = ("vref", "@gate@", "xdut.q3", "@pg@", "xdut.e1", "xdut.e2", "xdut.x", "xdut.vb", "xdut.a", "xdut.tap",
@@ -91,7 +92,7 @@ def bench_table(name, table, folder=HERE):
         local["settle_source"] = "  let value = v(vs)[branch_end]\n  alterparam vpin = $&value"
     local.update(holds(local["gate"], local["pg"]))
     # a part that the folder lacks is left out, so a bench that asks for it fails to render
-    for part in PARTS:
+    for part in PARTS + (STARTUP_PARTS if name in STARTS else ()):
         source = Path(folder) / f"{part}.part"
         if source.is_file():
             local[part] = render(source.read_text(), local)
@@ -110,13 +111,18 @@ def thermal_nodes(netlist, top, drawn=()):
     """The self-heating node of every npn under the top cell, as ngspice names it below the instance xdut.
     Under a cell in drawn, which signoff takes from its extracted layout with the devices renumbered X0,
     X1, ..., the renumbered names are listed too, one for each device of a cell that holds an npn; in each run the names
-    of the other form are not there, and ngspice ignores their nodesets with a warning."""
+    of the other form are not there, and ngspice ignores their nodesets with a warning. As in ngspice, the first
+    definition of a subcircuit is the one walked."""
     cells, devices, npn = {}, {}, {}
-    for block in re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", netlist, re.M | re.S | re.I):
+    joined = re.sub(r"\n\+", " ", netlist)
+    for block in re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", joined, re.M | re.S | re.I):
+        name = block[0].lower()
+        if name in cells:
+            continue
         lines = block[1].splitlines()
-        cells[block[0].lower()] = [line for line in lines if line[:1].upper() in ("X", "Q")]
-        devices[block[0].lower()] = sum(1 for line in lines if line.strip() and line[:1] not in "*.+")
-        npn[block[0].lower()] = any(re.search(r"\snpn13g2(\s|$)", line, re.I) for line in lines)
+        cells[name] = [line for line in lines if line[:1].upper() in ("X", "Q")]
+        devices[name] = sum(1 for line in lines if line.strip() and line[:1] not in "*.+")
+        npn[name] = any(re.search(r"\snpn13g2(\s|$)", line, re.I) for line in lines)
     if top.lower() not in cells:
         raise ValueError(f"no subcircuit {top} in the netlist")
     drawn = {cell.lower() for cell in drawn}

@@ -40,16 +40,14 @@ let branch_start = branch_end - 4
 let gate_checked = 1
 @branch@
 @settle@
-let last = branch_end
-if $reading = 0
-  set working = 0
-end
-let value = v(vref)[last]
-set target = $&value
-if v(xdut.q3)[last] < 0.3 or value < 0.4 or value > 0.8
-  set working = 0
-end
+@continuation@
 if loaded = 1
+  * the load resistor is sized from the unloaded target, so a bench whose unloaded continuation left the
+  * working range prints no figure
+  if $inside = 0
+    set working = 0
+    echo "startup: the unloaded continuation gives no value to size the load from"
+  end
   let value = $target / 1e-3
   alterparam rload = $&value
   reset
@@ -59,15 +57,7 @@ if loaded = 1
   let gate_checked = 1
 @branch@
 @settle@
-  let last = branch_end
-  if $reading = 0
-    set working = 0
-  end
-  let value = v(vref)[last]
-  set target = $&value
-  if v(xdut.q3)[last] < 0.3 or value < 0.4 or value > 0.8
-    set working = 0
-  end
+@continuation@
 end
 
 * the ramp from zero with the clamps off, and a fixed step bounds the count; the dc runs' tolerances
@@ -78,23 +68,6 @@ alterparam vpin = 0
 reset
 option reltol=1e-3 abstol=1e-12 vntol=1e-6
 tran @step@ @stop@ 0 @step@
-
-* the last time outside 1 % of the dc value, after the ramp; a run that ends outside prints nothing
-let target = $target
-let final = v(vref)[length(time) - 1]
-let away = abs(v(vref) - target) gt (0.01 * target)
-let late = vecmax(away * time) - @ramp_s@
-if late < 0
-  let late = 0
-end
-if $working = 1 and abs(final - target) le 0.01 * target
-  let settle_us = late * 1e6
-  let n = length(time) - 1
-  let injected = abs(i(vcopyq3)[n]) + abs(i(vcopytail)[n]) + abs(i(vcopyhold)[n]) + abs(i(vcopycomp)[n])
-  let residual_ua = injected * 1e6
-  print settle_us residual_ua
-else
-  echo "startup: the run ended outside 1 % of the working state's dc value"
-end
+@ramp_end@
 .endc
 .end

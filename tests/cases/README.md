@@ -17,6 +17,11 @@ them without a circuit, because any later change to the netlist draws every mism
 | `spread_values.toml` | written by hand in the form of the `[spread]` section of the analysis's values file, with illustrative numbers | `test_draws.py` |
 | `mm_ok_netlist.spice` | written by hand, a shortened copy of the cells that `signoff sim` renders for the `dc` bench, with one or two instances of each kind and one continuation line | `test_draws.py` |
 | `parasitics_star.spice` | written by hand in the form of signoff's Magic extraction, two rppd units in series with one floating node and three capacitors between nets, whose grounded values the test works out by hand | `test_parasitics.py` |
+| `startup_sweep_inside.txt` | written by hand in the form of `sweep_working.txt`: the last 100 mV of a smooth supply continuation to 3.3 V that ends in the working state at 0.6010 V | `test_startup_target.py` |
+| `startup_sweep_high.txt` | written by hand, the same continuation ending smoothly at 0.8345 V, outside the working range, where the continuation of one mismatch sample of the slow ramp bench at ss_cold ended | `test_startup_target.py` |
+| `startup_ramp_settled.txt` | written by hand, a 10 ms supply ramp run to 10.2 ms in which Vref settles at 0.6012 V, as that sample's ramp did, with q3 and the four startup copies' currents | `test_startup_target.py` |
+| `startup_ramp_high.txt` | written by hand, the same ramp ending steady at 0.8345 V | `test_startup_target.py` |
+| `startup_ramp_drifting.txt` | written by hand, the same ramp still rising by 2.4 mV over its last tenth | `test_startup_target.py` |
 
 The two sweeps and the four stopped runs were recorded with the benches as they were at 908dcb9,
 `ended_dc.out` with the repaired `dc` bench, and `branch_left_line.out` in the `signoff run` of the spread
