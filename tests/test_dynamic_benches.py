@@ -39,9 +39,9 @@ def stand_in(body, name="bandgap_sf", ports="VDD VSS VREF", skip=()):
     return "\n".join([HELD_CELLS, f".subckt {name} {ports}", held_nodes(skip), body, f".ends {name}"])
 
 
-def run_bench(bench, core, folder, temp=27, vdd=2.5, params=None):
+def run_bench(bench, core, folder, temp=27, vdd=2.5, params=None, form="short"):
     try:
-        body = standalone.bench_text(bench, "sf", thermal="")
+        body = standalone.bench_text(bench, "sf", thermal="", form=form)
     except FileNotFoundError as missing:
         pytest.fail(str(missing))
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]
@@ -156,13 +156,15 @@ def test_loadstep_prints_nothing_for_a_collapsed_reference(tmp_path):
     assert "outside 1 %" in output
 
 
-def test_loadstep_of_known_recoveries(tmp_path):
+# the settling time is read on the transient's points, so each form resolves it to its largest step
+@pytest.mark.parametrize("form, resolution", [("full", 0.06), ("short", 0.2)])
+def test_loadstep_of_known_recoveries(tmp_path, form, resolution):
     # 10 mV down after the first edge with 2 us, 20 mV up after the second with 4 us, and a 0.6 mV
     # peak-to-peak 100 kHz ripple over the last 25 us of the second step
     vref = ("0.59 - 0.01 * (time > 100u) * exp(-(time - 100u) / 2u) + 0.02 * (time > 210u) * exp(-(time - 210u) / 4u)"
             " + 0.3m * (time > 295u) * sin(2 * pi * 1e5 * (time - 295u))")
-    found = spice.figures(run_bench("loadstep", follower_core(vref), tmp_path), ("settle_us", "tail_mv"))
-    assert found["settle_us"] == pytest.approx(4 * math.log(0.02 / 0.0059), abs=0.06)
+    found = spice.figures(run_bench("loadstep", follower_core(vref), tmp_path, form=form), ("settle_us", "tail_mv"))
+    assert found["settle_us"] == pytest.approx(4 * math.log(0.02 / 0.0059), abs=resolution)
     assert found["tail_mv"] == pytest.approx(0.6, rel=0.01)
 
 

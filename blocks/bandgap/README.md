@@ -360,6 +360,62 @@ will soon be an ordinary sample (design review N1). The live cases run outside C
 `python3 benches/live.py`, which renders the benches as they were at 908dcb9, checks first that
 each of them still misbehaves at its case, and fails loudly where one no longer does.
 
+## Forms of the benches
+
+Every bench is rendered in two forms from one source (`benches/render.py`, table `FORMS`). The full
+form is the characterisation bench, which `make characterise` runs at every corner outside CI
+(`signoff run signoff/bandgap.toml -D form=full --only spec --out build/characterise`), and whose
+table is committed as `characterisation.md` with its figures in `characterisation.csv`. The short
+form runs in CI (`form = "short"` in the `[vars]` of `signoff/bandgap.toml`). It keeps every row,
+every corner, every `at` combination and the 40 samples of the spread row.
+
+| Bench | Full form | Short form |
+|---|---|---|
+| every bench that includes `thermal.inc` | a `.nodeset` of 0 V on the self-heating node of every npn13G2 | no nodesets on those nodes |
+| `startup_fast`, `startup_fast_loaded` | transient at a largest step of 40 ns | 200 ns |
+| `startup_slow`, `startup_slow_loaded` | 5 us | 25 us |
+| `loadstep` | 50 ns | 200 ns |
+| `tempco` | 0.25 °C steps from −60 °C, read from −40 °C | the same |
+
+Most of the time of a bench went into its operating points, not into its sweep. ngspice applies
+each `.nodeset` in every Newton step of an operating point by clearing that node's row against every
+node of the circuit, and with the extracted cells the 256 self-heating nodesets cost about 20 s in
+each operating point. A `dc` run at tt took 24.8 s with them and 5.3 s without, with the same
+Vref to 6 nV, and a run that stopped at 1.52 V took 22 s and 2.5 s (runs of the rendered deck on one
+core). The sweep's own 845 Newton steps took under a second in both. The nodesets were added so
+that no npn self-heating node runs away in the first Newton step. Without them, a run that stops is
+tried again in the ways of `attempts.py` as before, and way 2 puts 1 pS on every node, the thermal
+nodes among them. The short form keeps the clamps of `release.part`.
+
+The transients fix their largest step so that their point count is bounded, and the short form
+takes four or five times fewer points. Settling times are read to the step, so 200 ns still
+resolves the 1 us bound of the forms' comparison.
+
+`tempco` keeps the full form's sweep in both forms. Each point of a temperature sweep cost about
+ten times a point of a supply sweep (12 Newton steps of 13 ms against about 7 of 3.5 ms, because
+every device is evaluated again at each temperature), and a coarser step took more Newton steps at
+each point or stopped the run. These sweeps were tried on the rendered deck with the four drawn
+cells extracted, on a machine shared with other runs, so their seconds compare only roughly with
+the full form's 167 to 243 s at the five corners of the characterisation run.
+
+| Sweep tried | Outcome |
+|---|---|
+| 1, 2.5 and 5 °C steps with the full form's ramp (supply steps of 105 to 525 mV) | every way stopped at tt |
+| 1 °C from −120 °C, so that the ramp keeps its 26 mV steps | tt in 88 s and the same figures to 0.01 ppm/°C, ff_hot and sf_hot in way 0; fs_cold met a NaN in the npn's temperature limiting at −117 °C and ended in way 2 after 238 s |
+| the same with itl1 alone | tt, ss_cold and fs_cold ended in way 2 (tt 321 s, 0.8 ppm/°C below way 0) |
+| 2.5 °C from −140 °C (52 mV supply steps), itl1 alone | ss_cold in way 2 after 215 s, 1.3 ppm/°C from the full form |
+| 0.5 °C from −80 °C | ss_cold in way 0 in 89 s, tt in way 2 after 546 s |
+| 1 °C down from 205 °C, the supply ramped above 125 °C | ss_cold (89 s) and sf_hot (155 s) in way 0 with the full form's figures, tt, ff_hot and fs_cold still in way 0 after 390 s |
+| 12 temperatures 15 °C apart, each started from 1.5 V as `dc` starts, itl1 to itl6 at their defaults | tt in 81 s at 0.3 ppm/°C from the full form; ss_cold had printed nothing after 149 s, when the trial was ended |
+| the supply swept at −40 °C, then a temperature sweep started from that state through held nodes | the first point of the temperature sweep found no operating point |
+
+The forms are compared outside CI by `python3 benches/forms.py`, which runs both forms at tt and
+at each row's worst corner of the characterisation file through `signoff sim` and holds every
+figure to a bound for its kind (`forms.py --bounds`). It compares two runs only where both ended in
+the same way of `attempts.py`, because way 2 alone moves Vref by 0.10 mV at tt.
+
+FORMS_TABLE
+
 ## Mirror ratios
 
 The `mirror` bench (`benches/mirror.sp`) simulates `bg_pmirror` alone at its working point in
