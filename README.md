@@ -27,20 +27,33 @@ machine's tools.
 | `make` | runs the hand analysis, builds every netlist (xschem) and layout (`klayout -zz`) from source, then runs `signoff run signoff/bandgap.toml` and `signoff run signoff/sg13prims.toml` |
 | `make analysis` | runs the hand analysis of the bandgap core with ngspice and fails when the committed `values.toml` differs from what it writes |
 | `make values` | runs the hand analysis and rewrites `blocks/bandgap/analysis/values.toml` |
-| `make test` | builds the netlists, layouts and bench decks that the tests read, then runs the unit tests with pytest |
+| `make test` | builds the netlists, layouts and bench decks that the tests read, then runs the unit tests with pytest on every core (pytest-xdist) |
 | `make schematics` | types out the generated schematics and symbols again, from the unit patterns of the drawn cells and from `values.toml` |
 | `make example` | draws the library's worked examples `npn_ratio4`, `pmos_pair` and `nmos_mirror` and writes their LVS netlists into `build/example` |
 | `make signoff-lib` | draws the examples and runs `signoff run signoff/sg13prims.toml` on them |
 | `make check` | runs the layout check on every drawn cell against the intent file beside its generator (`blocks/bandgap/layout/*_intent.toml`) and on the examples (`examples/*_intent.toml`) |
 | `make pex` | writes the netlist that the benches simulate for `bg_res` into `build/pex`: signoff's Magic extraction (`signoff extract`), decoupled by `sg13prims/parasitics.py` |
-| `make benches` | fills the bench decks of `blocks/bandgap/benches` for each variant into `build/benches/` |
+| `make benches` | fills the bench decks of `blocks/bandgap/benches` for each variant into `build/benches/VARIANT/short` (the form that CI runs) and `build/benches/VARIANT/full` |
+| `make characterise` | runs every bench in its full form at every corner (`signoff run signoff/bandgap.toml -D form=full --only spec`, outside CI) and writes the table to `blocks/bandgap/characterisation.md` and `.csv` |
+| `python3 blocks/bandgap/benches/forms.py` | runs both forms of every bench at tt and at each row's worst corner of the characterisation file through `signoff sim` and fails where a figure of the short form leaves its bound against the full form's (outside CI) |
 | `python3 blocks/bandgap/benches/crossings.py` | runs every bench of `bandgap_sf` at the corner crossings through `signoff sim` on the schematic, the `dc` bench with 40 mismatch samples, and prints the crossing tables (outside CI, about an hour on 8 cores) |
 | `python3 blocks/bandgap/benches/live.py` | runs the cases that the repair of the benches answers, with the benches as they were at 908dcb9 and as they are now, and fails where an old case no longer misbehaves or a repaired one gives no figure (outside CI) |
 
 `bash .ci/run` does the same as CI: it installs the apt packages it uses, runs `make test`,
-`make analysis`, `make` and `make check`, prints `signoff/pending` and the minutes of each part against the budget, and fails when
+`make analysis`, `make` and `make check`, prints `signoff/pending`, and fails when
 the tests or the layout check fail, `signoff run signoff/bandgap.toml` ends in FAIL or ERROR, or `signoff run
-signoff/sg13prims.toml` ends in anything but PASS. It passes with an empty HOME.
+signoff/sg13prims.toml` ends in anything but PASS. It passes with an empty HOME. It also prints the
+minutes of each part against its budget for a machine of two cores, and the ngspice minutes of each
+bench.
+
+| Part | Budget on two cores (min) |
+|---|---|
+| setup, tests and hand analysis | 8 |
+| DRC, LVS and extraction | 3 |
+| benches and Monte Carlo, in their short form | 10 |
+| faults | 5 |
+| library examples and layout check | 2 |
+| whole run | 28 |
 
 ## Sign-off
 

@@ -193,7 +193,8 @@ The benches in `benches/` are ngspice decks with `@name@` fields, which `render.
 variant from the values file (`make benches` writes them to `build/benches/VARIANT/`). They
 instantiate `bandgap_VARIANT` and take the corner's models, temperature and supply from
 `signoff`. One rppd unit of the core's size, placed in the bench, gives the unit resistance at
-the corner, from which `dc` prints I_PTAT, I_CTAT and the zero-load bias.
+the corner, from which `dc` prints I_PTAT, I_CTAT and the zero-load bias. The table gives the
+full form; the short form that CI runs differs as listed under Forms of the benches.
 
 | Bench | Sweep | Figures |
 |---|---|---|
@@ -249,8 +250,10 @@ read every loop node at the wanted point. The parameters of sixteen holds (1 moh
 source at the value read) take those values, `reset` rebuilds the circuit, and `op` then starts
 with every self-heating node at zero (`thermal.inc`, which `render.py` writes from the netlist).
 A bench that names the drawn `bg_npn8` in its `cell` list takes it from its extracted layout, whose
-devices signoff renumbers X0 to X237, so `thermal.inc` lists those names as well, and in each run
-ngspice ignores the names of the other form with a warning. The extracted `bg_res` holds no npn and
+devices signoff renumbers X0 to X237, so `thermal.inc` lists those names as well. `attempts.py`
+includes a copy that keeps only the nodesets on nodes of the netlist that signoff gives the run,
+walked from `bandgap_VARIANT` with the first definition of each cell, as ngspice takes it, and it
+fails the run where a nodeset names no node of that netlist at all. The extracted `bg_res` holds no npn and
 adds no names. Every bench names both drawn cells (see Extracted cells in the benches). Before the nodesets, the `coreloop` bench at ff_hot found no working state
 in the full run, where 81 self-heating nodes started unset, while the same bench on the schematic
 (`signoff sim`) passed (design review T10). A
@@ -900,7 +903,15 @@ hot and with ss MOS and bcs resistors, and the load step fast and hot settled in
 
 - The startup benches take the expected Vref from a dc continuation of the working state at the
   same corner in the same deck, and print no figure when the run ends outside 1 % of it, so a
-  reference stuck at a wrong level fails. Settling that ends during the ramp reads 0 us.
+  reference stuck at a wrong level fails. Settling that ends during the ramp reads 0 us. Where a
+  continuation is read but ends outside the working range (q3 below 0.3 V or Vref outside 0.4 to
+  0.8 V), the target is the state at the end of the ramp, if that is a working state that moved by
+  less than 50 uV over the last tenth of the run, and the bench prints `target_from_ramp = 1`
+  (`continuation.part`, `ramp_end.part`). A slow ramp at ss_cold settled at 0.6012 V while its
+  continuation read 0.8345 V, so a working part printed no figure. The fallback cannot tell a
+  wrong state inside that range that holds still, and a loaded bench whose unloaded continuation
+  left the range prints no figure, because its load resistor is sized from that value.
+  `tests/test_startup_target.py` runs both parts on recorded vectors (`tests/cases/`).
   `tests/test_startup_benches.py` plays a recorded stuck reference
   (`tests/cases/startup_stuck.txt`), one that settles during the slow ramp
   (`tests/cases/startup_slow_early.txt`), ends 1.1 % and 0.9 % low, and a known exponential.
