@@ -28,6 +28,7 @@ and the first half of N5. The layout check of step 5 (b) added N4 and the second
 ring cut by different widths on each layer, covers D11, and closes the two probes of the first
 layout review, a ``bg_npn8`` with one edge dummy removed and one with a 1.5 um gap in its ring,
 both of which had passed DRC and LVS in ``signoff run``. The MOS primitive of step 6 added L2.
+The repair of CI's time added C1 and C2 of the review of the repairs before step 7.
 
 .. list-table::
    :header-rows: 1
@@ -328,3 +329,8 @@ both of which had passed DRC and LVS in ``signoff run``. The MOS primitive of st
      - medium
      - R1's units are read back from the built ``bg_res`` through its chain's nets (``read_units`` and ``read_chains``), and its signed centroid against the centre of every unit body is held to (0, +1/17) pitches typed into the test from the pattern. R1's centre unit trades places with the Rc unit above it so that this offset is not zero.
      - ``tests/test_bg_res.py``: the drawn cell meets the typed offset within 0.005 pitches, and the same reading fails with the bodies mirrored upside down and with the middle row one site off. For the ring, ``tests/test_check.py::test_ring_gap_is_read_on_the_diffusion_along_its_side`` cuts the ring of the built ``bg_npn8`` by 1.5 um in its diffusion, 2.1 um in Metal1 and 2.6 um in its contacts, and holds the check's widest diffusion gap to 1.5 um within 5 nm, with Metal1's 2.1 um reported apart, so a gap read on the wrong layer or across the side (0.6 um) fails.
+   * - C1 A short form that its own checks refuse
+     - ``tempco`` at 5 °C steps: the branch check allows a 50 uV bend between neighbouring points, and the bend of a smooth curve grows with the square of the step, so a working sweep printed no figure at every corner. ``dc`` and ``tempco`` read points by index at the full step, and way 2 of ``attempts.py`` moves Vref by 0.10 mV at tt, the whole bound of the forms' comparison.
+     - high
+     - The bend bound of the temperature sweep is rendered from each form's step (50 uV times the square of the step over 0.25 °C), the index of −40 °C follows from the form's start and step, and ``render.py`` refuses a step that does not land on −40 °C and 125 °C. No coarser temperature sweep was both cheaper and free of stops at every corner (block description, Forms of the benches), so the short form keeps the full form's sweep, and ``dc`` keeps its 10 mV step and its index. ``forms.py`` compares two runs only where both ended in the same way, and prints both ways where they differ.
+     - ``tests/test_branch.py::test_the_bound_of_the_temperature_sweep_follows_its_step`` (just past and just inside the bound of each form); ``tests/test_render.py::test_the_temperature_sweep_lands_on_both_ends``; ``tests/test_forms.py`` (ways that differ); the run of ``forms.py`` in the block description.
