@@ -140,8 +140,10 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	@touch $@
 
+# one pytest worker on each core; nproc answers with OMP_NUM_THREADS where that is set, and this file
+# sets it to 1 for ngspice
 test: venv netlists layouts pex benches example
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $$(env -u OMP_NUM_THREADS nproc) --dist worksteal
 
 clean:
 	rm -rf build

@@ -1,3 +1,5 @@
+import fcntl
+import json
 import os
 import shutil
 import subprocess
@@ -11,6 +13,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "blocks/bandgap/layout"), str(ROOT / "blocks/bandgap/analysis")]
 
 from sg13prims.kit import Kit  # noqa: E402
+
+
+def pytest_collection_modifyitems(items):
+    # xdist's work stealing hands each worker a block of the collection and lets idle workers take the tail
+    # of another's, so a test that runs for minutes goes first, where its worker starts on it at once
+    items.sort(key=lambda item: item.get_closest_marker("long") is None)
 
 
 @pytest.fixture(scope="session")
@@ -44,6 +52,47 @@ def run_klayout(script, **variables):
     if result.returncode != 0:
         pytest.fail(f"klayout failed: {result.stdout}{result.stderr}")
     return result
+
+
+def built_once(tmp_path_factory, name, build):
+    """Runs build in a folder of its own the first time that any worker of the run asks for name, and returns the
+    folder and what build returned, which must be JSON. Each xdist worker holds a session of its own, so the
+    folder and its lock sit in the run's temporary folder, the parent of every worker's own."""
+    root = tmp_path_factory.getbasetemp()
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        root = root.parent
+    shared = root / "shared"
+    shared.mkdir(exist_ok=True)
+    folder, record = shared / name, shared / f"{name}.json"
+    with open(shared / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not record.is_file():
+            shutil.rmtree(folder, ignore_errors=True)
+            folder.mkdir()
+            record.write_text(json.dumps(build(folder)))
+    return folder, json.loads(record.read_text())
+
+
+def drawn_once(tmp_path_factory, name, script, /, **variables):
+    """A KLayout script run once for the session with its output at NAME.gds in a folder of its own: that path
+    and what the script printed."""
+    def draw(folder):
+        return run_klayout(script, **variables, output=folder / f"{name}.gds").stdout
+    folder, printed = built_once(tmp_path_factory, name, draw)
+    return folder / f"{name}.gds", printed
+
+
+def drawn_mos(tmp_path_factory, name):
+    """One case of tests/draw_mos.py with its netlist beside it, and the report that the script printed."""
+    output, printed = drawn_once(tmp_path_factory, name, ROOT / "tests/draw_mos.py", name=name)
+    return output, json.loads(printed.strip().splitlines()[-1])
+
+
+@pytest.fixture(scope="session")
+def placed_pcells(tmp_path_factory):
+    def place(folder):
+        return run_klayout(ROOT / "tests/place_pcells.py").stdout
+    return built_once(tmp_path_factory, "place_pcells", place)[1]
 
 
 def texts(layout, cell, kit, metal):

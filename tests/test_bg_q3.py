@@ -4,7 +4,7 @@ import tomllib
 
 import klayout.db as kdb
 import pytest
-from conftest import ROOT, run_klayout, texts
+from conftest import ROOT, drawn_once, texts
 
 from bg_q3_pattern import COUNTS, NETS, PATTERN
 from sg13prims.bjt import compare_to_pattern, npn_netlist, read_emitters
@@ -12,8 +12,7 @@ from sg13prims.bjt import compare_to_pattern, npn_netlist, read_emitters
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    output = tmp_path_factory.mktemp("bg_q3") / "bg_q3.gds"
-    run_klayout(ROOT / "blocks/bandgap/layout/bg_q3.py", output=output)
+    output, _ = drawn_once(tmp_path_factory, "bg_q3", ROOT / "blocks/bandgap/layout/bg_q3.py")
     layout = kdb.Layout()
     layout.read(str(output))
     return layout, layout.top_cell()

@@ -2,7 +2,7 @@ import json
 
 import klayout.db as kdb
 import pytest
-from conftest import ROOT, run_klayout
+from conftest import ROOT, drawn_mos, drawn_once, run_klayout
 
 from sg13prims import check
 from sg13prims.check import CheckError, Group, Intent, check_cell, read_intent, read_sites, ring_loop
@@ -208,9 +208,7 @@ def test_pair_with_its_well_on_the_tail(kit, net, says):
 
 @pytest.fixture(scope="module")
 def nmos_pair(tmp_path_factory):
-    output = tmp_path_factory.mktemp("nmos_pair") / "nmos_pair.gds"
-    run_klayout(ROOT / "tests/draw_mos.py", name="nmos_pair", output=output)
-    return output
+    return drawn_mos(tmp_path_factory, "nmos_pair")[0]
 
 
 @pytest.mark.parametrize("dummy_net, faults_found", [("TAILN", 0), (None, 4), ("VSS", 4)])
@@ -254,11 +252,9 @@ def test_npn_dummy_needs_both_nets_on_the_ring_net(nets, dummy):
 
 @pytest.fixture(scope="module")
 def row_ends(tmp_path_factory):
-    output = tmp_path_factory.mktemp("row_ends") / "case.gds"
-    run_klayout(ROOT / "tests/draw_resistor_array.py", rows=ROW_ENDS["rows"], border="no",
-                counts=json.dumps(ROW_ENDS["counts"]), nets=json.dumps(ROW_ENDS["nets"]), device="rppd",
-                w=0.5, l=2.8, bound=0.4, output=output, labels="yes")
-    return output
+    return drawn_once(tmp_path_factory, "row_ends", ROOT / "tests/draw_resistor_array.py", rows=ROW_ENDS["rows"],
+                      border="no", counts=json.dumps(ROW_ENDS["counts"]), nets=json.dumps(ROW_ENDS["nets"]),
+                      device="rppd", w=0.5, l=2.8, bound=0.4, labels="yes")[0]
 
 
 def test_row_ends_group(kit, row_ends, tmp_path):

@@ -19,7 +19,7 @@ LOADS = (0.0, 10e-6, 50e-6, 250e-6, 1e-3)
 
 def figures(bench, folder, names, vdd, params=None):
     try:
-        deck = standalone.deck(bench, "sf", *TYPICAL, vdd, params=params)
+        deck = standalone.deck(bench, "sf", *TYPICAL, vdd, params=params, form="short")
     except FileNotFoundError as missing:
         pytest.fail(str(missing))
     return spice.figures(spice.run(deck, folder), names)
@@ -29,8 +29,10 @@ def test_load_regulation_against_the_integrated_output_resistance(tmp_path):
     def resistance(load):
         return figures("zout", tmp_path / f"zout_{load:g}", ("zout_ohm",), 2.5, {"iload": f"{load:g}"})["zout_ohm"]
     with ThreadPoolExecutor(2) as pool:
+        load_run = pool.submit(figures, "load", tmp_path / "load", ("load_mv_per_ma", "vref_noload_v", "vref_1ma_v"),
+                               2.5)
         ohms = list(pool.map(resistance, LOADS))
-    load = figures("load", tmp_path / "load", ("load_mv_per_ma", "vref_noload_v", "vref_1ma_v"), 2.5)
+        load = load_run.result()
 
     # sourcing current lowers vref by the integral of the output resistance over the load
     integral = sum((low + high) / 2 * (LOADS[index + 1] - LOADS[index])
@@ -41,9 +43,12 @@ def test_load_regulation_against_the_integrated_output_resistance(tmp_path):
     assert load["load_mv_per_ma"] == pytest.approx(integral * 1e3, rel=0.25)
 
 
+@pytest.mark.long
 def test_psrr_at_100_hz_against_a_tone(tmp_path):
-    small_signal = figures("psrr", tmp_path / "psrr", ("psrr_db",), 3.3)["psrr_db"]
-    tone = figures("tone", tmp_path / "tone", ("tone_psrr_db",), 3.3)["tone_psrr_db"]
+    with ThreadPoolExecutor(2) as pool:
+        tone_run = pool.submit(figures, "tone", tmp_path / "tone", ("tone_psrr_db",), 3.3)
+        small_signal = figures("psrr", tmp_path / "psrr", ("psrr_db",), 3.3)["psrr_db"]
+        tone = tone_run.result()["tone_psrr_db"]
     # a factor of 2 in the ripple is 6 dB
     assert tone == pytest.approx(small_signal, abs=2.0)
 

@@ -1,9 +1,8 @@
-import json
 import re
 
 import klayout.db as kdb
 import pytest
-from conftest import ROOT, run_klayout, texts
+from conftest import drawn_mos, texts
 
 from sg13prims.mos import mirror_nets, mos_array, mos_netlist, read_mos
 from sg13prims.pattern import Pattern, PatternError
@@ -12,18 +11,16 @@ from sg13prims.pcell import new_layout
 PAIR_NETS = {"P1": ("INP", "TAIL", "OUTN"), "P2": ("INN", "TAIL", "OUTP")}
 
 
-def drawn(folder, name):
-    output = folder / f"{name}.gds"
-    result = run_klayout(ROOT / "tests/draw_mos.py", name=name, output=output)
+def drawn(tmp_path_factory, name):
+    output, report = drawn_mos(tmp_path_factory, name)
     layout = kdb.Layout()
     layout.read(str(output))
-    return layout, layout.top_cell(), json.loads(result.stdout.strip().splitlines()[-1]), output
+    return layout, layout.top_cell(), report, output
 
 
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("mos")
-    return {name: drawn(folder, name) for name in ("nmos_pair", "pmos_mirror", "pmos_pair")}
+    return {name: drawn(tmp_path_factory, name) for name in ("nmos_pair", "pmos_mirror", "pmos_pair")}
 
 
 def device_of(unit, nets, dummy_net):

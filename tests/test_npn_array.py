@@ -3,7 +3,7 @@ import re
 
 import klayout.db as kdb
 import pytest
-from conftest import ROOT, run_klayout, texts
+from conftest import ROOT, drawn_once, run_klayout, texts
 
 from sg13prims.bjt import compare_to_pattern, npn_array, npn_netlist, read_emitters
 from sg13prims.pattern import Pattern, PatternError
@@ -18,17 +18,22 @@ def pattern():
     return Pattern.parse(ROWS.replace("/", "\n"), ["Q1", "Q2"]).with_dummy_border()
 
 
+def read(output, printed):
+    layout = kdb.Layout()
+    layout.read(str(output))
+    return layout, layout.top_cell(), json.loads(printed.strip().splitlines()[-1])
+
+
 def drawn(tmp_path, labels):
     output = tmp_path / f"case_{labels}.gds"
     result = run_klayout(ROOT / "tests/draw_npn_array.py", rows=ROWS, output=output, labels=labels)
-    layout = kdb.Layout()
-    layout.read(str(output))
-    return layout, layout.top_cell(), json.loads(result.stdout.strip().splitlines()[-1])
+    return read(output, result.stdout)
 
 
 @pytest.fixture(scope="module")
 def labelled(tmp_path_factory):
-    return drawn(tmp_path_factory.mktemp("array"), "yes")
+    return read(*drawn_once(tmp_path_factory, "npn_array", ROOT / "tests/draw_npn_array.py", rows=ROWS,
+                            labels="yes"))
 
 
 def test_ring_closes_around_the_array(kit, labelled):

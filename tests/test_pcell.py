@@ -176,9 +176,8 @@ def test_pcell_defaults_sit_inside_the_ranges_read_from_the_kit(found, monkeypat
         pcell.kit_values("npn13G2", numbers["npn13G2"], pcell.limits("npn13G2", tech, pcell.tech_file(kit)))
 
 
-def test_pcells_are_placed_from_numbers_and_bad_ones_refused():
-    result = run_klayout(Path(__file__).with_name("place_pcells.py"))
-    lines = result.stdout.splitlines()
+def test_pcells_are_placed_from_numbers_and_bad_ones_refused(placed_pcells):
+    lines = placed_pcells.splitlines()
     for name in pcell.PARAMETERS:
         assert any(line.startswith(f"placed {name} as") for line in lines), name
     assert "placed npn13G2 as npn13G2, 6.70 um wide, with Nx=1, le=0.9u, we=0.07u" in lines

@@ -3,7 +3,7 @@ import re
 
 import klayout.db as kdb
 import pytest
-from conftest import ROOT, run_klayout, texts
+from conftest import ROOT, drawn_once, texts
 
 from sg13prims.chain import BOTTOM, LEFT, RIGHT, TOP, ChainError, plan
 from sg13prims.pattern import Pattern, PatternError
@@ -34,25 +34,25 @@ def pattern(case):
     return found.with_dummy_border() if case["border"] == "yes" else found
 
 
-def draw(tmp_path, device, case, labels):
-    output = tmp_path / f"{device}_{labels}.gds"
-    result = run_klayout(ROOT / "tests/draw_resistor_array.py", rows=case["rows"], border=case["border"],
-                         counts=json.dumps(case["counts"]), nets=json.dumps(case["nets"]), device=device,
-                         w=case["w"], l=case["l"], bound=case["bound"], output=output, labels=labels)
+def draw(tmp_path_factory, name, device, case, labels):
+    output, printed = drawn_once(tmp_path_factory, name, ROOT / "tests/draw_resistor_array.py", rows=case["rows"],
+                                 border=case["border"], counts=json.dumps(case["counts"]),
+                                 nets=json.dumps(case["nets"]), device=device, w=case["w"], l=case["l"],
+                                 bound=case["bound"], labels=labels)
     layout = kdb.Layout()
     layout.read(str(output))
-    return layout, layout.top_cell(), json.loads(result.stdout.strip().splitlines()[-1])
+    return layout, layout.top_cell(), json.loads(printed.strip().splitlines()[-1])
 
 
 @pytest.fixture(scope="module", params=list(CASES))
 def array(request, tmp_path_factory):
     device = request.param
-    return (device, CASES[device]) + draw(tmp_path_factory.mktemp(device), device, CASES[device], "yes")
+    return (device, CASES[device]) + draw(tmp_path_factory, f"resistor_{device}", device, CASES[device], "yes")
 
 
 @pytest.fixture(scope="module")
 def bare(tmp_path_factory):
-    return draw(tmp_path_factory.mktemp("bare"), "rhigh", BARE, "no")
+    return draw(tmp_path_factory, "resistor_bare", "rhigh", BARE, "no")
 
 
 def read_back(layout, cell, kit):

@@ -1,8 +1,5 @@
-from pathlib import Path
-
 import klayout.db as kdb
 import pytest
-from conftest import run_klayout
 
 from sg13prims import pcell
 from sg13prims.route import label, pad_size, tie_to_ring, track_buses, via
@@ -60,11 +57,10 @@ def test_pcell_outside_klayout_application_is_an_error(kit):
         pcell.place(layout, kit, "npn13G2", Nx=1)
 
 
-def test_pcell_inside_klayout_places_known_and_refuses_unknown(kit):
-    result = run_klayout(Path(__file__).with_name("place_pcells.py"))
+def test_pcell_inside_klayout_places_known_and_refuses_unknown(kit, placed_pcells):
     for name in ("ptap1", "ntap1", "npn13G2"):
-        assert f"placed {name} as" in result.stdout
-    assert "refused: SG13_dev has no PCell nopcell" in result.stdout
+        assert f"placed {name} as" in placed_pcells
+    assert "refused: SG13_dev has no PCell nopcell" in placed_pcells
 
 
 def test_track_buses_join_each_net_and_leave_the_ring_net_to_the_ring(kit):

@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from conftest import built_once
 
 import spice
 
@@ -18,7 +19,7 @@ TYPICAL = ("tt", "typ", "typ", 27, 3.3)
 
 def figures(bench, folder, names):
     try:
-        deck = standalone.deck(bench, "sf", *TYPICAL)
+        deck = standalone.deck(bench, "sf", *TYPICAL, form="short")
     except FileNotFoundError as missing:
         pytest.fail(str(missing))
     return spice.figures(spice.run(deck, folder), names)
@@ -26,11 +27,12 @@ def figures(bench, folder, names):
 
 @pytest.fixture(scope="module")
 def typical_runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("startup_tt")
-    with ThreadPoolExecutor(2) as pool:
-        start = pool.submit(figures, "startup_fast", folder / "startup_fast", ("settle_us", "residual_ua"))
-        core = pool.submit(figures, "coreloop", folder / "coreloop", ("ugf_khz",))
-        return start.result(), core.result()
+    def run(folder):
+        with ThreadPoolExecutor(2) as pool:
+            start = pool.submit(figures, "startup_fast", folder / "startup_fast", ("settle_us", "residual_ua"))
+            core = pool.submit(figures, "coreloop", folder / "coreloop", ("ugf_khz",))
+            return start.result(), core.result()
+    return tuple(built_once(tmp_path_factory, "startup_tt", run)[1])
 
 
 def values():
