@@ -235,7 +235,7 @@ def test_only_the_nodesets_on_nodes_of_the_netlist_are_kept(tmp_path):
     assert copy == tmp_path / "run/thermal.inc"
     nodesets = [line for line in copy.read_text().splitlines() if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(xdut.xa.x0.t)=0", ".nodeset v(xdut.xa.x1.t)=0", ".nodeset v(xdut.xqqd.t)=0"]
-    assert copy.read_text().startswith("* 3 of the 5 nodesets of ")
+    assert copy.read_text().startswith("* 3 of the 5 lines of ")
     assert "xq1_1" in (tmp_path / "thermal.inc").read_text(), "the rendered include is left as it was"
 
 
@@ -244,6 +244,14 @@ def test_the_schematic_cell_first_keeps_the_schematic_names(tmp_path):
     nodesets = [line for line in copy.read_text().splitlines() if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(xdut.xa.xq1_1.t)=0", ".nodeset v(xdut.xa.xq1_2.t)=0",
                         ".nodeset v(xdut.xqqd.t)=0"]
+
+
+def test_only_the_resistors_on_nodes_of_the_netlist_are_kept(tmp_path):
+    resistors = "".join(f"Rheat{index} {line[11:-3]} 0 1e9\n" for index, line in enumerate(THERMAL.splitlines())
+                        if line.startswith(".nodeset"))
+    copy = thermal_run(tmp_path, thermal=resistors)
+    kept = [line for line in copy.read_text().splitlines() if line.startswith("R")]
+    assert [line.split()[1] for line in kept] == ["xdut.xa.x0.t", "xdut.xa.x1.t", "xdut.xqqd.t"]
 
 
 def test_an_include_without_nodesets_is_used_as_it_is(tmp_path):
@@ -263,7 +271,7 @@ def test_a_netlist_without_the_top_or_an_npn_fails(tmp_path, cells, words):
 
 def test_an_include_with_no_node_of_the_netlist_fails(tmp_path):
     # written for another netlist: every npn here has another name
-    with pytest.raises(attempts.BenchError, match="no nodeset of"):
+    with pytest.raises(attempts.BenchError, match="no line of"):
         thermal_run(tmp_path, CELLS.replace("xa a VSS pair", "xb a VSS pair").replace("XQQD ", "XQQE "))
 
 
@@ -274,7 +282,9 @@ def test_a_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line", [".nodeset v(xdut.xa.x0.t)=0 v(xdut.xa.x1.t)=0", ".nodeset v(xdut.xa.x0.t)=zero",
-                                  ".nodeset i(vdd)=0", ".ic v(xdut.xa.x0.t)=0", "nodeset v(xdut.xa.x0.t)=0"])
+                                  ".nodeset i(vdd)=0", ".ic v(xdut.xa.x0.t)=0", "nodeset v(xdut.xa.x0.t)=0",
+                                  "Rheat0 xdut.xa.x0.t vdd 1e9", "Rheat0 xdut.xa.x0.t 0 1g ohm",
+                                  "Rheat0 xdut.xa.x0.t 0 big"])
 def test_a_line_that_is_not_one_nodeset_fails(tmp_path, line):
     with pytest.raises(attempts.BenchError):
         thermal_run(tmp_path, thermal=THERMAL + line + "\n")

@@ -127,8 +127,11 @@ def test_an_unknown_form_is_refused():
         render.fields("sf", "nokit")
 
 
-def test_the_short_form_sets_no_self_heating_nodesets_and_the_full_form_does():
-    assert ".nodeset" not in render.thermal_file("short", NETLIST, "top")
+def test_the_short_form_grounds_the_self_heating_nodes_through_resistors_and_the_full_form_sets_them():
+    short = render.thermal_file("short", NETLIST, "top", drawn=())
+    assert ".nodeset" not in short
+    assert sorted(line.split()[1] for line in short.splitlines()) == ["xdut.xa.xq1_1.t", "xdut.xqq3_1.t"]
+    assert all(line.split()[2:] == ["0", "1e9"] for line in short.splitlines())
     assert render.thermal_file("full", NETLIST, "top", drawn=()).count(".nodeset") == 2
 
 

@@ -24,6 +24,7 @@ FIGURE = re.compile(r"^(\w+)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s
 ECHO = re.compile(r"^(branch|settle|dc|line|tempco|load|psrr|noise|loop|coreloop|loadstep|startup|zout|tone): ")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NODESET = re.compile(r"^\.nodeset\s+v\(([^()\s]+)\)\s*=\s*(\S+)$", re.I)
+GROUNDED = re.compile(r"^R\w+\s+(\S+)\s+0\s+(\S+)$", re.I)
 TRAN = re.compile(r"(?m)^(\s*)tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$")
 RELTOL = re.compile(r"(?i)\breltol=(\S+)")
 
@@ -106,11 +107,11 @@ def deck(bench, header, netlist, thermal):
 
 
 def thermal_copy(thermal, netlist, top, folder):
-    """The include of the self-heating nodesets for a run of this netlist: thermal.inc itself where it sets none,
-    or else a copy in folder with only the nodesets whose node the netlist holds under the top cell, walked with
-    the first definition of each subcircuit, as ngspice takes it."""
+    """The include that starts the self-heating nodes in a run of this netlist: thermal.inc itself where it names
+    no node, or else a copy in folder with only the nodesets and the resistors to ground whose node the netlist
+    holds under the top cell, walked with the first definition of each subcircuit, as ngspice takes it."""
     lines = Path(thermal).read_text().splitlines()
-    if not any(line.lstrip().lower().startswith(".nodeset") for line in lines):
+    if all(not line.strip() or line.lstrip().startswith("*") for line in lines):
         return Path(thermal)
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -119,24 +120,25 @@ def thermal_copy(thermal, netlist, top, folder):
         present = set(render.thermal_nodes(netlist.read_text(), top))
     except ValueError as error:
         raise BenchError(f"{netlist}: {error}") from None
-    kept, nodesets = [], 0
+    kept, named = [], 0
     for line in lines:
         if not line.strip() or line.lstrip().startswith("*"):
             kept.append(line)
             continue
-        found = NODESET.match(line.strip())
+        found = NODESET.match(line.strip()) or GROUNDED.match(line.strip())
         if not found:
-            raise BenchError(f"{thermal}: {line.strip()!r} is not one nodeset of a node voltage")
+            raise BenchError(f"{thermal}: {line.strip()!r} is neither one nodeset of a node voltage nor one "
+                             f"resistor to ground")
         number(found[2])
-        nodesets += 1
+        named += 1
         if found[1].lower() in present:
             kept.append(line)
-    count = len(kept) - (len(lines) - nodesets)
+    count = len(kept) - (len(lines) - named)
     if not count:
-        raise BenchError(f"no nodeset of {thermal} names a node of {netlist}")
+        raise BenchError(f"no line of {thermal} names a node of {netlist}")
     copy = Path(folder) / "thermal.inc"
     copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text("\n".join([f"* {count} of the {nodesets} nodesets of {thermal}, on the nodes of {netlist}",
+    copy.write_text("\n".join([f"* {count} of the {named} lines of {thermal}, on the nodes of {netlist}",
                                *kept, ""]))
     return copy
 

@@ -33,7 +33,7 @@ FORMS = {
     "full": {"tempco_start": "-60", "tempco_step": "0.25", "fast_step": "40n", "slow_step": "5u",
              "loadstep_step": "50n"},
     "short": {"tempco_start": "-60", "tempco_step": "0.25",
-              "fast_step": "200n", "slow_step": "25u", "loadstep_step": "200n"},
+              "fast_step": "200n", "slow_step": "5u", "loadstep_step": "200n"},
 }
 
 
@@ -169,10 +169,12 @@ def thermal_text(netlist, top, drawn=None):
 def thermal_file(form, netlist, top, drawn=None):
     """The include that starts the npn self-heating nodes in one form. ngspice applies a nodeset in every
     Newton step of an operating point by clearing its row against every node of the circuit, so the 256
-    nodesets of the full form cost about 20 s in each operating point of the extracted cells; the short form
-    leaves the nodes unset, and attempts.py tries its other ways where that stops a run."""
+    nodesets of the full form cost about 20 s in each operating point of the extracted cells. The short form
+    puts 1 Gohm from each of those nodes to ground instead, a hundred thousandth of the npn's own thermal
+    conductance, with which psrr at ff_hot found its operating point, where it stopped with the nodes unset."""
+    drawn = drawn_cells() if drawn is None else drawn
     if form == "short":
-        return "* the short form leaves the self-heating nodes unset\n"
+        return "".join(f"Rheat{index} {node} 0 1e9\n" for index, node in enumerate(thermal_nodes(netlist, top, drawn)))
     return thermal_text(netlist, top, drawn)
 
 

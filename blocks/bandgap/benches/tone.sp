@@ -13,11 +13,12 @@ let value = v(vref)[length(v(vref)) - 1]
 set target = $&value
 
 * the transient ramps the supply from the clamped start in 50 us, and the tone rides on it; a fixed
-* step of 10 us over three periods, of which the last is measured
+* step of 20 us over 12 ms, of which the last period is measured (58.2876 dB at tt against 58.2867 dB
+* from 30 ms at 10 us)
 option reltol=1e-7
-tran 10u 30m 0 10u
-meas tran ripple pp v(vref) from=20m to=30m
-meas tran level avg v(vref) from=20m to=30m
+tran 20u 12m 0 20u
+meas tran ripple pp v(vref) from=2m to=12m
+meas tran level avg v(vref) from=2m to=12m
 if abs(level - $target) < 0.01 * $target
   let tone_psrr_db = -20 * log10(ripple / 20m)
   print tone_psrr_db
