@@ -334,3 +334,8 @@ The repair of CI's time added C1 and C2 of the review of the repairs before step
      - high
      - The bend bound of the temperature sweep is rendered from each form's step (50 uV times the square of the step over 0.25 °C), the index of −40 °C follows from the form's start and step, and ``render.py`` refuses a step that does not land on −40 °C and 125 °C. No coarser temperature sweep was both cheaper and free of stops at every corner (block description, Forms of the benches), so the short form keeps the full form's sweep, and ``dc`` keeps its 10 mV step and its index. ``forms.py`` compares two runs only where both ended in the same way, and prints both ways where they differ.
      - ``tests/test_branch.py::test_the_bound_of_the_temperature_sweep_follows_its_step`` (just past and just inside the bound of each form); ``tests/test_render.py::test_the_temperature_sweep_lands_on_both_ends``; ``tests/test_forms.py`` (ways that differ); the run of ``forms.py`` in the block description.
+   * - C2 A tests budget below its floor
+     - pytest took 10.7 min in one process, so at least 5.35 min on two cores even with perfect scaling, and setup and the hand analysis took 3.4 min more, against a part budget of 5. Four comparisons took 11 of pytest's 12 minutes.
+     - medium
+     - ``make test`` runs pytest on every core (pytest-xdist, work stealing), cells and runs that several tests read are built once across the workers under a lock, and the part is budgeted at 8 min. The four comparisons keep their point and tolerance, run the short form of their benches at tt, overlap their runs, and the tone bench runs 12 ms in place of 30 ms. The operating points of the short form lost the 20 s that the self-heating nodesets cost in each, which is most of what the comparisons saved.
+     - The part minutes that ``.ci/run`` prints against its budget; the slowest tests before and after in the closing note of the repair.

@@ -374,25 +374,31 @@ every corner, every `at` combination and the 40 samples of the spread row.
 
 | Bench | Full form | Short form |
 |---|---|---|
-| every bench that includes `thermal.inc` | a `.nodeset` of 0 V on the self-heating node of every npn13G2 | no nodesets on those nodes |
+| every bench that includes `thermal.inc` | a `.nodeset` of 0 V on the self-heating node of every npn13G2 | 1 Gohm from each of those nodes to ground, no nodesets |
 | `startup_fast`, `startup_fast_loaded` | transient at a largest step of 40 ns | 200 ns |
-| `startup_slow`, `startup_slow_loaded` | 5 us | 25 us |
 | `loadstep` | 50 ns | 200 ns |
+| `startup_slow`, `startup_slow_loaded` | 5 us | the same |
 | `tempco` | 0.25 °C steps from −60 °C, read from −40 °C | the same |
 
 Most of the time of a bench went into its operating points, not into its sweep. ngspice applies
 each `.nodeset` in every Newton step of an operating point by clearing that node's row against every
 node of the circuit, and with the extracted cells the 256 self-heating nodesets cost about 20 s in
-each operating point. A `dc` run at tt took 24.8 s with them and 5.3 s without, with the same
-Vref to 6 nV, and a run that stopped at 1.52 V took 22 s and 2.5 s (runs of the rendered deck on one
-core). The sweep's own 845 Newton steps took under a second in both. The nodesets were added so
-that no npn self-heating node runs away in the first Newton step. Without them, a run that stops is
-tried again in the ways of `attempts.py` as before, and way 2 puts 1 pS on every node, the thermal
-nodes among them. The short form keeps the clamps of `release.part`.
+each operating point. A `dc` run at tt took 24.8 s with them, 5.3 s without them and 5.4 s with
+1 Gohm from each node to ground in their place, with the same Vref to 6 nV, and a run that stopped
+at 1.52 V took 22 s and 2.5 s (runs of the rendered deck on one core). The sweep's own 845 Newton
+steps took under a second in each. The nodesets were added so that no npn self-heating node runs
+away in the first Newton step. With the nodes left unset, `psrr` at ff_hot stopped in way 0 after
+136 s (a NaN in the npn's temperature limiting), and with the resistors it ended in way 0 in 12 s
+with the full form's 54.8656 dB. The resistor is a hundred thousandth of the npn's own thermal
+conductance (Rth of 11.4 kK/W at Nx = 1). `loadstep` at ff_hot still stops in way 0, in the
+operating point of its transient, and ends in way 2. As with the nodesets, `attempts.py` includes a
+copy of `thermal.inc` with only the lines on nodes of the netlist it runs. Both forms keep the
+clamps of `release.part`.
 
 The transients fix their largest step so that their point count is bounded, and the short form
-takes four or five times fewer points. Settling times are read to the step, so 200 ns still
-resolves the 1 us bound of the forms' comparison.
+takes four or five times fewer points in the fast ramp and the load step. Settling times are read
+to the step, so 200 ns still resolves the 1 us bound of the forms' comparison. A slow ramp at 25 us
+stopped in four of ten runs of a first short form and needed way 1, so the slow ramps keep 5 us.
 
 `tempco` keeps the full form's sweep in both forms. Each point of a temperature sweep cost about
 ten times a point of a supply sweep (12 Newton steps of 13 ms against about 7 of 3.5 ms, because
