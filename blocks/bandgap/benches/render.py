@@ -111,8 +111,8 @@ def thermal_nodes(netlist, top, drawn=()):
     """The self-heating node of every npn under the top cell, as ngspice names it below the instance xdut.
     Under a cell in drawn, which signoff takes from its extracted layout with the devices renumbered X0,
     X1, ..., the renumbered names are listed too, one for each device of a cell that holds an npn; in each run the names
-    of the other form are not there, and ngspice ignores their nodesets with a warning. As in ngspice, the first
-    definition of a subcircuit is the one walked."""
+    of the other form are not there, and attempts.py keeps only those of the netlist it runs. As in ngspice, the
+    first definition of a subcircuit is the one walked."""
     cells, devices, npn = {}, {}, {}
     joined = re.sub(r"\n\+", " ", netlist)
     for block in re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", joined, re.M | re.S | re.I):
