@@ -41,7 +41,7 @@ BOUNDS = [
     ("i_nref_ua", "0.62682", 5e-4),
     ("ratio_q3", "4.0097", 1e-3), ("ratio_a", "2.0056", 1e-3), ("ratio_vb", "8.0205", 1e-3), ("ratio_e1", "1.002", 1e-3),
     ("ratio_e2", "1.002", 1e-3), ("ratio_tail", "2.0039", 1e-3), ("ratio_nref", "1.0024", 1e-3),
-    ("ratio_err_pct", "0.281", 0.1),
+    ("ratio_err_pct", "0.281", 0.1), ("target_from_ramp", "0", 0.5),
 ]
 
 
@@ -237,6 +237,13 @@ def test_a_missing_way_line_fails(tmp_path):
     run(tmp_path, "short", "dc", "tt", None, iq_ua="28.469")
     report = compare(tmp_path)
     assert report.inside == 0 and "short/dc/spec/dc/tt/command.log: no way line" in report.failures[0]
+
+
+def test_settled_printed_by_each_continuation_is_read(tmp_path):
+    run(tmp_path, "full", "dc", "tt", iq_ua="28.469")
+    folder = run(tmp_path, "short", "dc", "tt", iq_ua="28.469")
+    (folder / "command.log").write_text("settled = 0\nsettled = 1\niq_ua = 28.469\nway = 0\n")
+    assert compare(tmp_path).inside == 1
 
 
 def test_a_figure_printed_twice_fails(tmp_path):

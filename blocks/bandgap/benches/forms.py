@@ -20,6 +20,8 @@ TYPICAL = "tt"
 ASSIGNMENT = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?(\d*)|\.(\d+))(?:[eE]([-+]?\d+))?")
 BOOKKEEPING = ("way", "settled")
+# a loaded startup bench reads two continuations, and each prints whether it was settled
+REPEATED = ("settled",)
 MIRROR = ("gate", "q3", "a", "vb", "e1", "e2", "tail", "nref")
 
 
@@ -90,6 +92,8 @@ KINDS = (
          reason="the resolution of the load-step transient, a thousandth of the row's 1 mV"),
     Kind("residue", {"residual_ua": "uA"}, 1e-6, 0.1,
          reason="the transient's abstol of 1 pA; leakage of 4e-8 to 8e-5 uA lies 250 times or more inside the row's 0.02 uA"),
+    Kind("target", {"target_from_ramp": ""}, 0.5,
+         reason="a flag of 0 or 1, so both forms must take the startup target the same way"),
     Kind("mirror currents", {f"i_{name}_ua": "uA" for name in MIRROR}, 5e-4,
          reason="0.08 % of the gate unit's 0.6253 uA, which keeps each ratio inside its bound"),
     Kind("mirror ratios", {f"ratio_{name}": "" for name in MIRROR[1:]}, 1e-3,
@@ -256,7 +260,7 @@ def read_log(path, strict=True):
         name, text = found[1], found[2]
         if not NUMBER.fullmatch(text):
             raise FormsError(f"{path}: garbled line {line.strip()!r}")
-        if name in figures:
+        if name in figures and name not in REPEATED:
             raise FormsError(f"{path}: {name} is printed twice")
         figures[name] = Reading(float(text), text)
     return figures
