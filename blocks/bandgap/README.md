@@ -423,7 +423,12 @@ at each row's worst corner of the characterisation file through `signoff sim` an
 figure to a bound for its kind (`forms.py --bounds`). It compares two runs only where both ended in
 the same way of `attempts.py`, because way 2 alone moves Vref by 0.10 mV at tt.
 
-FORMS_TABLE
+The comparison of both forms is in `forms.md`. All 205 figures of the short form lie inside their
+bounds at tt and at each row's worst corner. The spread differs by 3e-9 in sigma/mean over the 39
+samples that ended in the same way (sample 36 ended in way 0 in the full form and in way 2 in the
+short one), tempco not at all, because both forms run one sweep, and the settling times by at most
+0.15 us, inside the short form's step of 0.2 us. The slow ramp at ff_hot, unloaded and at 125 °C and 3.6 V, ended in way 4 in the full
+form and in way 0 in the short one, so those two points are not compared.
 
 ## Mirror ratios
 
