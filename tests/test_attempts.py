@@ -316,6 +316,33 @@ def test_the_run_includes_the_copy_of_its_own_nodesets(tmp_path, monkeypatch):
     assert "xq1_1" not in (tmp_path / "run/thermal.inc").read_text()
 
 
+def test_a_bench_that_names_another_thermal_include_gets_a_copy_of_that_one(tmp_path, monkeypatch):
+    bench, environment = bench_folder(tmp_path)
+    bench.write_text("load title\n.include thermal_nodesets.inc\n.control\nop\n.endc\n.end\n")
+    (bench.parent / "thermal.inc").write_text("Rheat0 xdut.xa.x0.t 0 1e9\n")
+    (bench.parent / "thermal_nodesets.inc").write_text(THERMAL)
+    decks = []
+
+    def attempt(text, folder):
+        decks.append(text)
+        return 0, recorded("ended_dc.out")
+    monkeypatch.setattr(sys, "argv", ["attempts.py", str(bench)])
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(attempts, "attempt", attempt)
+    attempts.main()
+    assert f".include {tmp_path / 'run/thermal_nodesets.inc'}" in decks[0].splitlines()
+    assert "Rheat0" not in decks[0] and not (tmp_path / "run/thermal.inc").exists()
+    assert (tmp_path / "run/thermal_nodesets.inc").read_text().count(".nodeset") == 3
+
+
+def test_a_thermal_include_that_is_not_built_fails(tmp_path):
+    bench, environment = bench_folder(tmp_path)
+    bench.write_text("load title\n.include thermal_nodesets.inc\n.control\nop\n.endc\n.end\n")
+    done = command(str(bench), **environment)
+    assert done.returncode != 0 and "thermal_nodesets.inc is not built" in done.stderr
+
+
 @pytest.mark.parametrize("cells", [CELLS.replace("bandgap_sf", "bandgap_ldo"),
                                    CELLS.replace("npn13g2", "rppd").replace("npn13G2", "rppd")])
 def test_the_command_fails_before_any_run_on_a_netlist_it_cannot_walk(tmp_path, cells):

@@ -147,3 +147,13 @@ def test_an_instance_continued_on_the_next_line_is_walked():
     continued = NETLIST.replace("xa VDD a VSS pair", "xa VDD a\n+ VSS pair").replace(
         "XQ1_1 A A VSS VSS npn13G2", "XQ1_1 A A VSS\n+ VSS npn13G2")
     assert sorted(render.thermal_nodes(continued, "top")) == ["xdut.xa.xq1_1.t", "xdut.xqq3_1.t"]
+
+
+def test_only_the_short_load_bench_names_the_nodesets():
+    for form in render.FORMS:
+        table = dict(render.fields("sf", form), loop_subckt="", coreloop_subckt="")
+        for name in ("load.sp", "psrr.sp"):
+            text = render.render((BENCHES / name).read_text(), render.bench_table(name, table))
+            special = form == "short" and name in render.NODESET_BENCHES
+            assert (".include thermal_nodesets.inc" in text) == special, (form, name)
+            assert (".include thermal.inc" in text) != special, (form, name)

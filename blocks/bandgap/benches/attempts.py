@@ -24,6 +24,8 @@ FIGURE = re.compile(r"^(\w+)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s
 ECHO = re.compile(r"^(branch|settle|dc|line|tempco|load|psrr|noise|loop|coreloop|loadstep|startup|zout|tone): ")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NODESET = re.compile(r"^\.nodeset\s+v\(([^()\s]+)\)\s*=\s*(\S+)$", re.I)
+# the includes that start the self-heating nodes, which each run copies for its own netlist
+THERMAL = re.compile(r"(?m)^\.include (thermal\w*\.inc)\s*$")
 GROUNDED = re.compile(r"^R\w+\s+(\S+)\s+0\s+(\S+)$", re.I)
 TRAN = re.compile(r"(?m)^(\s*)tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$")
 RELTOL = re.compile(r"(?i)\breltol=(\S+)")
@@ -99,10 +101,14 @@ def with_way(text, way):
 
 def deck(bench, header, netlist, thermal):
     """One run of a rendered bench: the cells, the bench, then the corner's models and parameters, so that
-    the corner's values of vdd, cload and iload come last and win."""
+    the corner's values of vdd, cload and iload come last and win. thermal is the path that takes the place of
+    thermal.inc, or a mapping from each thermal include that the bench names to its path."""
+    thermal = thermal if isinstance(thermal, dict) else {"thermal.inc": thermal}
     text = Path(bench).read_text()
     title, body = text.split("\n", 1)
-    body = re.sub(r"(?m)^\.end\s*$", "", body.replace(".include thermal.inc", f".include {thermal}"))
+    for name, path in thermal.items():
+        body = body.replace(f".include {name}", f".include {path}")
+    body = re.sub(r"(?m)^\.end\s*$", "", body)
     return "\n".join([title, f".include {netlist}", body.rstrip(), f".include {header}", ".end", ""])
 
 
@@ -136,7 +142,7 @@ def thermal_copy(thermal, netlist, top, folder):
     count = len(kept) - (len(lines) - named)
     if not count:
         raise BenchError(f"no line of {thermal} names a node of {netlist}")
-    copy = Path(folder) / "thermal.inc"
+    copy = Path(folder) / Path(thermal).name
     copy.parent.mkdir(parents=True, exist_ok=True)
     copy.write_text("\n".join([f"* {count} of the {named} lines of {thermal}, on the nodes of {netlist}",
                                *kept, ""]))
@@ -193,14 +199,17 @@ def main():
     if missing:
         sys.exit(f"attempts: {', '.join(missing)} unset; signoff sets them for a bench's command")
     bench = Path(args.bench).resolve()
-    thermal = bench.parent / "thermal.inc"
-    for path in (bench, thermal):
+    if not bench.is_file():
+        sys.exit(f"attempts: {bench} is not built: run make benches first")
+    names = sorted(set(THERMAL.findall(bench.read_text()))) or ["thermal.inc"]
+    for path in [bench.parent / name for name in names]:
         if not path.is_file():
             sys.exit(f"attempts: {path} is not built: run make benches first")
     folder = Path(os.environ["SIGNOFF_DIR"])
     # the bench sits in build/benches/VARIANT/FORM
     try:
-        thermal = thermal_copy(thermal, os.environ["SIGNOFF_NETLIST"], f"bandgap_{bench.parents[1].name}", folder)
+        thermal = {name: thermal_copy(bench.parent / name, os.environ["SIGNOFF_NETLIST"],
+                                      f"bandgap_{bench.parents[1].name}", folder) for name in names}
         text = deck(bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], thermal)
         way, log = attempt(text, folder)
     except BenchError as error:

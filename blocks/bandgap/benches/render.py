@@ -35,6 +35,9 @@ FORMS = {
     "short": {"tempco_start": "-60", "tempco_step": "0.25",
               "fast_step": "200n", "slow_step": "5u", "loadstep_step": "200n"},
 }
+# benches whose short form keeps the full form's self-heating nodesets: load at ss_cold found no solution
+# in more than 20 minutes with the short form's resistors, where the nodesets end in way 2
+NODESET_BENCHES = ("load.sp",)
 
 
 def holds(gate, bank):
@@ -96,6 +99,8 @@ def bench_table(name, table, folder=HERE):
         source = Path(folder) / f"{part}.part"
         if source.is_file():
             local[part] = render(source.read_text(), local)
+    if name in NODESET_BENCHES and table.get("form") == "short":
+        local["held_netlist"] = local["held_netlist"].replace(".include thermal.inc", ".include thermal_nodesets.inc")
     return local
 
 
@@ -202,6 +207,11 @@ def main():
                                     f"{form} form\n" + "\n".join(text.splitlines()[1:]) + "\n")
         (out / "thermal.inc").write_text(f"* written by render.py from {netlist.name}, {form} form\n"
                                          + thermal_file(form, netlist.read_text(), f"bandgap_{args.variant}"))
+        if form == "short":
+            (out / "thermal_nodesets.inc").write_text(f"* written by render.py from {netlist.name}, for the "
+                                                      f"short form of {', '.join(NODESET_BENCHES)}\n"
+                                                      + thermal_file("full", netlist.read_text(),
+                                                                     f"bandgap_{args.variant}"))
 
 
 if __name__ == "__main__":

@@ -374,7 +374,8 @@ every corner, every `at` combination and the 40 samples of the spread row.
 
 | Bench | Full form | Short form |
 |---|---|---|
-| every bench that includes `thermal.inc` | a `.nodeset` of 0 V on the self-heating node of every npn13G2 | 1 Gohm from each of those nodes to ground, no nodesets |
+| every bench that includes `thermal.inc`, but `load` | a `.nodeset` of 0 V on the self-heating node of every npn13G2 | 1 Gohm from each of those nodes to ground, no nodesets |
+| `load` | the same nodesets | the same nodesets (`thermal_nodesets.inc`) |
 | `startup_fast`, `startup_fast_loaded` | transient at a largest step of 40 ns | 200 ns |
 | `loadstep` | 50 ns | 200 ns |
 | `startup_slow`, `startup_slow_loaded` | 5 us | the same |
@@ -391,8 +392,11 @@ away in the first Newton step. With the nodes left unset, `psrr` at ff_hot stopp
 136 s (a NaN in the npn's temperature limiting), and with the resistors it ended in way 0 in 12 s
 with the full form's 54.8656 dB. The resistor is a hundred thousandth of the npn's own thermal
 conductance (Rth of 11.4 kK/W at Nx = 1). `loadstep` at ff_hot still stops in way 0, in the
-operating point of its transient, and ends in way 2. As with the nodesets, `attempts.py` includes a
-copy of `thermal.inc` with only the lines on nodes of the netlist it runs. Both forms keep the
+operating point of its transient, and ends in way 2. `load` at ss_cold with the resistors had found
+no solution in way 0 after more than 20 minutes in two CI runs (the `dc` stall of
+`miss:bench_stall` in another bench), where the full form stops in way 0 after about 190 s and ends in
+way 2, so the short form of `load` keeps the nodesets. As with the nodesets, `attempts.py` includes a
+copy of each thermal include with only the lines on nodes of the netlist it runs. Both forms keep the
 clamps of `release.part`.
 
 The transients fix their largest step so that their point count is bounded, and the short form
