@@ -26,9 +26,13 @@ def bench_text(bench, variant, thermal=None, form="short"):
         if not path.is_file():
             raise FileNotFoundError(f"{path} is not built: run make netlists benches first")
     body = (folder / f"{bench}.sp").read_text().split("\n", 1)[1]
+    # the short form of a bench in render.NODESET_BENCHES names the full form's nodesets
+    nodesets = render.thermal_file("full", netlist.read_text(), f"bandgap_{variant}", drawn=())
     if thermal is None:
         thermal = render.thermal_file(form, netlist.read_text(), f"bandgap_{variant}", drawn=())
-    return body.replace(".include thermal.inc", thermal)
+    else:
+        nodesets = thermal
+    return body.replace(".include thermal_nodesets.inc", nodesets).replace(".include thermal.inc", thermal)
 
 
 def deck(bench, variant, mos, res, hbt, temp, vdd, cap="typ", params=None, form="short"):
