@@ -300,8 +300,8 @@ def bench_folder(tmp_path, cells=CELLS):
                    "SIGNOFF_DIR": str(tmp_path / "run")}
 
 
-def test_the_run_includes_the_copy_of_its_own_nodesets(tmp_path, monkeypatch):
-    bench, environment = bench_folder(tmp_path)
+def decks_of(bench, environment, monkeypatch):
+    """The decks that attempts.py hands to its runs, with a recorded log in place of ngspice."""
     decks = []
 
     def attempt(text, folder):
@@ -312,6 +312,11 @@ def test_the_run_includes_the_copy_of_its_own_nodesets(tmp_path, monkeypatch):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(attempts, "attempt", attempt)
     attempts.main()
+    return decks
+
+
+def test_the_run_includes_the_copy_of_its_own_nodesets(tmp_path, monkeypatch):
+    decks = decks_of(*bench_folder(tmp_path), monkeypatch)
     assert f".include {tmp_path / 'run/thermal.inc'}" in decks[0].splitlines()
     assert "xq1_1" not in (tmp_path / "run/thermal.inc").read_text()
 
@@ -321,16 +326,7 @@ def test_a_bench_that_names_another_thermal_include_gets_a_copy_of_that_one(tmp_
     bench.write_text("load title\n.include thermal_nodesets.inc\n.control\nop\n.endc\n.end\n")
     (bench.parent / "thermal.inc").write_text("Rheat0 xdut.xa.x0.t 0 1e9\n")
     (bench.parent / "thermal_nodesets.inc").write_text(THERMAL)
-    decks = []
-
-    def attempt(text, folder):
-        decks.append(text)
-        return 0, recorded("ended_dc.out")
-    monkeypatch.setattr(sys, "argv", ["attempts.py", str(bench)])
-    for name, value in environment.items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.setattr(attempts, "attempt", attempt)
-    attempts.main()
+    decks = decks_of(bench, environment, monkeypatch)
     assert f".include {tmp_path / 'run/thermal_nodesets.inc'}" in decks[0].splitlines()
     assert "Rheat0" not in decks[0] and not (tmp_path / "run/thermal.inc").exists()
     assert (tmp_path / "run/thermal_nodesets.inc").read_text().count(".nodeset") == 3
