@@ -434,7 +434,7 @@ short one), tempco not at all, because both forms run one sweep, and the settlin
 0.15 us, inside the short form's step of 0.2 us. The slow ramp at ff_hot, unloaded and at 125 °C and 3.6 V, ended in way 4 in the full
 form and in way 0 in the short one, so those two points are not compared.
 
-The figures of every row at every corner of the clean-clone `.ci/run` at 2784ce4 (short form, cores
+The figures of every row at every corner of the clean-clone `.ci/run` at ef3709f (short form, cores
 2 to 7) were also set against `characterisation.csv`, outside `forms.py`. All 124 agree within the
 bounds of `forms.py` but one: settling times within 0.19 us, the phase margins within 0.0002°, noise
 within 0.0005 nV/√Hz, and the other rows to their printed digits. The load-step tail at fs_cold reads
