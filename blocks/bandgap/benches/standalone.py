@@ -27,11 +27,10 @@ def bench_text(bench, variant, thermal=None, form="short"):
             raise FileNotFoundError(f"{path} is not built: run make netlists benches first")
     body = (folder / f"{bench}.sp").read_text().split("\n", 1)[1]
     # the short form of a bench in render.NODESET_BENCHES names the full form's nodesets
-    nodesets = render.thermal_file("full", netlist.read_text(), f"bandgap_{variant}", drawn=())
+    nodesets = thermal
     if thermal is None:
         thermal = render.thermal_file(form, netlist.read_text(), f"bandgap_{variant}", drawn=())
-    else:
-        nodesets = thermal
+        nodesets = render.thermal_file("full", netlist.read_text(), f"bandgap_{variant}", drawn=())
     return body.replace(".include thermal_nodesets.inc", nodesets).replace(".include thermal.inc", thermal)
 
 
