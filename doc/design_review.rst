@@ -207,7 +207,7 @@ The repair of CI's time added C1 and C2 of the review of the repairs before step
    * - T9 Opamp1 winds up while its output is held
      - With only n99's gate held, opamp1 drives its second stage fully on while ``vref`` sits at 0 V. When the hold let go, Vref rose to 2.16 V at tt, and with 1 nF the fast ramp settled in 123 us at tt and 111 us at fs_cold.
      - high
-     - While it injects, the startup also pulls opamp1's first stage (``COMP``) to VDD, so the second stage starts from off and Vref rises without overshoot.
+     - While it injects, the startup also pulls opamp1's first stage (``COMP``) to VDD, so the second stage starts from off and the fast ramp with 1 nF settles inside the startup rows. Vref still overshoots well above its final value when the hold lets go with no capacitance on ``vref``, and on the return from a supply dip.
      - Rows ``startup_fast`` and ``startup_fast_cload`` at every corner in ``signoff run``.
    * - T10 Self-heating nodes of the extracted ``bg_npn8`` start unset
      - The held benches start ``op`` with every npn's self-heating node at zero through nodesets named from the schematic. In ``signoff run`` the drawn ``bg_npn8`` comes from its extracted layout with its devices renumbered, so its 81 nodesets named nothing, and the ``coreloop`` bench at ff_hot found no working state there while it passed on the schematic.

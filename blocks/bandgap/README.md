@@ -13,7 +13,7 @@ hand analysis in `analysis/` solves the core and writes the values that the sche
 |---|---|---|
 | VDD | supply | 1.8 to 3.6 V |
 | VSS | supply | ground and substrate |
-| VREF | output | reference, sources 0 to 1 mA, stable with 0 to 1 nF of load capacitance |
+| VREF | output | reference, sources 0 to 1 mA from a VDD of 2.5 V (less at 1.8 V, `miss:load_1v8`), stable with 0 to 1 nF of load capacitance |
 
 ## Cells
 
@@ -166,7 +166,9 @@ Clamping `COMP` matters for the release. With only n99's gate held, opamp1 winds
 at 0 V. In the design runs (`standalone.py` decks, before the clamp) Vref rose to 2.16 V at tt when
 the hold let go, and with 1 nF the fast ramp settled in 123 us at tt and 111 us at fs_cold and not
 within the run at ff_hot. With `COMP` clamped, opamp1 starts from its off state and its tail slews the Miller
-capacitor, so Vref rises without overshoot.
+capacitor, which is what lets the fast ramp with 1 nF settle inside the startup rows, while Vref
+still overshoots well above its final value before it settles when the hold lets go with no
+capacitance on `vref`, and on the return from a supply dip.
 
 The comparator's tail and the pull-up of `hold` are supply-fed pMOS 0.3/120 um with their gates on
 VSS (0.2 to 0.4 uA at 3.6 V). During a 1 us ramp the channel charge of such long devices pulled
